@@ -1,0 +1,27 @@
+* log compressors of the two gm output currents and the quiescent log voltage vq
+* vg is the shared gate line; each compressor is a flipped voltage follower whose follower carries the input current
+.subckt lcomp vdd vss iup iun vup vun vq iq ig
+
+* gate line, two diodes stacked
+xg1 ig ig g2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2 g2 g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, sets vq near 0.3 V
+
+* compressor of iup
+xu1 iup ig vup vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 50 nA, deep weak inversion
+xu2 vup iup vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunt
+xcu iup vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* compressor of iun
+xn1 iun ig vun vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xn2 vun iun vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcn iun vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* quiescent reference, same current density as the compressors at rest
+xq1 iq ig vq vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w/10 at iq = 5 nA
+xq2 vq iq vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shunt sinks every replica current
+xcq iq vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+cwu vup vss 10f
+cwn vun vss 10f
+cwq vq vss 30f
+.ends lcomp

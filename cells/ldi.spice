@@ -1,0 +1,45 @@
+* log-domain integrator with fvf buffer, three log-domain terms, mirror subtractor and state capacitor
+* the term "pl" adds +i (x_j - x_r) to the state, "mi" and "da" add -i (x_j - x_r)
+.subckt ldi vdd vss b ibuf ipl jpl rpl imi jmi rmi ida jda rda cap_w=100 cap_l=100
+
+* state capacitor
+xcs c vss sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l}
+
+* fvf buffer, b follows c at constant current
+xmf ibuf c b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, weak inversion at ibuf
+xms b ibuf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shunt, weak so that its gate clears b
+
+* start-up: when the follower starves its drain rises and charges c, off in normal operation
+xmk vdd ibuf c vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to lift 40 pF in tens of us
+xcc ibuf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ loop compensation, 0.2 pf
+
+* positive term
+xp1 ipl ipl b vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ 32 um2 for replica matching
+xp2 sn ipl jpl vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xp3 sp ipl rpl vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+
+* negative term
+xm1 imi imi b vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xm2 sp imi jmi vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xm3 sn imi rmi vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+
+* damping or second negative term
+xd1 ida ida b vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xd2 sp ida jda vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xd3 sn ida rda vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+
+* mirror subtractor, sp charges c and sn discharges it
+xsp1 sp sp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching at nA
+xsp2 c sp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1 sn sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn2 nd sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd1 nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd2 c nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads
+cwc c vss 20f
+cwb b vss 15f
+cwp sp vss 5f
+cwn sn vss 5f
+cwd nd vss 3f
+.ends ldi
