@@ -1,0 +1,116 @@
+"""Whole detector with the calibration logic: enable, calibrate, then slice a Manchester packet."""
+
+import os
+import sys
+
+import numpy as np
+
+from tb import ROOT, BenchError, environment, iref_amps, measure, run
+from measure import manchester
+
+# full scale: on level equal to the peak of the 1 kHz sine at 1% THD (linearity bench)
+FULL_SCALE_V = 0.025
+SEED = 1
+EN_RISE_S = 50e-6
+PACKET_START_S = 2.6e-3
+BIT_S = 1e-3
+EDGE_S = 20e-6
+DECISION_DELAY_S = 0.1e-3
+CLOCK_HZ = 32768.0
+LOGIC_CELLS = ROOT / "build" / "cal_ctrl.spice"
+KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def envelope_pwl(bits, on_volts, start=PACKET_START_S):
+    """Manchester OOK envelope: a 1 is on then off, a 0 is off then on."""
+    points = [(0.0, 0.0), (start, 0.0)]
+    level = 0.0
+    for index, bit in enumerate(bits):
+        halves = (on_volts, 0.0) if bit == "1" else (0.0, on_volts)
+        for half, value in enumerate(halves):
+            edge = start + (2 * index + half) * BIT_S / 2
+            if value != level:
+                points.append((edge, level))
+                points.append((edge + EDGE_S, value))
+                level = value
+    end = start + len(bits) * BIT_S
+    if level != 0.0:
+        points.append((end, level))
+        points.append((end + EDGE_S, 0.0))
+    return " ".join(f"{time:.7g} {value:.6g}" for time, value in points)
+
+
+def testbench(env, on_volts, bits, common_mode=0.5):
+    vdd = env["vdd"]
+    kit = os.path.expandvars(KIT_CELLS)
+    period = 1 / CLOCK_HZ
+    envelope = envelope_pwl(bits, on_volts)
+    return f"""
+.include {env['header']}
+.include {env['netlist']}
+.include {kit}
+.include {LOGIC_CELLS}
+.include {ROOT / 'cells' / 'bpf.spice'}
+.include {ROOT / 'cells' / 'avelog.spice'}
+vdd vdd 0 {vdd}
+iref vdd iref {iref_amps(env['temp']):.4e}
+
+* clock and enable through 1 kOhm with 20 ns edges
+vclk clks 0 pulse(0 {vdd} 0 20n 20n {period / 2 - 20e-9:.6e} {period:.6e})
+rclk clks clk 1k
+ven ens 0 pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + 20e-9} {vdd})
+ren ens en 1k
+vrst rsts 0 {vdd}
+rrst rsts rst_n 1k
+
+* envelope, differential about the common mode, 100 kOhm each leg
+venv env 0 pwl({envelope})
+bp sp 0 v = {common_mode} + v(env) / 2
+bn sn 0 v = {common_mode} - v(env) / 2
+rp sp inp 100k
+rn sn inn 100k
+
+xdut vdd 0 inp inn iref clk en rst_n data cal_done trim4 trim3 trim2 trim1 trim0 avelog
+cdata data 0 5f
+"""
+
+
+def main():
+    env = environment()
+    level_db = float(os.environ.get("SIGNOFF_LEVEL_DB", "nan"))
+    if not np.isfinite(level_db):
+        raise BenchError("SIGNOFF_LEVEL_DB is not set")
+    bits = manchester.sent_bits(SEED)
+    on_volts = FULL_SCALE_V * 10 ** (level_db / 20)
+    folder = env["folder"]
+    stop = PACKET_START_S + (len(bits) + 1) * BIT_S
+    waves = folder / "system.txt"
+    deck = f"""* system at {level_db} dB
+{testbench(env, on_volts, bits)}
+.control
+set num_threads=1
+tran 2u {stop:.6e} uic
+wrdata {waves} v(data) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
+.end
+"""
+    run(deck, "system", folder, timeout_s=3000)
+    data = np.loadtxt(waves)
+    time = data[:, 0]
+    done = data[:, 3] > env["vdd"] / 2
+    if not done.any():
+        raise BenchError("cal_done never rose")
+    done_at = time[np.argmax(done)]
+    code = sum(int(data[-1, 5 + 2 * bit] > env["vdd"] / 2) << (4 - bit) for bit in range(5))
+    print(f"cal_done_ms = {done_at * 1e3:.4g}")
+    print(f"trim_code = {code}")
+    figures = measure("manchester", waves, "--threshold", env["vdd"] / 2, "--start", PACKET_START_S,
+                      "--period", BIT_S, "--delay", DECISION_DELAY_S, "--bits", bits)
+    print(f"bit_errors = {figures['bit_errors']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        sys.exit(f"system: {error}")

@@ -1,0 +1,114 @@
+"""Shared pieces of the command benches: the filter testbench and ngspice runs."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+FILTER_CELLS = ["bias", "gm", "calsw", "lcomp", "ldi", "oex"]
+BIAS_PINS = ("ibuf1 ibuf2 ibuf3 ibuf4 ip3 im3 ip4 im4 id4 iq ig io3 io1 iof "
+             "icmp itdac iabs1 iabs2 irms1 irms2 irms3 irms4 ip1 ip2 im2 itp itn")
+BPF_BIAS = ("itp itn iq ig ibuf1 ibuf2 ibuf3 ibuf4 ip1 ip2 im2 ip3 im3 ip4 im4 id4 io3 io1 iof")
+STATES = ["xf.x1.c", "xf.x2.c", "xf.x3.c", "xf.x4.c"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return dict(
+            header=os.environ["SIGNOFF_HEADER"],
+            netlist=os.environ["SIGNOFF_NETLIST"],
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+        )
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run through signoff") from None
+
+
+def iref_amps(temp):
+    return 10e-9 * (temp + 273.15) / 300.15
+
+
+def filter_testbench(env, common_mode=0.5, input_line="vin inp inm dc 0 ac 1m", cal_level=0.0):
+    """Bias, calibration switch and filter, inputs through 100 kOhm, outputs into fixed voltages."""
+    vdd = env["vdd"]
+    return f"""
+.include {env['header']}
+.include {env['netlist']}
+.include {ROOT / 'cells' / 'bpf.spice'}
+vdd vdd 0 {vdd}
+iref vdd iref {iref_amps(env['temp']):.4e}
+ven en 0 {vdd}
+vcal cal 0 {cal_level}
+vcm inm 0 {common_mode}
+{input_line}
+rp inp gp 100k
+rn inm gn 100k
+xsw vdd 0 gp gn cal calsw
+xb vdd 0 iref en cal {BIAS_PINS} bias
+xf vdd 0 gp gn yp yn rp rn {BPF_BIAS} bpf
+* comparator and rms inputs sit near their diode voltages
+vyp vdd yp 0.7
+vyn vdd yn 0.7
+vrp vdd rp 0.8
+vrn vdd rn 0.8
+"""
+
+
+def run(deck_text, name, folder, timeout_s=1800):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
+                                cwd=folder, timeout=timeout_s)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text and "meas" not in text:
+        raise BenchError(f"ngspice failed on {deck}, see {log}")
+    return text
+
+
+def settle(env, body, name, stop_ms=20.0, start_volts=0.9):
+    """Run the filter from a state near rest and return a nodeset of the settled circuit.
+
+    The integrators leave the operating point ill-conditioned, so Newton finds
+    saturated solutions from a cold start. A transient that starts near rest
+    settles to the true one, and its node voltages seed the later analyses.
+    """
+    folder = env["folder"]
+    nodes = folder / f"{name}.nodes"
+    ics = " ".join(f"v({state})={start_volts}" for state in STATES)
+    deck = f"""* {name}: settle
+{body}
+.ic {ics}
+.control
+set num_threads=1
+tran 5u {stop_ms}m uic
+wrnodev {nodes}
+.endc
+.end
+"""
+    run(deck, name, folder)
+    if not nodes.exists():
+        raise BenchError(f"no node voltages from {name}")
+    lines = [line.replace(".ic", ".nodeset", 1) for line in nodes.read_text().splitlines()
+             if line.startswith(".ic")]
+    if not lines:
+        raise BenchError(f"empty node voltages from {name}")
+    nodeset = folder / f"{name}.nodeset"
+    nodeset.write_text("\n".join(lines) + "\n")
+    return nodeset
+
+
+def measure(module, *arguments):
+    result = subprocess.run([sys.executable, "-m", f"measure.{module}", *map(str, arguments)],
+                            capture_output=True, text=True, cwd=ROOT)
+    if result.returncode != 0:
+        raise BenchError(f"measure.{module} failed: {result.stderr.strip()}")
+    return dict(line.split(" = ") for line in result.stdout.strip().splitlines())

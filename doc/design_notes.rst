@@ -1,0 +1,75 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix now in the circuit.
+
+Integrator latched at a rail
+----------------------------
+
+Started with its capacitor discharged, row 1 settled with its capacitor near 0 V and never recovered.
+The buffer follower was cut off, so the log node no longer followed the capacitor and the loop through row 2 could not pull the state back.
+Each integrator now has a start-up device from vdd to the capacitor, gated by the follower's drain, which rises only when the follower starves.
+In the filter block run at typical the states then settle from 0 V, 0.9 V and 1.5 V alike.
+
+Follower in triode at the top of the state range
+------------------------------------------------
+
+With the shunt of the flipped voltage follower at W/L = 1/4 its gate sat 0.04 V above the log node, so the follower left saturation as soon as the state moved up.
+The quiescent log voltage was lowered from 0.46 V to about 0.38 V (a wide lower diode in the gate line) and the shunt made 0.42/8.
+
+Operating point of the filter
+-----------------------------
+
+Newton, with gmin and source stepping, finds saturated solutions of the four integrators from a cold start, and .nodeset on the states alone does not help.
+The AC benches therefore settle the filter in a 20 ms transient that starts near rest, write the node voltages with wrnodev, and start the operating point from them.
+
+Width ratios in the expanders
+-----------------------------
+
+Ratios drawn as W = 1 against W = 8 gave 16 nA of output offset, because the threshold of narrow nfet_01v8 differs from that of wide ones at these currents.
+Every ratio in the expanders, the bias and the rms path is now built from repeated identical units.
+The balancing current of the expanders uses the same unit as the expanders, so that drain-voltage effects track on both outputs.
+
+Source slope of nfet_01v8 in weak inversion
+--------------------------------------------
+
+With the body grounded, d ln(I)/dVs is about -0.85/U at 1 to 10 nA, not -1/U, and it drifts with the source voltage.
+Every exponential of the filter (compressors, terms, expanders) is therefore a source-coupled nfet_01v8 at a similar source voltage, so the slope enters all of them alike and sets only the time constants, which the capacitors absorb.
+
+Comparator node with low resistance
+-----------------------------------
+
+The output conductance of long nfets left the comparison node near 0.7 GOhm, and the trip point of the first stage alone gave about 4 nA of offset.
+Low-threshold cascodes on both mirrors raised the gain to 5.6 V/nA and the systematic offset to 0.06 nA (block run of cmp at typical).
+
+Current-starved output stage without a trip point
+-------------------------------------------------
+
+A current-starved inverter with equal limits on both sides had no defined trip point.
+The output stages are now class-A stages with one NMOS limit each.
+
+Trim DAC units running high
+---------------------------
+
+The DAC units sat at 1 V on the comparator pins against 0.38 V in their reference and ran 6% high.
+Cascodes gated from the bias pin, with a matching replica above the reference, brought the step to 0.499 nA (block run of cmp and tdac at typical).
+
+Rms converter latches and ripple
+--------------------------------
+
+The rms converter latched at the supply when its pair-3 follower ran out of range, and latched at zero with its source node near 0 V.
+A clamp on the state node and a reference that holds that source node near 0.4 V remove both states.
+A plain diode on that node moved 30 mV with the input and gave 18% ripple through the body effect, which a flipped voltage follower brought to 6.8%.
+PMOS switches in the charge path did not conduct at slow_cold and were replaced by NMOS switches.
+
+Bias pull-ups inverted
+----------------------
+
+The first bias cell pulled its PMOS roots to vdd while en was high, so every output was off.
+The pull-ups are now gated by en directly.
+
+Bench probing a top-level port through the instance
+---------------------------------------------------
+
+The first system run saved v(xdut.trim4), which does not exist because the trim outputs are top-level nodes, and the run was lost after its transient.
+The bench now saves v(trim4) to v(trim0).

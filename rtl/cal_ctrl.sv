@@ -1,0 +1,83 @@
+module cal_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic       cmpo,
+  output logic       cal,
+  output logic       eq,
+  output logic [4:0] trim,
+  output logic       cal_done,
+  output logic       data
+);
+
+  localparam int SETTLE_CYCLES = 16;
+  localparam int STEP_CYCLES = 6;
+
+  logic       gclk;
+  logic       async_reset_n;
+  logic [1:0] release_sync;
+  logic       reset_n;
+  logic       searching;
+  logic [3:0] count;
+  logic [4:0] trial;
+  logic [1:0] cmpo_sync;
+
+  // clock gate, closed once calibration is done
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK  (clk),
+    .GATE (!cal_done),
+    .GCLK (gclk)
+  );
+
+  // reset: asserted at once, released on the second clock edge
+  assign async_reset_n = rst_n & en;
+
+  always_ff @(posedge gclk or negedge async_reset_n)
+    if (!async_reset_n)
+      release_sync <= 2'b00;
+    else
+      release_sync <= {release_sync[0], 1'b1};
+
+  assign reset_n = release_sync[1];
+
+  // comparator synchroniser
+  always_ff @(posedge gclk or negedge reset_n)
+    if (!reset_n)
+      cmpo_sync <= 2'b00;
+    else
+      cmpo_sync <= {cmpo_sync[0], cmpo};
+
+  // settling, then one step per trial bit
+  always_ff @(posedge gclk or negedge reset_n)
+    if (!reset_n) begin
+      searching <= 1'b0;
+      count     <= '0;
+      trial     <= 5'b10000;
+      trim      <= 5'b10000;
+      eq        <= 1'b0;
+      cal_done  <= 1'b0;
+    end else if (!searching) begin
+      count <= count + 1'b1;
+      if (count == SETTLE_CYCLES - 1) begin
+        searching <= 1'b1;
+        count     <= '0;
+        eq        <= 1'b1;
+      end
+    end else if (!cal_done) begin
+      count <= count + 1'b1;
+      eq    <= 1'b0;
+      if (count == STEP_CYCLES - 1) begin
+        count <= '0;
+        trial <= trial >> 1;
+        trim  <= (trim & ~trial) | (cmpo_sync[1] ? trial : 5'b0) | (trial >> 1);
+        if (trial[0])
+          cal_done <= 1'b1;
+        else
+          eq <= 1'b1;
+      end
+    end
+
+  assign cal = reset_n & !cal_done;
+  assign data = cmpo & cal_done;
+
+endmodule

@@ -1,0 +1,165 @@
+`timescale 1ns / 1ps
+
+module cal_ctrl_tb;
+
+  localparam realtime PERIOD = 30517.578ns;
+  localparam int RELEASE_EDGE = 2;
+  localparam int SEARCH_EDGE = 18;
+  localparam int DONE_EDGE = 48;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       en;
+  logic       cmpo = 1'b0;
+  logic       cal, eq, cal_done, data;
+  logic [4:0] trim;
+  logic [9:0] outputs;
+
+  int         threshold = 0;
+  realtime    resolve_time = 20us;
+  int         failures = 0;
+  int         gated_edges = 0;
+
+  cal_ctrl dut (.*);
+
+  // icarus 13 reports every concatenation as unknown, so test a vector
+  assign outputs = {cal, eq, trim, cal_done, data};
+
+  always #(PERIOD / 2) clk = !clk;
+
+  // comparator model: wrong while equalised, right resolve_time after eq falls
+  always @(eq, trim, threshold)
+    if (eq)
+      cmpo = !(trim < threshold);
+    else
+      cmpo <= #(resolve_time) (trim < threshold);
+
+  always @(posedge dut.gclk)
+    gated_edges++;
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      failures++;
+      $display("FAIL %t threshold %0d: %s", $time, threshold, message);
+    end
+  endtask
+
+  task automatic check_reset_state(input string where);
+    check(!$isunknown(outputs), {where, ": unknown output"});
+    check(cal == 1'b0 && eq == 1'b0 && cal_done == 1'b0, {where, ": control outputs not cleared"});
+    check(trim == 5'b10000, {where, ": trim not at 10000"});
+    check(data == 1'b0, {where, ": data not held low"});
+  endtask
+
+  // expected trim during the step that tests bit 4 - step
+  function automatic logic [4:0] step_code(input int step, input int limit);
+    logic [4:0] code = 5'b10000;
+    for (int b = 4; b > 4 - step; b--) begin
+      if (!(code < limit))
+        code[b] = 1'b0;
+      code[b - 1] = 1'b1;
+    end
+    return code;
+  endfunction
+
+  function automatic logic [4:0] final_code(input int limit);
+    logic [4:0] code = step_code(4, limit);
+    if (!(code < limit))
+      code[0] = 1'b0;
+    return code;
+  endfunction
+
+  // raise en and rst_n, then follow every clock edge up to abort_edge
+  task automatic calibrate(input int abort_edge);
+    int step;
+    @(negedge clk);
+    #(PERIOD / 7);
+    rst_n = 1'b1;
+    en = 1'b1;
+
+    for (int n = 1; n <= DONE_EDGE + 12; n++) begin
+      @(posedge clk);
+      #1us;
+      if (n == DONE_EDGE)
+        gated_edges = 0;
+      if (n == abort_edge)
+        return;
+
+      check(!$isunknown(outputs), $sformatf("unknown output after edge %0d", n));
+      check(cal == (n >= RELEASE_EDGE && n < DONE_EDGE), $sformatf("cal wrong after edge %0d", n));
+      check(cal_done == (n >= DONE_EDGE), $sformatf("cal_done wrong after edge %0d", n));
+      check(eq == (n >= SEARCH_EDGE && n < DONE_EDGE && (n - SEARCH_EDGE) % 6 == 0),
+            $sformatf("eq wrong after edge %0d", n));
+      check(data == (cmpo && n >= DONE_EDGE), $sformatf("data wrong after edge %0d", n));
+
+      if (n < SEARCH_EDGE)
+        check(trim == 5'b10000, $sformatf("trim %b during settling", trim));
+      else if (n < DONE_EDGE) begin
+        step = (n - SEARCH_EDGE) / 6;
+        check(trim == step_code(step, threshold),
+              $sformatf("trim %b in step %0d, expected %b", trim, step, step_code(step, threshold)));
+      end else
+        check(trim == final_code(threshold), $sformatf("final trim %b, expected %b", trim, final_code(threshold)));
+    end
+
+    check(gated_edges == 0, $sformatf("%0d gated clock edges after done", gated_edges));
+  endtask
+
+  // drive the reset pins from unknown so that the reset sees an edge
+  initial begin
+    $timeformat(-6, 3, " us", 12);
+    #100ns;
+    rst_n = 1'b0;
+    en = 1'b0;
+    #1us;
+    check_reset_state("power-up with en low");
+
+    // every threshold at two comparator resolve times
+    for (int pass = 0; pass < 2; pass++) begin
+      resolve_time = pass == 0 ? 20us : 85us;
+      for (int limit = 0; limit <= 32; limit++) begin
+        threshold = limit;
+        calibrate(0);
+        en = 1'b0;
+        #100ns;
+        check_reset_state("en falling after done");
+        repeat (3) @(posedge clk);
+      end
+    end
+
+    // rst_n and en dropped during the search, then a full calibration
+    resolve_time = 20us;
+    threshold = 21;
+    calibrate(31);
+    rst_n = 1'b0;
+    #100ns;
+    check_reset_state("rst_n falling during search");
+    repeat (2) @(posedge clk);
+    calibrate(0);
+    check(trim == 5'd20, "code after rst_n restart");
+
+    en = 1'b0;
+    #100ns;
+    check_reset_state("en falling after restart");
+    calibrate(10);
+    en = 1'b0;
+    #100ns;
+    check_reset_state("en falling during settling");
+    repeat (2) @(posedge clk);
+    calibrate(0);
+    check(trim == 5'd20, "code after en restart");
+
+    // data follows cmpo only after done
+    threshold = 0;
+    #50us;
+    check(data == 1'b0, "data with cmpo low");
+    threshold = 32;
+    #100ns;
+    #(resolve_time);
+    check(cmpo == 1'b1 && data == 1'b1, "data with cmpo high");
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,59 @@
+# Avelog
+
+Avelog is the baseband detector of an on-off-keyed wake-up receiver on SKY130, built at transistor level.
+The differential envelope from the receiver's detector is converted to a class-A current by a source-degenerated PMOS pair and filtered by a fourth-order log-domain bandpass (50 Hz to 7 kHz, orthonormal ladder, four log-domain integrators on cap_mim_m3_1).
+A current comparator slices the Manchester data at 1 kbit/s, with a hysteresis that follows the rms of the filtered signal.
+At enable, the calibration logic shorts the detector inputs and trims the whole path with a 5-step successive-approximation search, then stops its clock.
+The time constants are ratios of PTAT bias currents to MIM capacitors, so the corners hold over temperature without tuning.
+
+```
+inp --+ calsw +----+ iup,iun +-------+ vup,vun +---------------------+ b1,b3 +-----+ iyp,iyn +-----------+ cmpo +----------+--> data
+      +-------| gm |-------->| lcomp |-------->| ldi1 ldi2 ldi3 ldi4 |------>| oex |-------->| cmp  tdac |----->| cal_ctrl |--> cal_done
+inn --+       +----+         +-------+         +---------------------+       +-----+         +-----------+      +----------+--> trim[4:0]
+                                                         ^ boost while cal       | irp,irn        ^ ihys            | cal, eq, trim
+iref --> bias ---------------------------------------------+                    +------+  +-----+  |                 |
+                                                                                 | absv |->| rms |--+                 |
+clk, en, rst_n --> cal_ctrl                                                      +------+  +-----+                    |
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and names the `signoff sim` run that made it.
+The rows are the specification's limits.
+Rows not yet met, and benches not yet built, are listed in signoff/pending, which CI prints.
+
+| Row | Limit | typical | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| passband_low | 40 to 65 Hz | 57.7 Hz | 2.6 kHz (missed) | 71.9 Hz (missed) | `signoff sim signoff/avelog.toml passband --corner C` |
+| passband_high | 5.5 to 9 kHz | 7.99 kHz | 175 kHz (missed) | 9.66 kHz (missed) | same |
+| supply_current | at most 2 uA | 4.39 uA (missed) | | | `signoff sim signoff/avelog.toml supply --corner typical` |
+| detection_typical | 0 bit errors | SYSTEM_RESULT | | | `signoff sim signoff/avelog.toml system --corner typical --at level_db=0,-20` |
+
+The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode and the figures agree within 0.1 Hz at typical.
+The linearity, calibration, startup and stability benches, the behavioural model and the logic benches are not built yet.
+
+## Tools
+
+The project needs ngspice, Yosys (with read_slang), the sky130A PDK under PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the sign-off command installed on the design machines.
+`signoff run signoff/avelog.toml` judges every row of the specification at typical, slow_cold and fast_hot.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | synthesises the calibration logic and runs the whole circuit at typical, at full scale and 20 dB below, printing its figures |
+| `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole and prints signoff/pending |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit per block; bpf.spice and avelog.spice are interconnect only |
+| rtl/ | cal_ctrl.sv, the calibration logic |
+| scripts/ | synthesis script and the generator of build/cal_ctrl.spice |
+| benches/ | signoff command benches and block decks |
+| measure/ | corners, THD, dynamic range and Manchester bit errors |
+| model/ | derivation of the orthonormal realisation and its bias currents |
+| signoff/ | configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
