@@ -10,8 +10,8 @@ COMMON_MODES = (0.3, 0.5, 0.7)
 def corners(env, common_mode):
     folder = env["folder"]
     tag = f"cm{int(common_mode * 1000)}"
+    nodeset = settle(env, lambda cal: filter_testbench(env, common_mode, cal=cal), f"settle_{tag}")
     body = filter_testbench(env, common_mode)
-    nodeset = settle(env, body, f"settle_{tag}")
     response = folder / f"ac_{tag}.txt"
     deck = f"""* passband at {common_mode} V common mode
 {body}

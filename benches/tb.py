@@ -35,7 +35,7 @@ def iref_amps(temp):
     return 10e-9 * (temp + 273.15) / 300.15
 
 
-def filter_testbench(env, common_mode=0.5, input_line="vin inp inm dc 0 ac 1m", cal_level=0.0):
+def filter_testbench(env, common_mode=0.5, input_line="vin inp inm dc 0 ac 1m", cal="0"):
     """Bias, calibration switch and filter, inputs through 100 kOhm, outputs into fixed voltages."""
     vdd = env["vdd"]
     return f"""
@@ -45,7 +45,7 @@ def filter_testbench(env, common_mode=0.5, input_line="vin inp inm dc 0 ac 1m", 
 vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
 ven en 0 {vdd}
-vcal cal 0 {cal_level}
+vcal cal 0 {cal}
 vcm inm 0 {common_mode}
 {input_line}
 rp inp gp 100k
@@ -74,18 +74,21 @@ def run(deck_text, name, folder, timeout_s=1800):
     return text
 
 
-def settle(env, body, name, stop_ms=20.0, start_volts=0.9):
+def settle(env, make_body, name, stop_ms=20.0, start_volts=0.9):
     """Run the filter from a state near rest and return a nodeset of the settled circuit.
 
     The integrators leave the operating point ill-conditioned, so Newton finds
     saturated solutions from a cold start. A transient that starts near rest
     settles to the true one, and its node voltages seed the later analyses.
+    The first half runs with the calibration boost, as the detector does after
+    enable, so that the 50 Hz pair recovers from the start in a few ms.
     """
     folder = env["folder"]
     nodes = folder / f"{name}.nodes"
     ics = " ".join(f"v({state})={start_volts}" for state in STATES)
+    boost = f"pwl(0 {env['vdd']} {stop_ms / 2}m {env['vdd']} {stop_ms / 2 + 0.01}m 0)"
     deck = f"""* {name}: settle
-{body}
+{make_body(boost)}
 .ic {ics}
 .control
 set num_threads=1

@@ -73,3 +73,10 @@ Bench probing a top-level port through the instance
 
 The first system run saved v(xdut.trim4), which does not exist because the trim outputs are top-level nodes, and the run was lost after its transient.
 The bench now saves v(trim4) to v(trim0).
+
+Passband at slow_cold after a cold settle
+-----------------------------------------
+
+The first passband run at slow_cold gave corners of 2.6 kHz and 175 kHz, because the settling transient started the states 0.9 V from a rest point that lies elsewhere at 1.62 V and 0 C.
+The 50 Hz pair then recovered at no more than a12 (174 per second in the scaled states), far slower than the 20 ms of the run.
+The settling transient now runs its first half with the calibration boost, as the detector does after enable, and the capacitors were scaled so that typical sits near the middle of both windows (50.9 Hz and 7.13 kHz).

@@ -24,12 +24,12 @@ Rows not yet met, and benches not yet built, are listed in signoff/pending, whic
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| passband_low | 40 to 65 Hz | 57.7 Hz | 2.6 kHz (missed) | 71.9 Hz (missed) | `signoff sim signoff/avelog.toml passband --corner C` |
-| passband_high | 5.5 to 9 kHz | 7.99 kHz | 175 kHz (missed) | 9.66 kHz (missed) | same |
+| passband_low | 40 to 65 Hz | 50.9 Hz | 41.0 Hz | 63.3 Hz | `signoff sim signoff/avelog.toml passband --corner C` |
+| passband_high | 5.5 to 9 kHz | 7.13 kHz | 5.79 kHz | 8.61 kHz | same |
 | supply_current | at most 2 uA | 4.39 uA (missed) | | | `signoff sim signoff/avelog.toml supply --corner typical` |
 | detection_typical | 0 bit errors | SYSTEM_RESULT | | | `signoff sim signoff/avelog.toml system --corner typical --at level_db=0,-20` |
 
-The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode and the figures agree within 0.1 Hz at typical.
+The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode and the three agree within 0.01 Hz at every corner.
 The linearity, calibration, startup and stability benches, the behavioural model and the logic benches are not built yet.
 
 ## Tools
