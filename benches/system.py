@@ -100,7 +100,11 @@ wrdata {waves} v(data) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
     done = data[:, 3] > env["vdd"] / 2
     if not done.any():
         raise BenchError("cal_done never rose")
-    done_at = time[np.argmax(done)]
+    after_enable = time > EN_RISE_S
+    rising = np.nonzero(after_enable[1:] & done[1:] & ~done[:-1])[0]
+    if not len(rising):
+        raise BenchError("cal_done never rose after enable")
+    done_at = time[rising[0] + 1] - EN_RISE_S
     code = sum(int(data[-1, 5 + 2 * bit] > env["vdd"] / 2) << (4 - bit) for bit in range(5))
     print(f"cal_done_ms = {done_at * 1e3:.4g}")
     print(f"trim_code = {code}")

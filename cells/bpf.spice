@@ -7,8 +7,8 @@ xgm vdd vss gp gn itp itn iup iun gm
 xlc vdd vss iup iun vup vun vq iq ig lcomp
 
 * rows: state, buffer bias, positive term, negative term, damping
-x1 vdd vss b1 ibuf1 ip1 b2 vq vss vq vq vss vq vq ldi cap_w=147.4 cap_l=147.4
-x2 vdd vss b2 ibuf2 ip2 b3 vq im2 b1 vq vss vq vq ldi cap_w=150.4 cap_l=150.4
+x1 vdd vss b1 ibuf1 ip1 b2 vq vss vq vq vss vq vq ldi cap_w=149.6 cap_l=149.6
+x2 vdd vss b2 ibuf2 ip2 b3 vq im2 b1 vq vss vq vq ldi cap_w=152.6 cap_l=152.6
 x3 vdd vss b3 ibuf3 ip3 b4 vq im3 b2 vq vss vq vq ldi cap_w=57.3 cap_l=57.3
 x4 vdd vss b4 ibuf4 ip4 vup vun im4 b3 vq id4 b4 vq ldi cap_w=42.8 cap_l=42.8
 
