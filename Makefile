@@ -27,7 +27,7 @@ test: logic pytest signoff
 
 logic: build/cal_ctrl.spice
 
-# abc hangs on its temporary files when TMPDIR is unset and TERM is missing
+# abc can hang without TMPDIR where TERM is unset
 build/cal_ctrl.json: rtl/cal_ctrl.sv scripts/synth_cal_ctrl.tcl
 	mkdir -p build
 	TMPDIR=/tmp $(YOSYS) -q -l build/cal_ctrl_synth.log -c scripts/synth_cal_ctrl.tcl

@@ -50,9 +50,10 @@ vcm inm 0 {common_mode}
 {input_line}
 rp inp gp 100k
 rn inm gn 100k
-xsw vdd 0 gp gn cal calsw
+vdone done 0 {vdd}
+xsw vdd 0 gp gn cal done preset presetb calsw
 xb vdd 0 iref en cal {BIAS_PINS} bias
-xf vdd 0 gp gn yp yn rp rn {BPF_BIAS} bpf
+xf vdd 0 gp gn yp yn rp rn preset presetb {BPF_BIAS} bpf
 * comparator and rms inputs sit near their diode voltages
 vyp vdd yp 0.7
 vyn vdd yn 0.7

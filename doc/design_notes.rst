@@ -80,3 +80,31 @@ Passband at slow_cold after a cold settle
 The first passband run at slow_cold gave corners of 2.6 kHz and 175 kHz, because the settling transient started the states 0.9 V from a rest point that lies elsewhere at 1.62 V and 0 C.
 The 50 Hz pair then recovered at no more than a12 (174 per second in the scaled states), far slower than the 20 ms of the run.
 The settling transient now runs its first half with the calibration boost, as the detector does after enable, and the capacitors were scaled so that typical sits near the middle of both windows (50.9 Hz and 7.13 kHz).
+
+Flip-flops miscount in ngspice
+------------------------------
+
+The synthesised cal_ctrl passes in Icarus, on the RTL and on the gate-level netlist, but as transistors it ended the search after 35 cycles with a wrong code.
+The kit's cell netlists carry no parasitics, and at the default tolerances ngspice steps across a clock edge in one 8 ns step, in which the flip-flops also see their new D inputs.
+Wire loads of 2 fF on every net of the generated netlist were not enough (the search then ran but cal_done never rose).
+The whole-circuit benches therefore run with gear integration at reltol 1e-5 until 1.8 ms, after the clock gate has closed, and at the default tolerances after that.
+The logic smoke bench at these settings gives the right sequence, cal_done 1.441 ms after en and the expected code.
+
+Bias roots slow to start
+------------------------
+
+Each PMOS root gate holds a few pF of mirror gates, and its own 2.5 nA took more than a millisecond to pull it from vdd to its operating point after en rose, so the integrators started late and far from rest.
+Each root now has a start-up pfet that pulls its gate down until two copies of the root current hold a sense node high against one reference unit.
+
+Integrator states far from rest after enable
+--------------------------------------------
+
+From discharged capacitors the states started at modulations of thousands, and the search ran on a filter output 40 to 140 nA from rest.
+Three measures were added: a floor device that sources into b once it falls about 0.1 V below vq, a preset that ties b to vq and opens the shunt from enable to the release of the logic's reset, and the root start-up above.
+The preset lasts only two clock cycles, so the bias and gate line are barely up when it ends.
+Row 2 still saturates with its capacitor near vdd during the calibration boost and recovers only after the boost ends, so the trim search does not yet see the filter at rest.
+
+Leakage of an upper clamp
+-------------------------
+
+A low-threshold pfet that pulled the state capacitor down when the follower left its range leaked at fast_hot and moved the lower corner to 69.7 Hz. It was removed.

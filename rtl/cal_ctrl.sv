@@ -22,14 +22,14 @@ module cal_ctrl (
   logic [4:0] trial;
   logic [1:0] cmpo_sync;
 
-  // clock gate, closed once calibration is done
+  // clock gate
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
     .CLK  (clk),
     .GATE (!cal_done),
     .GCLK (gclk)
   );
 
-  // reset: asserted at once, released on the second clock edge
+  // reset synchroniser
   assign async_reset_n = rst_n & en;
 
   always_ff @(posedge gclk or negedge async_reset_n)
@@ -47,7 +47,9 @@ module cal_ctrl (
     else
       cmpo_sync <= {cmpo_sync[0], cmpo};
 
-  // settling, then one step per trial bit
+  // settling and search
+  // The decision at the end of cycle 5 uses cmpo as sampled at the end of
+  // cycle 3, so the comparator has cycles 1 to 3 after eq to resolve.
   always_ff @(posedge gclk or negedge reset_n)
     if (!reset_n) begin
       searching <= 1'b0;

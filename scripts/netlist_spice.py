@@ -124,6 +124,8 @@ def main():
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", default="cal_ctrl")
     parser.add_argument("--cells", help="kit SPICE library with the cell subcircuits")
+    parser.add_argument("--wire-load-ff", type=float, default=2.0,
+                        help="estimated wire load on every net, in fF (0 for none)")
     arguments = parser.parse_args()
 
     cells = arguments.cells or os.path.join(
@@ -145,6 +147,13 @@ def main():
         " ".join([".subckt", arguments.top, "vdd", "vss"] + ports),
     ]
     text += lines
+
+    # the kit's cell netlists carry no parasitics, and without a load on each net
+    # the flip-flops race in ngspice at its default tolerances
+    if arguments.wire_load_ff > 0:
+        nets = sorted({node for line in lines for node in line.split()[1:-1]} - {"vdd", "vss"})
+        text += ["", "* estimated wire loads"]
+        text += [f"cw_{net} {net} vss {arguments.wire_load_ff:g}f" for net in nets]
     text += [".ends", ""]
     with open(arguments.output, "w") as handle:
         handle.write("\n".join(text))
