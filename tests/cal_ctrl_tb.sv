@@ -19,6 +19,7 @@ module cal_ctrl_tb;
   realtime    resolve_time = 20us;
   int         failures = 0;
   int         gated_edges = 0;
+  int         unknown_outputs = 0;
 
   cal_ctrl dut (.*);
 
@@ -45,6 +46,8 @@ module cal_ctrl_tb;
   endtask
 
   task automatic check_reset_state(input string where);
+    if ($isunknown(outputs))
+      unknown_outputs++;
     check(!$isunknown(outputs), {where, ": unknown output"});
     check(cal == 1'b0 && eq == 1'b0 && cal_done == 1'b0, {where, ": control outputs not cleared"});
     check(trim == 5'b10000, {where, ": trim not at 10000"});
@@ -159,6 +162,7 @@ module cal_ctrl_tb;
     check(cmpo == 1'b1 && data == 1'b1, "data with cmpo high");
 
     $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
 
