@@ -22,17 +22,17 @@ A second reading of the plan added R1 to R4. The last column names the run that 
      - The 50 Hz pole pair still holds tens of nA at the comparator when cal_done rises.
      - blocking
      - Rows 1 and 2 draw their coupling currents from one root that is 32 times larger while cal is high.
-     - The system bench starts with the state capacitors discharged. The startup bench is not built yet.
+     - The system bench starts with the state capacitors discharged. The startup bench reports every bias branch and state, and is missed (row 2 saturates during the boost).
    * - DR3
      - A plain 5-step search leaves up to a whole step of residual, and a comparator parked at a rail decides late.
      - blocking
      - 0.25 nA half step while cal is high, equalise at the start of each 6-cycle step.
-     - Block run of cmp (resolve time 6.7 to 10.2 us after eq at 0.25 nA). The calibration bench is not built yet.
+     - Block run of cmp (resolve time 6.7 to 10.2 us after eq at 0.25 nA). The calibration bench is written but not yet in the sign-off.
    * - DR4
      - Offsets of row 2 reach the output at 1 to 2 nA sigma and lie outside a comparator-only trim.
      - blocking
      - calsw shorts the gm inputs while cal is high, so the search trims the whole path.
-     - System bench (trim_code). The calibration bench is not built yet.
+     - System bench (trim_code). The calibration bench is written but not yet in the sign-off.
    * - DR5
      - The first preamble bit at -20 dB is lost to offsets beyond -0.6 nA.
      - serious
@@ -42,12 +42,12 @@ A second reading of the plan added R1 to R4. The last column names the run that 
      - A calibration bench without the output stage passes offsets that the trimmed path still carries.
      - serious
      - calsw has one function and the calibration bench holds the whole chain.
-     - Not covered yet (calibration bench missing).
+     - Not covered yet (the calibration bench, which holds the whole chain, is not yet in the sign-off).
    * - DR7
      - The expanders did not fit their budget, and the rms floor fell below the smallest current.
      - serious
      - One balanced expander pair with a fixed balancing current and a half-scale copy.
-     - Supply bench (missed, see the README). The rms floor at fast_hot is not run yet.
+     - Supply bench (missed). The rms floor at fast_hot is not run yet.
    * - DR8
      - The system run was too long for the CI budget.
      - serious
@@ -77,4 +77,4 @@ A second reading of the plan added R1 to R4. The last column names the run that 
      - At 0.7 V input common mode and 1.62 V a standard PMOS pair has no headroom for its tail.
      - serious
      - Input pair of pfet_01v8_lvt, tails as separate bias outputs so the degeneration carries no DC.
-     - The passband bench runs at 0.3, 0.5 and 0.7 V common mode at every corner. Linearity at both ends is not built yet.
+     - The passband bench runs at 0.3, 0.5 and 0.7 V common mode at every corner and is met at all nine. Linearity at both ends is not run yet.

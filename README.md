@@ -18,19 +18,27 @@ clk, en, rst_n --> cal_ctrl                                                     
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the `signoff sim` run that made it.
-The rows are the specification's limits.
+Every figure below is from the schematic (no block is drawn yet) and comes from `signoff sim signoff/avelog.toml BENCH --corner CORNER`, the bench and corner given in the table.
+The limits are the specification's.
 Rows not yet met, and benches not yet built, are listed in signoff/pending, which CI prints.
 
-| Row | Limit | typical | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| passband_low | 40 to 65 Hz | 50.9 Hz | 41.0 Hz | 63.3 Hz | `signoff sim signoff/avelog.toml passband --corner C` |
-| passband_high | 5.5 to 9 kHz | 7.13 kHz | 5.79 kHz | 8.61 kHz | same |
-| supply_current | at most 2 uA | 4.39 uA (missed) | | | `signoff sim signoff/avelog.toml supply --corner typical` |
-| detection_typical | 0 bit errors | SYSTEM_RESULT | | | `signoff sim signoff/avelog.toml system --corner typical --at level_db=0,-20` |
+| Row (bench) | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| passband_low (passband) | 40 to 65 Hz | 51.8 Hz | 42.0 Hz | 63.9 Hz |
+| passband_high (passband) | 5.5 to 9 kHz | 7.10 kHz | 5.73 kHz | 8.67 kHz |
+| thd_half_scale (linearity) | at most -46 dB | -48.2 dB | -48.1 dB | -52.6 dB |
+| dynamic_range (linearity) | at least 46 dB | 39.9 dB (missed) | 37.9 dB (missed) | 42.0 dB (missed) |
+| stability, least phase margin (stability) | at least 45 deg | 46.1 deg | 38.1 deg (missed) | 41.8 deg (missed) |
+| startup (startup) | at most 500 us | 2903 us (missed) | 2916 us (missed) | no figure |
+| logic_bench, logic_reset (logic, Icarus) | 0 | 0 and 0 | | |
+| supply_current (supply) | at most 2 uA | SUPPLY_RESULT | | |
+| detection_typical (system, level_db 0 and -20) | 0 bit errors | SYSTEM_RESULT | | |
 
-The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode and the three agree within 0.01 Hz at every corner.
-The linearity, calibration, startup and stability benches, the behavioural model and the logic benches are not built yet.
+The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode, and the three agree within 0.01 Hz.
+Full scale (1% THD at 1 kHz) is 43 mV peak differential at typical, and the input-referred noise from 50 Hz to 7 kHz is 305 uV rms, mostly from the bias roots and the gate line of the compressors.
+The stability margins are those of the two absolute-value loops; every other loop has at least 50 deg at every corner.
+The startup figures at slow_cold and typical were taken before the root start-up devices were added, and fast_hot gave no figure because the logic ran at default integration then.
+The calibration bench (benches/calibration.py), the behavioural model and the OpenROAD flow of the logic are not in the sign-off yet.
 
 ## Tools
 
