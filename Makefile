@@ -13,7 +13,7 @@ all: logic system
 
 # whole circuit at typical, full scale and 20 dB below
 system: logic
-	$(SIGNOFF) sim signoff/avelog.toml system --corner typical --at level_db=0,-20
+	$(SIGNOFF) sim benches/whole.toml system --corner typical --at level_db=0,-20
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -108,3 +108,11 @@ Leakage of an upper clamp
 -------------------------
 
 A low-threshold pfet that pulled the state capacitor down when the follower left its range leaked at fast_hot and moved the lower corner to 69.7 Hz. It was removed.
+
+Whole-circuit runs too slow with the logic as transistors
+---------------------------------------------------------
+
+The system bench at default integration took about 25 CPU minutes for its 28.6 ms at typical, with 40,705 time points saved, and the search was wrong there (see the flip-flop note).
+With gear integration at reltol 1e-5 until 1.8 ms, the only setting at which the search runs right, a system run at typical had not passed 1.8 ms after 19 CPU minutes, and slow_cold ran at the same pace.
+The system, supply, startup and calibration benches are therefore written but not yet in the sign-off configuration, and their rows stand in the pending list.
+A slow_cold system run has not yet been timed to its end.

@@ -18,27 +18,29 @@ clk, en, rst_n --> cal_ctrl                                                     
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from `signoff sim signoff/avelog.toml BENCH --corner CORNER`, the bench and corner given in the table.
+The figures below come from one run of `signoff run signoff/avelog.toml` and are all from the schematic (no block is drawn yet).
 The limits are the specification's.
-Rows not yet met, and benches not yet built, are listed in signoff/pending, which CI prints.
+Rows not yet met, and benches not yet in the configuration, are listed in signoff/pending, which CI prints.
 
 | Row (bench) | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | passband_low (passband) | 40 to 65 Hz | 51.8 Hz | 42.0 Hz | 63.9 Hz |
 | passband_high (passband) | 5.5 to 9 kHz | 7.10 kHz | 5.73 kHz | 8.67 kHz |
-| thd_half_scale (linearity) | at most -46 dB | -48.2 dB | -48.1 dB | -52.6 dB |
-| dynamic_range (linearity) | at least 46 dB | 39.9 dB (missed) | 37.9 dB (missed) | 42.0 dB (missed) |
-| stability, least phase margin (stability) | at least 45 deg | 46.1 deg | 38.1 deg (missed) | 41.8 deg (missed) |
-| startup (startup) | at most 500 us | 2903 us (missed) | 2916 us (missed) | no figure |
+| thd_half_scale (linearity) | at most -46 dB | -48.2 dB | -47.9 dB | -51.9 dB |
+| dynamic_range (linearity) | at least 46 dB | 39.9 dB (missed) | 37.8 dB (missed) | 41.9 dB (missed) |
+| stability, least phase margin (stability) | at least 45 deg | 46.1 deg | 38.3 deg (missed) | 39.4 deg (missed) |
 | logic_bench, logic_reset (logic, Icarus) | 0 | 0 and 0 | | |
-| supply_current (supply) | at most 2 uA | SUPPLY_RESULT | | |
-| detection_typical (system, level_db 0 and -20) | 0 bit errors | SYSTEM_RESULT | | |
+| flow_setup_slack, flow_hold_slack (flow) | at least 0 ns | 30510 ns, 0.147 ns | | |
+| flow_violations (flow) | 0 | 0 | | |
 
 The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode, and the three agree within 0.01 Hz.
-Full scale (1% THD at 1 kHz) is 43 mV peak differential at typical, and the input-referred noise from 50 Hz to 7 kHz is 305 uV rms, mostly from the bias roots and the gate line of the compressors.
-The stability margins are those of the two absolute-value loops; every other loop has at least 50 deg at every corner.
-The startup figures at slow_cold and typical were taken before the root start-up devices were added, and fast_hot gave no figure because the logic ran at default integration then.
-The calibration bench (benches/calibration.py), the behavioural model and the OpenROAD flow of the logic are not in the sign-off yet.
+Full scale (1% THD at 1 kHz) is 43 mV peak differential at typical, and the input-referred noise from 50 Hz to 7 kHz is about 300 uV rms, mostly from the bias roots and the gate line of the compressors.
+The stability margins that miss are those of the two absolute-value loops, and every other loop has at least 49 deg at every corner.
+
+The whole-circuit benches (system, supply, startup, calibration) are written but not in the configuration.
+The logic as transistors counts right in ngspice only with gear integration at reltol 1e-5, and at that setting a whole-circuit run had not passed 1.8 ms after 19 CPU minutes.
+Their last runs, made with `signoff sim` at typical and default integration (with a wrong trim search), gave 10 and 24 bit errors at 0 and -20 dB, 4.06 uA of supply current and 2903 us of start-up.
+The behavioural model is not built yet.
 
 ## Tools
 
@@ -50,7 +52,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the calibration logic and runs the whole circuit at typical, at full scale and 20 dB below, printing its figures |
+| `make` | synthesises the calibration logic and runs the whole circuit at typical, at full scale and 20 dB below, printing its figures (benches/whole.toml; at the integration settings the logic needs this takes hours) |
 | `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole and prints signoff/pending |
 
 ## Layout of the repository
@@ -60,7 +62,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | cells/ | one hand-written SPICE subcircuit per block; bpf.spice and avelog.spice are interconnect only |
 | rtl/ | cal_ctrl.sv, the calibration logic |
 | scripts/ | synthesis script and the generator of build/cal_ctrl.spice |
-| benches/ | signoff command benches and block decks |
+| benches/ | signoff command benches, block decks, and whole.toml for the whole-circuit benches not yet in the sign-off |
 | measure/ | corners, THD, dynamic range and Manchester bit errors |
 | model/ | derivation of the orthonormal realisation and its bias currents |
 | signoff/ | configuration, the locked limits and the pending list |
