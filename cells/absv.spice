@@ -21,7 +21,7 @@ xs1 s1 s1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xm4 ib2 x s2 vss sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.6 ps=50.6
 xs2 s2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, lifts ib2 to give m4 drain room
 xmb pb ib s2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcf ib2 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ follower loop compensation
+xcf ib2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ follower loop compensation, 0.5 pf against the pole at s2
 
 * ib returned to x
 xpb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -116,3 +116,9 @@ The system bench at default integration took about 25 CPU minutes for its 28.6 m
 With gear integration at reltol 1e-5 until 1.8 ms, the only setting at which the search runs right, a system run at typical had not passed 1.8 ms after 19 CPU minutes, and slow_cold ran at the same pace.
 The system, supply, startup and calibration benches are therefore written but not yet in the sign-off configuration, and their rows stand in the pending list.
 A slow_cold system run has not yet been timed to its end.
+
+Absolute-value loops short of phase margin
+------------------------------------------
+
+The two loops of absv that pass through s2 had 38.3 deg at slow_cold and 39.4 deg at fast_hot with 0.13 pF of compensation, because the pole at s2 (the 25 um follower at about 2.5 nA) sat near their crossover.
+The compensation capacitor is now 0.5 pF, which gives 51.6, 49.2 and 47.1 deg at typical, slow_cold and fast_hot, with crossover near 25 kHz at typical.

@@ -28,14 +28,14 @@ Rows not yet met, and benches not yet in the configuration, are listed in signof
 | passband_high (passband) | 5.5 to 9 kHz | 7.10 kHz | 5.73 kHz | 8.67 kHz |
 | thd_half_scale (linearity) | at most -46 dB | -48.2 dB | -47.9 dB | -51.9 dB |
 | dynamic_range (linearity) | at least 46 dB | 39.9 dB (missed) | 37.8 dB (missed) | 41.9 dB (missed) |
-| stability, least phase margin (stability) | at least 45 deg | 46.1 deg | 38.3 deg (missed) | 39.4 deg (missed) |
+| stability, least phase margin (stability) | at least 45 deg | 51.6 deg | 49.2 deg | 47.1 deg |
 | logic_bench, logic_reset (logic, Icarus) | 0 | 0 and 0 | | |
 | flow_setup_slack, flow_hold_slack (flow) | at least 0 ns | 30510 ns, 0.147 ns | | |
 | flow_violations (flow) | 0 | 0 | | |
 
 The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode, and the three agree within 0.01 Hz.
 Full scale (1% THD at 1 kHz) is 43 mV peak differential at typical, and the input-referred noise from 50 Hz to 7 kHz is about 300 uV rms, mostly from the bias roots and the gate line of the compressors.
-The stability margins that miss are those of the two absolute-value loops, and every other loop has at least 49 deg at every corner.
+The least margins are those of the two absolute-value loops, which cross unity gain near 25 kHz at typical. The stability figures come from `signoff sim signoff/avelog.toml stability` at each corner after the absolute-value compensation was raised to 0.5 pF.
 
 The whole-circuit benches (system, supply, startup, calibration) are written but not in the configuration.
 The logic as transistors counts right in ngspice only with gear integration at reltol 1e-5, and at that setting a whole-circuit run had not passed 1.8 ms after 19 CPU minutes.
