@@ -44,7 +44,7 @@ The behavioural model is not built yet.
 
 ## Tools
 
-The project needs ngspice, Yosys (with read_slang), the sky130A PDK under PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the sign-off command installed on the design machines.
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with its flow scripts under FLOW_HOME, the sky130A PDK under PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the sign-off command installed on the design machines.
 `signoff run signoff/avelog.toml` judges every row of the specification at typical, slow_cold and fast_hot.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
