@@ -40,9 +40,6 @@ Cdone cal_done 0 {load}
 Cdata data 0 {load}
 
 .save v(en) v(cal) v(eq) v(cal_done) v(data) v(code) i(Vdd)
-* The kit cells carry no parasitics. With trapezoidal integration or a looser
-* reltol, ngspice steps over flip-flop transitions and the count goes wrong.
-.options method=gear reltol=1e-5 trtol=1
 .tran 1u 2m
 
 .control

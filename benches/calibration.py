@@ -18,7 +18,6 @@ DAC_STEP_NA = 0.5
 
 # trim search ends near 1.52 ms, the boost ends with it
 RAMP_START_S = 2.2e-3
-LOGIC_SETTLED_S = 1.8e-3
 # test current at iyp: down to -span, up to +span, back to -span
 LEAD_S = 20e-6
 RAMP_S = 1e-3
@@ -50,9 +49,8 @@ def testbench(env, reset_volts, times, currents):
 .include {kit}
 .include {LOGIC_CELLS}
 .include {ROOT / 'cells' / 'bpf.spice'}
-* klu halves the transient time of the whole chain; the kit cells carry no parasitics,
-* so the logic needs tight gear integration until its clock gate closes
-.options klu method=gear reltol=1e-5 trtol=1
+* klu halves the transient time of the whole chain
+.options klu
 
 vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
@@ -126,11 +124,8 @@ def calibrate(env, nodes):
 .control
 set num_threads=1
 save v(en) v(cal_done) v(cmpo) {' '.join(f'v({bit})' for bit in TRIM)}
-stop when time > {LOGIC_SETTLED_S:.9g}
 stop when time > {RAMP_START_S:.9g}
 tran {STEP_S} {stop:.9g} uic
-option reltol=1e-3 trtol=7
-resume
 wrnodev {nodes}
 delete all
 resume
@@ -166,7 +161,6 @@ def untrimmed(env, nodes, centre_na):
 .control
 set num_threads=1
 save v(cmpo) i(vfyp) i(vfyn)
-option reltol=1e-3 trtol=7
 tran {STEP_S} {stop:.9g} uic
 meas tran filter_p avg i(vfyp) from={REST_S / 2:.9g} to={REST_S:.9g}
 meas tran filter_n avg i(vfyn) from={REST_S / 2:.9g} to={REST_S:.9g}

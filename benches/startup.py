@@ -110,17 +110,12 @@ def main():
     waves = folder / "startup.txt"
     deck = f"""* start-up from a supply ramp
 {testbench(env)}
-* the kit cells carry no parasitics, so the logic needs tight gear integration until its clock gate closes
-.options method=gear reltol=1e-5 trtol=1
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {' '.join(nodes + devices)}
-stop when time > 1.8m
 tran {STEP_S} {STOP_S} uic
-option reltol=1e-3 trtol=7
-resume
 wrdata {waves} {' '.join(nodes + devices)}
 .endc
 .end

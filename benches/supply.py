@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from tb import BenchError, environment, run
-from system import LOGIC_SETTLED_S, testbench
+from system import testbench
 
 SETTLED_S = 3e-3
 WINDOW_S = 2e-3
@@ -18,13 +18,9 @@ def main():
     stop = SETTLED_S + WINDOW_S
     deck = f"""* supply current, no input
 {testbench(env, 0.0, "")}
-.options method=gear reltol=1e-5 trtol=1
 .control
 set num_threads=1
-stop when time > {LOGIC_SETTLED_S:.6e}
 tran 2u {stop:.6e} uic
-option reltol=1e-3 trtol=7
-resume
 meas tran idd_avg avg i(vdd) from={SETTLED_S:.6e} to={stop:.6e}
 wrdata {waves} v(cal_done)
 .endc

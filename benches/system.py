@@ -18,9 +18,6 @@ EDGE_S = 20e-6
 DECISION_DELAY_S = 0.1e-3
 CLOCK_HZ = 32768.0
 
-# the kit cells carry no parasitics, and at the default tolerances ngspice steps over their
-# flip-flop transitions and miscounts; tight gear integration holds until the clock gate closes
-LOGIC_SETTLED_S = 1.8e-3
 LOGIC_CELLS = ROOT / "build" / "cal_ctrl.spice"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -91,13 +88,9 @@ def main():
     waves = folder / "system.txt"
     deck = f"""* system at {level_db} dB
 {testbench(env, on_volts, bits)}
-.options method=gear reltol=1e-5 trtol=1
 .control
 set num_threads=1
-stop when time > {LOGIC_SETTLED_S:.6e}
 tran 2u {stop:.6e} uic
-option reltol=1e-3 trtol=7
-resume
 wrdata {waves} v(data) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

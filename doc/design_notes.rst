@@ -84,11 +84,11 @@ The settling transient now runs its first half with the calibration boost, as th
 Flip-flops miscount in ngspice
 ------------------------------
 
-The synthesised cal_ctrl passes in Icarus, on the RTL and on the gate-level netlist, but as transistors it ended the search after 35 cycles with a wrong code.
-The kit's cell netlists carry no parasitics, and at the default tolerances ngspice steps across a clock edge in one 8 ns step, in which the flip-flops also see their new D inputs.
-Wire loads of 2 fF on every net of the generated netlist were not enough (the search then ran but cal_done never rose).
-The whole-circuit benches therefore run with gear integration at reltol 1e-5 until 1.8 ms, after the clock gate has closed, and at the default tolerances after that.
-The logic smoke bench at these settings gives the right sequence, cal_done 1.441 ms after en and the expected code.
+The synthesised cal_ctrl passed in Icarus, on the RTL and on the gate-level netlist, but as transistors it ended the search after 35 cycles with a wrong code, and the outcome changed with every integration setting tried.
+Only gear integration at reltol 1e-5 gave the right sequence, at 8.75 CPU minutes for 2 ms of the logic alone, and a whole-circuit run at that setting had not passed 1.8 ms after 19 CPU minutes.
+The flow's timing report showed the cause: the worst hold check was the removal of the released reset on the state registers, 0.147 ns at the slow corner even with a clock tree, and the simulated netlist has none.
+The state registers and the comparator synchroniser now take the released reset synchronously and keep only the raw rst_n and en as their asynchronous reset.
+With that change and an estimated 2 fF wire load on every net of the generated netlist, the smoke bench at default integration gives cal_done 1.441 ms after en and the expected code 20. Without the wire loads it still does not finish the search.
 
 Bias roots slow to start
 ------------------------
@@ -109,12 +109,11 @@ Leakage of an upper clamp
 
 A low-threshold pfet that pulled the state capacitor down when the follower left its range leaked at fast_hot and moved the lower corner to 69.7 Hz. It was removed.
 
-Whole-circuit runs too slow with the logic as transistors
----------------------------------------------------------
+Whole-circuit runs too slow for the sign-off
+--------------------------------------------
 
-The system bench at default integration took about 25 CPU minutes for its 28.6 ms at typical, with 40,705 time points saved, and the search was wrong there (see the flip-flop note).
-With gear integration at reltol 1e-5 until 1.8 ms, the only setting at which the search runs right, a system run at typical had not passed 1.8 ms after 19 CPU minutes, and slow_cold ran at the same pace.
-The system, supply, startup and calibration benches are therefore written but not yet in the sign-off configuration, and their rows stand in the pending list.
+The system bench at default integration took about 25 CPU minutes for its 28.6 ms at typical, with 40,705 time points saved.
+Six such runs, twenty calibration samples and the start-up runs at three corners exceed the 30 minutes that CI aims at, so the system, supply, startup and calibration benches are kept in benches/whole.toml, run by make, and their rows stand in the pending list.
 A slow_cold system run has not yet been timed to its end.
 
 Absolute-value loops short of phase margin

@@ -41,8 +41,12 @@ module cal_ctrl (
   assign reset_n = release_sync[1];
 
   // comparator synchroniser
-  always_ff @(posedge gclk or negedge reset_n)
-    if (!reset_n)
+  // the released reset acts synchronously here, because an asynchronous release right
+  // after the gated clock edge left too little removal margin on the kit flip-flops
+  always_ff @(posedge gclk or negedge async_reset_n)
+    if (!async_reset_n)
+      cmpo_sync <= 2'b00;
+    else if (!reset_n)
       cmpo_sync <= 2'b00;
     else
       cmpo_sync <= {cmpo_sync[0], cmpo};
@@ -50,8 +54,15 @@ module cal_ctrl (
   // settling and search
   // The decision at the end of cycle 5 uses cmpo as sampled at the end of
   // cycle 3, so the comparator has cycles 1 to 3 after eq to resolve.
-  always_ff @(posedge gclk or negedge reset_n)
-    if (!reset_n) begin
+  always_ff @(posedge gclk or negedge async_reset_n)
+    if (!async_reset_n) begin
+      searching <= 1'b0;
+      count     <= '0;
+      trial     <= 5'b10000;
+      trim      <= 5'b10000;
+      eq        <= 1'b0;
+      cal_done  <= 1'b0;
+    end else if (!reset_n) begin
       searching <= 1'b0;
       count     <= '0;
       trial     <= 5'b10000;

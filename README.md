@@ -37,9 +37,8 @@ The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode, and
 Full scale (1% THD at 1 kHz) is 43 mV peak differential at typical, and the input-referred noise from 50 Hz to 7 kHz is about 300 uV rms, mostly from the bias roots and the gate line of the compressors.
 The least margins are those of the two absolute-value loops, which cross unity gain near 25 kHz at typical. The stability figures come from `signoff sim signoff/avelog.toml stability` at each corner after the absolute-value compensation was raised to 0.5 pF.
 
-The whole-circuit benches (system, supply, startup, calibration) are written but not in the configuration.
-The logic as transistors counts right in ngspice only with gear integration at reltol 1e-5, and at that setting a whole-circuit run had not passed 1.8 ms after 19 CPU minutes.
-Their last runs, made with `signoff sim` at typical and default integration (with a wrong trim search), gave 10 and 24 bit errors at 0 and -20 dB, 4.06 uA of supply current and 2903 us of start-up.
+The whole-circuit benches (system, supply, startup, calibration) are written and run by `make` from benches/whole.toml, but are not yet in the sign-off, because a whole-circuit run takes about 25 CPU minutes and the trim search does not yet see a settled filter (row 2 saturates during the calibration boost).
+Their last runs, made with `signoff sim` at typical before the logic counted right as transistors, gave 10 and 24 bit errors at 0 and -20 dB, 4.06 uA of supply current and 2903 us of start-up.
 The behavioural model is not built yet.
 
 ## Tools
@@ -52,7 +51,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the calibration logic and runs the whole circuit at typical, at full scale and 20 dB below, printing its figures (benches/whole.toml; at the integration settings the logic needs this takes hours) |
+| `make` | synthesises the calibration logic and runs the whole circuit at typical, at full scale and 20 dB below, printing its figures (benches/whole.toml, about 25 CPU minutes a run) |
 | `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole and prints signoff/pending |
 
 ## Layout of the repository
