@@ -13,6 +13,9 @@ module cal_ctrl (
   localparam int SETTLE_CYCLES = 16;
   localparam int STEP_CYCLES = 6;
 
+  // searching, count, trial, trim, eq, cal_done
+  localparam logic [16:0] IDLE = {1'b0, 4'd0, 5'b10000, 5'b10000, 1'b0, 1'b0};
+
   logic       gclk;
   logic       async_reset_n;
   logic [1:0] release_sync;
@@ -55,21 +58,11 @@ module cal_ctrl (
   // The decision at the end of cycle 5 uses cmpo as sampled at the end of
   // cycle 3, so the comparator has cycles 1 to 3 after eq to resolve.
   always_ff @(posedge gclk or negedge async_reset_n)
-    if (!async_reset_n) begin
-      searching <= 1'b0;
-      count     <= '0;
-      trial     <= 5'b10000;
-      trim      <= 5'b10000;
-      eq        <= 1'b0;
-      cal_done  <= 1'b0;
-    end else if (!reset_n) begin
-      searching <= 1'b0;
-      count     <= '0;
-      trial     <= 5'b10000;
-      trim      <= 5'b10000;
-      eq        <= 1'b0;
-      cal_done  <= 1'b0;
-    end else if (!searching) begin
+    if (!async_reset_n)
+      {searching, count, trial, trim, eq, cal_done} <= IDLE;
+    else if (!reset_n)
+      {searching, count, trial, trim, eq, cal_done} <= IDLE;
+    else if (!searching) begin
       count <= count + 1'b1;
       if (count == SETTLE_CYCLES - 1) begin
         searching <= 1'b1;
