@@ -24,7 +24,7 @@ KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 
 def envelope_pwl(bits, on_volts, start=PACKET_START_S):
     """Manchester OOK envelope: a 1 is on then off, a 0 is off then on."""
-    points = [(0.0, 0.0), (start, 0.0)]
+    points = [(0.0, 0.0)]
     level = 0.0
     for index, bit in enumerate(bits):
         halves = (on_volts, 0.0) if bit == "1" else (0.0, on_volts)

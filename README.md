@@ -38,7 +38,8 @@ Full scale (1% THD at 1 kHz) is 43 mV peak differential at typical, and the inpu
 The least margins are those of the two absolute-value loops, which cross unity gain near 25 kHz at typical. The stability figures come from `signoff sim signoff/avelog.toml stability` at each corner after the absolute-value compensation was raised to 0.5 pF.
 
 The whole-circuit benches (system, supply, startup, calibration) are written and run by `make` from benches/whole.toml, but are not yet in the sign-off, because a whole-circuit run takes about 25 CPU minutes and the trim search does not yet see a settled filter (row 2 saturates during the calibration boost).
-Their last runs, made with `signoff sim` at typical before the logic counted right as transistors, gave 10 and 24 bit errors at 0 and -20 dB, 4.06 uA of supply current and 2903 us of start-up.
+With the logic counting right, `make` (system at typical) gives cal_done 1.445 ms after en and trim code 25, with 10 bit errors at full scale and 24 at -20 dB: the sliced data is stuck for about 12 ms after calibration while the 50 Hz section recovers, and every bit after that is right at full scale.
+The supply and start-up benches last gave 4.06 uA and 2903 us at typical, before the logic fix.
 The behavioural model is not built yet.
 
 ## Tools
