@@ -6,10 +6,9 @@ import sys
 
 import numpy as np
 
-from tb import BIAS_PINS, BPF_BIAS, ROOT, BenchError, environment, iref_amps, run
+from tb import BIAS_PINS, BPF_BIAS, CLOCK_HZ, BenchError, circuit_includes, environment, iref_amps, run
 
 EN_RISE_S = 50e-6
-CLOCK_HZ = 32768.0
 EDGE_S = 20e-9
 COMMON_MODE_V = 0.5
 STEP_S = 2e-6
@@ -25,8 +24,6 @@ SPAN_NA = 4.0
 # run 2 starts at rest and reads the filter before its ramp
 REST_S = 100e-6
 
-LOGIC_CELLS = ROOT / "build" / "cal_ctrl.spice"
-KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TRIM = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 
 
@@ -41,14 +38,9 @@ def ramp(start, centre_na):
 def testbench(env, reset_volts, times, currents):
     vdd = env["vdd"]
     period = 1 / CLOCK_HZ
-    kit = os.path.expandvars(KIT_CELLS)
     points = " ".join(f"{time:.9g} {current * 1e-9:.6g}" for time, current in zip(times, currents))
     return f"""
-.include {env['header']}
-.include {env['netlist']}
-.include {kit}
-.include {LOGIC_CELLS}
-.include {ROOT / 'cells' / 'bpf.spice'}
+{circuit_includes(env, top=False)}
 * klu halves the transient time of the whole chain
 .options klu
 

@@ -7,8 +7,7 @@ import sys
 
 import numpy as np
 
-from tb import ROOT, BenchError, environment, iref_amps, run
-from system import CLOCK_HZ, KIT_CELLS, LOGIC_CELLS
+from tb import CLOCK_HZ, BenchError, circuit_includes, environment, iref_amps, run
 
 RAMP_S = 10e-6
 EN_RISE_S = 20e-6
@@ -56,15 +55,9 @@ def bias_branches(netlist):
 
 def testbench(env):
     vdd = env["vdd"]
-    kit = os.path.expandvars(KIT_CELLS)
     period = 1 / CLOCK_HZ
     return f"""
-.include {env['header']}
-.include {env['netlist']}
-.include {kit}
-.include {LOGIC_CELLS}
-.include {ROOT / 'cells' / 'bpf.spice'}
-.include {ROOT / 'cells' / 'avelog.spice'}
+{circuit_includes(env)}
 
 * supply and reference ramp together
 vdd vdd 0 pwl(0 0 {RAMP_S} {vdd})

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from tb import ROOT, BenchError, environment, iref_amps, measure, run
+from tb import CLOCK_HZ, BenchError, circuit_includes, environment, iref_amps, measure, run
 from measure import manchester
 
 # full scale: on level equal to the peak of the 1 kHz sine at 1% THD (linearity bench)
@@ -16,10 +16,6 @@ PACKET_START_S = 2.6e-3
 BIT_S = 1e-3
 EDGE_S = 20e-6
 DECISION_DELAY_S = 0.1e-3
-CLOCK_HZ = 32768.0
-
-LOGIC_CELLS = ROOT / "build" / "cal_ctrl.spice"
-KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def envelope_pwl(bits, on_volts, start=PACKET_START_S):
@@ -43,16 +39,10 @@ def envelope_pwl(bits, on_volts, start=PACKET_START_S):
 
 def testbench(env, on_volts, bits, common_mode=0.5):
     vdd = env["vdd"]
-    kit = os.path.expandvars(KIT_CELLS)
     period = 1 / CLOCK_HZ
     envelope = envelope_pwl(bits, on_volts)
     return f"""
-.include {env['header']}
-.include {env['netlist']}
-.include {kit}
-.include {LOGIC_CELLS}
-.include {ROOT / 'cells' / 'bpf.spice'}
-.include {ROOT / 'cells' / 'avelog.spice'}
+{circuit_includes(env)}
 vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
 

@@ -12,6 +12,9 @@ BIAS_PINS = ("ibuf1 ibuf2 ibuf3 ibuf4 ip3 im3 ip4 im4 id4 iq ig io3 io1 iof "
              "icmp itdac iabs1 iabs2 irms1 irms2 irms3 irms4 ip1 ip2 im2 itp itn")
 BPF_BIAS = ("itp itn iq ig ibuf1 ibuf2 ibuf3 ibuf4 ip1 ip2 im2 ip3 im3 ip4 im4 id4 io3 io1 iof")
 STATES = ["xf.x1.c", "xf.x2.c", "xf.x3.c", "xf.x4.c"]
+CLOCK_HZ = 32768.0
+LOGIC_CELLS = ROOT / "build" / "cal_ctrl.spice"
+KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class BenchError(RuntimeError):
@@ -33,6 +36,15 @@ def environment():
 
 def iref_amps(temp):
     return 10e-9 * (temp + 273.15) / 300.15
+
+
+def circuit_includes(env, top=True):
+    """Models, cells, kit standard cells, the synthesised logic and the interconnect levels."""
+    lines = [env["header"], env["netlist"], os.path.expandvars(KIT_CELLS), LOGIC_CELLS,
+             ROOT / "cells" / "bpf.spice"]
+    if top:
+        lines.append(ROOT / "cells" / "avelog.spice")
+    return "\n".join(f".include {line}" for line in lines)
 
 
 def filter_testbench(env, common_mode=0.5, input_line="vin inp inm dc 0 ac 1m", cal="0"):

@@ -1,8 +1,23 @@
 import sys
 
+import numpy as np
+
 
 class MeasureError(ValueError):
     pass
+
+
+def transient(time, value):
+    """Checked time and value vectors of a transient record."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and value must be vectors of equal length, at least 2")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("signal contains a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    return time, value
 
 
 def format_figure(name, value):

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, run_command
+from measure import MeasureError, run_command, transient
 from measure.wrdata import read_vector
 
 PREAMBLE = "10101010"
@@ -57,14 +57,7 @@ def pwl(bits, on, off, start, period=1e-3, edge=20e-6):
 
 
 def bit_errors(time, value, threshold, bits, start, period=1e-3, delay=0.0):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
-        raise MeasureError("time and value must be vectors of equal length, at least 2")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("signal contains a non-finite value")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not monotonic")
+    time, value = transient(time, value)
     if period <= 0:
         raise MeasureError("bit period must be positive")
     expected = np.array(halves(bits))

@@ -3,19 +3,12 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, run_command
+from measure import MeasureError, run_command, transient
 from measure.wrdata import read_vector
 
 
 def thd(time, value, frequency, periods, harmonics=9, points_per_period=256):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
-        raise MeasureError("time and value must be vectors of equal length, at least 2")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("signal contains a non-finite value")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not monotonic")
+    time, value = transient(time, value)
     if frequency <= 0:
         raise MeasureError("fundamental frequency must be positive")
     if periods != int(periods) or periods < 1:
