@@ -9,7 +9,7 @@ Integrator latched at a rail
 Started with its capacitor discharged, row 1 settled with its capacitor near 0 V and never recovered.
 The buffer follower was cut off, so the log node no longer followed the capacitor and the loop through row 2 could not pull the state back.
 Each integrator now has a start-up device from vdd to the capacitor, gated by the follower's drain, which rises only when the follower starves.
-In the filter block run at typical the states then settle from 0 V, 0.9 V and 1.5 V alike.
+In a filter block run at typical (schematic, a scratch testbench outside signoff) the states then settle from 0 V, 0.9 V and 1.5 V alike.
 
 Follower in triode at the top of the state range
 ------------------------------------------------
@@ -26,14 +26,14 @@ The AC benches therefore settle the filter in a 20 ms transient that starts near
 Width ratios in the expanders
 -----------------------------
 
-Ratios drawn as W = 1 against W = 8 gave 16 nA of output offset, because the threshold of narrow nfet_01v8 differs from that of wide ones at these currents.
+Ratios drawn as W = 1 against W = 8 gave 16 nA of output offset in a filter block run at typical (schematic, outside signoff), because the threshold of narrow nfet_01v8 differs from that of wide ones at these currents.
 Every ratio in the expanders, the bias and the rms path is now built from repeated identical units.
 The balancing current of the expanders uses the same unit as the expanders, so that drain-voltage effects track on both outputs.
 
 Source slope of nfet_01v8 in weak inversion
 --------------------------------------------
 
-With the body grounded, d ln(I)/dVs is about -0.85/U at 1 to 10 nA, not -1/U, and it drifts with the source voltage.
+With the body grounded, d ln(I)/dVs is about -0.85/U at 1 to 10 nA in a dc sweep of one device at typical, not -1/U, and it drifts with the source voltage.
 Every exponential of the filter (compressors, terms, expanders) is therefore a source-coupled nfet_01v8 at a similar source voltage, so the slope enters all of them alike and sets only the time constants, which the capacitors absorb.
 
 Comparator node with low resistance
@@ -77,7 +77,7 @@ The bench now saves v(trim4) to v(trim0).
 Passband at slow_cold after a cold settle
 -----------------------------------------
 
-The first passband run at slow_cold gave corners of 2.6 kHz and 175 kHz, because the settling transient started the states 0.9 V from a rest point that lies elsewhere at 1.62 V and 0 C.
+The first passband run at slow_cold (`signoff sim`, schematic) gave corners of 2.6 kHz and 175 kHz, because the settling transient started the states 0.9 V from a rest point that lies elsewhere at 1.62 V and 0 C.
 The 50 Hz pair then recovered at no more than a12 (174 per second in the scaled states), far slower than the 20 ms of the run.
 The settling transient now runs its first half with the calibration boost, as the detector does after enable, and the capacitors were scaled so that typical sits near the middle of both windows (50.9 Hz and 7.13 kHz).
 
@@ -107,17 +107,17 @@ Row 2 still saturates with its capacitor near vdd during the calibration boost a
 Leakage of an upper clamp
 -------------------------
 
-A low-threshold pfet that pulled the state capacitor down when the follower left its range leaked at fast_hot and moved the lower corner to 69.7 Hz. It was removed.
+A low-threshold pfet that pulled the state capacitor down when the follower left its range leaked at fast_hot and moved the lower corner to 69.7 Hz in the passband bench (`signoff sim`, schematic). It was removed.
 
 Whole-circuit runs too slow for the sign-off
 --------------------------------------------
 
-The system bench at default integration took about 25 CPU minutes for its 28.6 ms at typical, with 40,705 time points saved.
+The system bench (`signoff sim`, schematic) took about 25 CPU minutes for its 28.6 ms at typical, with 40,705 time points saved.
 Six such runs, twenty calibration samples and the start-up runs at three corners exceed the 30 minutes that CI aims at, so the system, supply, startup and calibration benches are kept in benches/whole.toml, run by make, and their rows stand in the pending list.
 A slow_cold system run has not yet been timed to its end.
 
 Absolute-value loops short of phase margin
 ------------------------------------------
 
-The two loops of absv that pass through s2 had 38.3 deg at slow_cold and 39.4 deg at fast_hot with 0.13 pF of compensation, because the pole at s2 (the 25 um follower at about 2.5 nA) sat near their crossover.
-The compensation capacitor is now 0.5 pF, which gives 51.6, 49.2 and 47.1 deg at typical, slow_cold and fast_hot, with crossover near 25 kHz at typical.
+The two loops of absv that pass through s2 had 38.3 deg at slow_cold and 39.4 deg at fast_hot with 0.13 pF of compensation in `signoff run` (schematic), because the pole at s2 (the 25 um follower at about 2.5 nA) sat near their crossover.
+The compensation capacitor is now 0.5 pF, which gives 51.6, 49.2 and 47.1 deg at typical, slow_cold and fast_hot in the stability bench (`signoff sim` and `signoff run`, schematic), with crossover near 25 kHz at typical.
