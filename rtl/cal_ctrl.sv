@@ -10,19 +10,29 @@ module cal_ctrl (
   output logic       data
 );
 
+  localparam int PRESET_CYCLES = 8;
   localparam int SETTLE_CYCLES = 16;
   localparam int STEP_CYCLES = 6;
 
-  // searching, count, trial, trim, eq, cal_done
-  localparam logic [16:0] IDLE = {1'b0, 4'd0, 5'b10000, 5'b10000, 1'b0, 1'b0};
+  localparam logic [4:0] MID_CODE = 5'b10000;
+
+  // boosting, searching, count, step, offset, eq, cal_done
+  // Every register resets to zero. Set-type flip-flops for the mid code lost
+  // their state in a whole-circuit transistor run, so the code is held as its
+  // offset from MID_CODE and the trial bit as a step count.
+  localparam logic [15:0] IDLE = '0;
 
   logic       gclk;
   logic       async_reset_n;
   logic [1:0] release_sync;
   logic       reset_n;
+  logic       boosting;
   logic       searching;
   logic [3:0] count;
+  logic [2:0] step;
   logic [4:0] trial;
+  logic [4:0] offset;
+  logic [4:0] next_trim;
   logic [1:0] cmpo_sync;
 
   // clock gate
@@ -54,16 +64,26 @@ module cal_ctrl (
     else
       cmpo_sync <= {cmpo_sync[0], cmpo};
 
-  // settling and search
-  // The decision at the end of cycle 5 uses cmpo as sampled at the end of
-  // cycle 3, so the comparator has cycles 1 to 3 after eq to resolve.
+  // trial bit and trim code
+  assign trial = MID_CODE >> step;
+  assign trim = offset ^ MID_CODE;
+  assign next_trim = (trim & ~trial) | (cmpo_sync[1] ? trial : 5'b0) | (trial >> 1);
+
+  // preset, boosted settling and search
+  // The integrator states are held at rest for the first PRESET_CYCLES, with
+  // cal low, so that the boost starts from a settled bias instead of from
+  // discharged capacitors. The decision at the end of cycle 5 uses cmpo as
+  // sampled at the end of cycle 3, so the comparator has cycles 1 to 3 after
+  // eq to resolve.
   always_ff @(posedge gclk or negedge async_reset_n)
     if (!async_reset_n)
-      {searching, count, trial, trim, eq, cal_done} <= IDLE;
+      {boosting, searching, count, step, offset, eq, cal_done} <= IDLE;
     else if (!reset_n)
-      {searching, count, trial, trim, eq, cal_done} <= IDLE;
+      {boosting, searching, count, step, offset, eq, cal_done} <= IDLE;
     else if (!searching) begin
       count <= count + 1'b1;
+      if (count == PRESET_CYCLES - 1)
+        boosting <= 1'b1;
       if (count == SETTLE_CYCLES - 1) begin
         searching <= 1'b1;
         count     <= '0;
@@ -73,9 +93,9 @@ module cal_ctrl (
       count <= count + 1'b1;
       eq    <= 1'b0;
       if (count == STEP_CYCLES - 1) begin
-        count <= '0;
-        trial <= trial >> 1;
-        trim  <= (trim & ~trial) | (cmpo_sync[1] ? trial : 5'b0) | (trial >> 1);
+        count  <= '0;
+        step   <= step + 1'b1;
+        offset <= next_trim ^ MID_CODE;
         if (trial[0])
           cal_done <= 1'b1;
         else
@@ -83,7 +103,7 @@ module cal_ctrl (
       end
     end
 
-  assign cal = reset_n & !cal_done;
+  assign cal = boosting & !cal_done;
   assign data = cmpo & cal_done;
 
 endmodule

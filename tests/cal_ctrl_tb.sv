@@ -3,7 +3,7 @@
 module cal_ctrl_tb;
 
   localparam realtime PERIOD = 30517.578ns;
-  localparam int RELEASE_EDGE = 2;
+  localparam int CAL_EDGE = 10;
   localparam int SEARCH_EDGE = 18;
   localparam int DONE_EDGE = 48;
 
@@ -89,7 +89,7 @@ module cal_ctrl_tb;
         return;
 
       check(!$isunknown(outputs), $sformatf("unknown output after edge %0d", n));
-      check(cal == (n >= RELEASE_EDGE && n < DONE_EDGE), $sformatf("cal wrong after edge %0d", n));
+      check(cal == (n >= CAL_EDGE && n < DONE_EDGE), $sformatf("cal wrong after edge %0d", n));
       check(cal_done == (n >= DONE_EDGE), $sformatf("cal_done wrong after edge %0d", n));
       check(eq == (n >= SEARCH_EDGE && n < DONE_EDGE && (n - SEARCH_EDGE) % 6 == 0),
             $sformatf("eq wrong after edge %0d", n));
