@@ -41,8 +41,6 @@ def testbench(env, reset_volts, times, currents):
     points = " ".join(f"{time:.9g} {current * 1e-9:.6g}" for time, current in zip(times, currents))
     return f"""
 {circuit_includes(env, top=False)}
-* klu halves the transient time of the whole chain
-.options klu
 
 vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
@@ -61,11 +59,11 @@ rp cm inp 100k
 rn cm inn 100k
 
 * top level as in avelog
-xsw vdd 0 inp inn cal cal_done preset presetb calsw
+xsw vdd 0 inp inn cal cal_done preset calsw
 xb vdd 0 iref en cal {BIAS_PINS} bias
-xf vdd 0 inp inn fyp fyn irp irn preset presetb {BPF_BIAS} bpf
+xf vdd 0 inp inn fyp fyn irp irn preset {BPF_BIAS} bpf
 xa vdd 0 irp irn ia1 ia2 iabs1 iabs2 absv
-xr vdd 0 ia1 ia2 cal ihys irms1 irms2 irms3 irms4 rms
+xr vdd 0 ia1 ia2 cal_done ihys irms1 irms2 irms3 irms4 rms
 xc iyp iyn ihys eq cmpo icmp vdd 0 cmp
 xt iyp iyn {' '.join(TRIM)} cal itdac 0 tdac
 xl vdd 0 clk rst_n en cmpo cal eq {' '.join(TRIM)} cal_done data cal_ctrl

@@ -23,11 +23,11 @@ br2 vddr rib2 i=2.5n*(temper+273.15)/300.15
 br3 vddr rib3 i=2.5n*(temper+273.15)/300.15
 br4 vddr rib4 i=2.5n*(temper+273.15)/300.15
 
-* calibration pulse at standard-cell levels
-vcal cal 0 pwl(0 0 {tcal} 0 {tcal+20n} {vsup} {tcal+1.5m} {vsup} {tcal+1.5m+20n} 0)
+* state cleared for 1.5 ms, as until calibration is done, at standard-cell levels
+vdone done 0 pwl(0 {vsup} {tcal} {vsup} {tcal+20n} 0 {tcal+1.5m} 0 {tcal+1.5m+20n} {vsup})
 
 xabs vdda 0 irp irn y1 y2 aib aib2 absv
-xrms vddr 0 y1 y2 cal ihys rib rib2 rib3 rib4 rms
+xrms vddr 0 y1 y2 done ihys rib rib2 rib3 rib4 rms
 
 * comparator input as load
 vsense ihys load 0
@@ -40,7 +40,7 @@ save i(vsense) i(vda) i(vdr) v(ihys)
 let k = 0.15
 
 * floor from the zero-input stretch before the step
-* the settled window ends before the cal pulse, and the hold is checked across it
+* the settled window ends before the clear, and the recovery is read after it
 * absv supply excludes the 60 na of irp and irn that pass through its input diodes
 alterparam amp=25n
 reset

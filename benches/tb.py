@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 FILTER_CELLS = ["bias", "gm", "calsw", "lcomp", "ldi", "oex"]
-BIAS_PINS = ("ibuf1 ibuf2 ibuf3 ibuf4 ip3 im3 ip4 im4 id4 iq ig io3 io1 iof "
+BIAS_PINS = ("ibuf1 ibuf2 ibuf3 ibuf4 ip3 im3 ip4 im4 id4 iq ig ir io "
              "icmp itdac iabs1 iabs2 irms1 irms2 irms3 irms4 ip1 ip2 im2 itp itn")
-BPF_BIAS = ("itp itn iq ig ibuf1 ibuf2 ibuf3 ibuf4 ip1 ip2 im2 ip3 im3 ip4 im4 id4 io3 io1 iof")
+BPF_BIAS = ("itp itn iq ig ir ibuf1 ibuf2 ibuf3 ibuf4 ip1 ip2 im2 ip3 im3 ip4 im4 id4 io")
 STATES = ["xf.x1.c", "xf.x2.c", "xf.x3.c", "xf.x4.c"]
 CLOCK_HZ = 32768.0
 LOGIC_CELLS = ROOT / "build" / "cal_ctrl.spice"
@@ -39,12 +39,16 @@ def iref_amps(temp):
 
 
 def circuit_includes(env, top=True):
-    """Models, cells, kit standard cells, the synthesised logic and the interconnect levels."""
+    """Models, cells, kit standard cells, the synthesised logic and the interconnect levels.
+
+    Whole-circuit transients use KLU, which cuts their CPU time by more than
+    half. Decks with .noise must not use these includes, because KLU breaks it.
+    """
     lines = [env["header"], env["netlist"], os.path.expandvars(KIT_CELLS), LOGIC_CELLS,
              ROOT / "cells" / "bpf.spice"]
     if top:
         lines.append(ROOT / "cells" / "avelog.spice")
-    return "\n".join(f".include {line}" for line in lines)
+    return "\n".join(f".include {line}" for line in lines) + "\n.options klu"
 
 
 def filter_testbench(env, common_mode=0.5, input_line="vin inp inm dc 0 ac 1m", cal="0"):
@@ -63,9 +67,9 @@ vcm inm 0 {common_mode}
 rp inp gp 100k
 rn inm gn 100k
 vdone done 0 {vdd}
-xsw vdd 0 gp gn cal done preset presetb calsw
+xsw vdd 0 gp gn cal done preset calsw
 xb vdd 0 iref en cal {BIAS_PINS} bias
-xf vdd 0 gp gn yp yn rp rn preset presetb {BPF_BIAS} bpf
+xf vdd 0 gp gn yp yn rp rn preset {BPF_BIAS} bpf
 * comparator and rms inputs sit near their diode voltages
 vyp vdd yp 0.7
 vyn vdd yn 0.7

@@ -1,6 +1,6 @@
 * log compressors of the two gm output currents and the quiescent log voltage vq
 * vg is the shared gate line; each compressor is a flipped voltage follower whose follower carries the input current
-.subckt lcomp vdd vss iup iun vup vun vq iq ig
+.subckt lcomp vdd vss iup iun vup vun vq cq iq ig ir
 
 * gate line, two diodes stacked
 xg1 ig ig g2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,6 +20,16 @@ xcn iun vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xq1 iq ig vq vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w/10 at iq = 5 nA
 xq2 vq iq vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shunt sinks every replica current
 xcq iq vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* rest level cq of the integrator capacitors, for their preset
+* A copy of the integrators' follower at their buffer current senses cq
+* against vq, and a source follower from vdd drives it. It sources the
+* charge of all four capacitors after enable and sinks only the bleed, so
+* cq settles from below.
+xrs ir cq vq vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the integrator follower, at ir = ibuf
+xrk vdd ir cq vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts 200 pF in about 100 us
+xrb cq vq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleed, tens of pA to a few nA over the corners
+xrc cq vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16 pF, dominant pole of the loop once the preset ends
 
 cwu vup vss 10f
 cwn vun vss 10f

@@ -1,13 +1,13 @@
 * log-domain integrator with fvf buffer, three log-domain terms, mirror subtractor and state capacitor
 * the term "pl" adds +i (x_j - x_r) to the state, "mi" and "da" add -i (x_j - x_r)
-.subckt ldi vdd vss b g q preset presetb ibuf ipl jpl rpl imi jmi rmi ida jda rda cap_w=100 cap_l=100
+.subckt ldi vdd vss b g cq preset ibuf ipl jpl rpl imi jmi rmi ida jda rda cap_w=100 cap_l=100
 
 * state capacitor
 xcs c vss sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l}
 
 * fvf buffer, b follows c at constant current
 xmf ibuf c b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, weak inversion at ibuf
-xms b ibuf sx vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shunt, weak so that its gate clears b
+xms b ibuf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shunt, weak so that its gate clears b
 
 * start-up: when the follower starves its drain rises and charges c, off in normal operation
 xmk vdd ibuf c vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to lift 40 pF in tens of us
@@ -17,10 +17,12 @@ xcc ibuf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ loop compensation, 0.2 pf
 * only when b drops well below vq, so a discharged state starts near rest instead of at a huge modulation
 xcl vdd g b vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iq at rest, absorbed by the shunt
 
-* preset: b held at the quiescent log voltage q after enable, so the start-up device brings c to rest
-* the shunt is opened meanwhile, so that the four shunts do not pull q down
-xps b preset q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpz sx presetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* preset: c held at its rest level cq from enable until cal rises
+* The buffer stays in its loop, so b sits at vq and the follower's drain at
+* its operating point when the preset ends. Holding b at vq with the shunt
+* opened instead left that drain near vdd, and the release kicked every
+* state far enough to saturate row 2 through the boost.
+xps c preset cq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small diffusion on c
 
 * positive term
 xp1 ipl ipl b vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ 32 um2 for replica matching

@@ -90,10 +90,19 @@ STATE_PEAKS = np.array([0.0504, 0.0278, 0.0094, 0.0049])
 MODULATION = 0.8
 
 
-def scaled(entries=None, peaks=STATE_PEAKS, modulation=MODULATION):
-    """Realisation in the modulation of each state, xi = x / q."""
+def scaled(entries=None, peaks=STATE_PEAKS, modulation=MODULATION, row2_ratio=2.0):
+    """Realisation in the modulation of each state, xi = x / q.
+
+    q2 to q4 put each state's full-scale peak at the modulation; q1 is then
+    raised so that a23 = row2_ratio a21 in the scaled states. With a ratio of
+    whole units, a23 against a21 and c3 against c1 (equal by the DC zero,
+    c1 a23 = -c3 a21) are built from identical devices.
+    """
     a, b, c = realisation(entries)
     q = peaks / modulation
+    if row2_ratio is not None:
+        q = q.copy()
+        q[0] = a[1, 2] * q[2] / (-a[1, 0] * row2_ratio)
     scale = np.diag(q)
     inverse = np.diag(1 / q)
     return inverse @ a @ scale, inverse @ b, c @ scale, q

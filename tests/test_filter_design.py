@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
-from filter_design import ladder, matrix_a, realisation, response, scaled  # noqa: E402
+from filter_design import (MODULATION, STATE_PEAKS, ladder, matrix_a, realisation, response,  # noqa: E402
+                           scaled)
 
 
 def test_entries_of_the_ladder():
@@ -51,3 +52,11 @@ def test_scaling_direction():
     # a12 x2 in the scaled states is a12 q2 / q1 xi2, not the inverse
     assert a_s[0, 1] == pytest.approx(a[0, 1] * q[1] / q[0])
     assert q[0] > q[1] > q[2]
+
+
+def test_row_2_and_output_ratios_are_whole_units():
+    a_s, _, c_s, q = scaled()
+    assert a_s[1, 2] / -a_s[1, 0] == pytest.approx(2.0, rel=1e-9)
+    assert c_s[2] / -c_s[0] == pytest.approx(2.0, rel=1e-9)
+    # x1 still within its class-A range at full scale
+    assert STATE_PEAKS[0] / q[0] < MODULATION
