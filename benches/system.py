@@ -8,8 +8,9 @@ import numpy as np
 from tb import CLOCK_HZ, BenchError, circuit_includes, environment, iref_amps, measure, run
 from measure import manchester
 
-# full scale: on level equal to the peak of the 1 kHz sine at 1% THD (linearity bench)
-FULL_SCALE_V = 0.025
+# full scale: on level equal to the peak of the 1 kHz sine at 1% THD, 40.6 mV in the
+# linearity bench at typical (signoff sim, schematic)
+FULL_SCALE_V = 0.0406
 SEED = 1
 EN_RISE_S = 50e-6
 PACKET_START_S = 2.6e-3
@@ -80,6 +81,7 @@ def main():
 {testbench(env, on_volts, bits)}
 .control
 set num_threads=1
+save v(data) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 2u {stop:.6e} uic
 wrdata {waves} v(data) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc

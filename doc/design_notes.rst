@@ -102,7 +102,7 @@ Integrator states far from rest after enable
 From discharged capacitors the states started at modulations of thousands, and the search ran on a filter output 40 to 140 nA from rest.
 Three measures were added: a floor device that sources into b once it falls about 0.1 V below vq, a preset that ties b to vq and opens the shunt from enable to the release of the logic's reset, and the root start-up above.
 The preset lasts only two clock cycles, so the bias and gate line are barely up when it ends.
-Row 2 still saturates with its capacitor near vdd during the calibration boost and recovers only after the boost ends, so the trim search does not yet see the filter at rest.
+This preset was later replaced, see the preset entries below.
 
 Leakage of an upper clamp
 -------------------------
@@ -121,3 +121,65 @@ Absolute-value loops short of phase margin
 
 The two loops of absv that pass through s2 had 38.3 deg at slow_cold and 39.4 deg at fast_hot with 0.13 pF of compensation in `signoff run` (schematic), because the pole at s2 (the 25 um follower at about 2.5 nA) sat near their crossover.
 The compensation capacitor is now 0.5 pF, which gives 51.6, 49.2 and 47.1 deg at typical, slow_cold and fast_hot in the stability bench (`signoff sim` and `signoff run`, schematic), with crossover near 25 kHz at typical.
+
+DC leak from unequal bias stacks
+--------------------------------
+
+The lower skirt of the passband flattened at -12 dB below the peak with a purely differential input.
+In an AC run at typical (scratch deck outside signoff, schematic) the expander currents came out 89 nA for c3 x3 and 49 nA for c1 x1 against 70 and 32 nA drawn, because io1 was built from stacks of five bias units and io3 from stacks of two, and the deeper stacks run about 20% high.
+The DC zero depends on c1 a23 = -c3 a21, so that error leaked straight through.
+The state scaling now raises q1 until a23 = 2 a21, which makes c3 = 2 |c1| too, and both ratios are built from identical devices: a23 from two stacks of three bias units against one for a21, and every expander from one 5 nA unit, ten for c3 x3 and five each for c1 x1 and the balance, whose source sits at vq so that it matches the c1 units at rest.
+The same run then gave 32.8 dB of DC rejection.
+With the leak gone the lower corner read 67.8 Hz instead of 51.8 Hz, since the leak had been flattening the skirt, so the capacitors of rows 1 and 2 were enlarged by 1.33 (passband bench at typical, `signoff sim`, schematic: 50.6 Hz and 6.97 kHz).
+
+Output scale
+------------
+
+The comparator saw 86 nA peak at the 1% THD amplitude where 50 nA is intended.
+With the unit expanders the peak gain is 1.22 uA/V and full scale 40.6 mV peak (linearity bench at typical, `signoff sim`, schematic), so the comparator sees about 50 nA, and the expander quiescents fell from about 210 to 140 nA.
+
+Preset release kicked every state
+---------------------------------
+
+The preset held b at vq with the shunt of each buffer opened, so the follower's drain rose near vdd while the start-up device charged c.
+When the preset ended the shunts closed with their gates near vdd, vq dipped 90 mV and rang up 280 mV, and the states left their class-A range.
+Row 2 then saturated through the whole boost (whole-circuit scratch runs at typical, schematic, outside signoff).
+Closing the shunt during the preset with b still held did not help, because the shunts then fought the vq reference and pulled it to 0.19 V.
+The preset now holds c at cq, the output of a small loop in lcomp that copies the follower at its bias current against vq, while every buffer stays in its own loop, and the logic holds it for eight cycles after its reset is released.
+The states then sit within 1 mV of vq when the preset ends.
+
+Boost step outran the buffers
+-----------------------------
+
+Switched in at once, the boost added about 80 nA into the nodes of rows 1 to 3 and into vq within a few microseconds, faster than the 5 nA followers could slew, and b2 rose to 0.98 V.
+A 17 pF capacitor on the gate of the boosted root now ramps the boost over about 50 us, and the states stay within 30 mV of rest through the transition in the same scratch runs.
+
+Rms state charged at done
+-------------------------
+
+With its charge path cut, or with the state cleared, while calibration ran, the rms loop restarted from an output near zero at done.
+Its charge current, proportional to (iin / iout)^2, then had no bound and drove gc to about 1.4 V within microseconds, before the slow sense nodes caught up, and ihys reached 260 nA and decayed one e-fold in 2.7 ms.
+The loop now runs throughout, with five times its discharge until done, and a cascode limits the charge to about 16 nA, so gc rises at most 0.4 V/ms.
+In a whole-circuit scratch run at typical the idle ihys stayed under 0.2 nA after done.
+
+Set-type flip-flops lost the mid code
+-------------------------------------
+
+In a whole-circuit run at typical the two set-type flip-flops of the trim and trial registers flipped to 0 at a falling clock edge after the reset release, and the search never ended.
+Every register now resets to zero, with the code held as its offset from the mid code and the trial bit as a step count.
+
+Flip-flops still miscount in ngspice
+------------------------------------
+
+With every register of the reset-to-zero type, the logic alone (smoke deck, with the comparator output recorded from a whole-circuit run as its input) still took extra steps or ended early at the default integration settings.
+Traced at one failing edge, two count bits toggled twice within 3 ns of a single clock edge, with no second edge on the gated clock at the saved resolution.
+The outcome changed with every setting tried: gear integration, reltol of 1e-4, trtol of 1, 5 and 10 fF wire loads, the clock gate at drive 2 or 4, and a clock buffer before or after the gate.
+Only gear integration at reltol 1e-5 gave the right sequence (cal at 0.336 ms, done at 1.495 ms, code 14), at about ten CPU minutes for 2.3 ms of the logic alone.
+
+Whole-circuit runs in the sign-off
+----------------------------------
+
+With the preset, the boost ramp and the rms limit in place, the system bench in `signoff run` (schematic) decoded all 24 bits at typical at full scale and 20 dB below, with the search ending at code 16 but cal_done late at 2.147 ms, because the logic as transistors took three extra steps.
+At slow_cold the logic raised cal_done 26 us after enable and no packet was sliced, and at fast_hot cal_done never rose.
+Each system run took about 17 CPU minutes at typical, 15 at slow_cold and 31 at fast_hot, with KLU.
+The whole `signoff run` took 39 minutes on 8 cores (152 CPU minutes), over the 30 minutes that CI aims at, because the two fast_hot system runs alone take 31 minutes each and start after the shorter benches.

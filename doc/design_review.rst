@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before circuit design by reading and arithmetic, and the faults below were fixed in it.
-A second reading of the plan added R1 to R4. The last column names the run that covers each case, or says plainly that none does yet.
+A second reading of the plan added R1 to R4, and a review of the first cut of the circuits added the RV rows.
+Only the RV rows fixed so far are listed. The last column names the run that covers each case, or says plainly that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,7 @@ A second reading of the plan added R1 to R4. The last column names the run that 
      - The 50 Hz pole pair still holds tens of nA at the comparator when cal_done rises.
      - blocking
      - Rows 1 and 2 draw their coupling currents from one root that is 32 times larger while cal is high.
-     - The system bench starts with the state capacitors discharged. The startup bench reports every bias branch and state, and is missed (row 2 saturates during the boost).
+     - The system bench in the sign-off starts with the state capacitors discharged, and decodes every bit at typical. The startup bench is not yet in the sign-off and has not been run since the preset was changed.
    * - DR3
      - A plain 5-step search leaves up to a whole step of residual, and a comparator parked at a rail decides late.
      - blocking
@@ -47,7 +48,7 @@ A second reading of the plan added R1 to R4. The last column names the run that 
      - The expanders did not fit their budget, and the rms floor fell below the smallest current.
      - serious
      - One balanced expander pair with a fixed balancing current and a half-scale copy.
-     - Supply bench (missed). The rms floor at fast_hot is not run yet.
+     - Supply bench (0.754 uA at typical, met). The rms floor at fast_hot is not run yet.
    * - DR8
      - The system run was too long for the CI budget.
      - serious
@@ -78,3 +79,29 @@ A second reading of the plan added R1 to R4. The last column names the run that 
      - serious
      - Input pair of pfet_01v8_lvt, tails as separate bias outputs so the degeneration carries no DC.
      - The passband bench runs at 0.3, 0.5 and 0.7 V common mode at every corner and is met at all nine. Linearity at both ends is not run yet.
+   * - RV1
+     - The rms state was charged by the start-up transients and held ihys at 112 nA, twice the full-scale signal, for several ms after calibration.
+     - blocking
+     - The rms loop runs throughout with five times its discharge until done, and a cascode limits its charge current to about 16 nA.
+     - Supply bench (ihys_idle_na, in the sign-off at typical).
+   * - RV2
+     - Row 2 saturated through the calibration boost, so the search decided on a moving filter.
+     - blocking
+     - The states are preset to rest for eight cycles, with each capacitor held at a copied rest level while its buffer stays in its loop, and the boost is ramped over about 50 us.
+     - System bench (trim_code and bit_errors). The calibration bench does not yet print the states' distance from rest, and is not yet in the sign-off.
+   * - RV3
+     - The system bench ran 4.7 dB below full scale, and the comparator saw 86 nA at full scale instead of 50 nA.
+     - serious
+     - Expanders scaled to 1.22 uA/V, and the on-level set to the 40.6 mV full scale of the linearity bench at typical.
+     - Linearity and passband benches (the comparator_peak_na figure is not printed yet).
+   * - RV4
+     - The response flattened 12 dB below the peak at DC, from unequal bias stacks in the ratios c1 a23 and c3 a21.
+     - serious
+     - a23 = 2 a21 and c3 = 2 |c1| from identical devices.
+     - A scratch AC run at typical gave 32.8 dB. The dc_rejection_db row of at least 40 dB is not built yet.
+   * - RV10
+     - The expanders were unbalanced by 2 nA at rest with no mismatch at all.
+     - serious
+     - Every expander branch, the balance included, is a repeated unit at one bias current, and the balance units sit at vq.
+     - Not printed yet (the calibration bench's filter offset at rest is pending).
+

@@ -18,28 +18,29 @@ clk, en, rst_n --> cal_ctrl                                                     
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/avelog.toml` and are all from the schematic (no block is drawn yet).
+The figures below come from one run of `signoff run signoff/avelog.toml` on this revision and are all from the schematic (no block is drawn yet).
 The limits are the specification's.
 Rows not yet met, and benches not yet in the configuration, are listed in signoff/pending, which CI prints.
 
 | Row (bench) | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| passband_low (passband) | 40 to 65 Hz | 51.8 Hz | 42.0 Hz | 63.9 Hz |
-| passband_high (passband) | 5.5 to 9 kHz | 7.10 kHz | 5.73 kHz | 8.67 kHz |
-| thd_half_scale (linearity) | at most -46 dB | -48.2 dB | -47.9 dB | -51.9 dB |
-| dynamic_range (linearity) | at least 46 dB | 39.9 dB (missed) | 37.8 dB (missed) | 41.9 dB (missed) |
-| stability, least phase margin (stability) | at least 45 deg | 51.6 deg | 49.2 deg | 47.1 deg |
+| detection_typical, detection (system) | 0 bit errors at 0 and -20 dB | 0 and 0 | no result (the logic raised cal_done 26 us after enable) | no result (cal_done never rose) |
+| supply_current (supply) | at most 2 uA | 0.754 uA | | |
+| passband_low (passband) | 40 to 65 Hz | 50.5 Hz | 41.4 Hz | 60.6 Hz |
+| passband_high (passband) | 5.5 to 9 kHz | 6.96 kHz | 5.61 kHz | 8.50 kHz |
+| thd_half_scale (linearity) | at most -46 dB | -47.8 dB | -47.8 dB | -44.8 dB (missed) |
+| dynamic_range (linearity) | at least 46 dB | 39.8 dB (missed) | 37.8 dB (missed) | 39.9 dB (missed) |
+| stability, least phase margin (stability) | at least 45 deg | 52.6 deg | 55.3 deg | 50.0 deg |
 | logic_bench, logic_reset (logic, Icarus) | 0 | 0 and 0 | | |
-| flow_setup_slack, flow_hold_slack (flow) | at least 0 ns | 30510 ns, 0.147 ns | | |
+| flow_setup_slack, flow_hold_slack (flow) | at least 0 ns | 30512 ns, 0.212 ns | | |
 | flow_violations (flow) | 0 | 0 | | |
 
 The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode, and the three agree within 0.01 Hz.
-Full scale (1% THD at 1 kHz) is 43 mV peak differential at typical, and the input-referred noise from 50 Hz to 7 kHz is about 300 uV rms, mostly from the bias roots and the gate line of the compressors.
-The least margins are those of the two absolute-value loops, which cross unity gain near 25 kHz at typical. The stability figures come from `signoff sim signoff/avelog.toml stability` at each corner after the absolute-value compensation was raised to 0.5 pF.
+Full scale (1% THD at 1 kHz) is 40.4 mV peak differential at typical, where the comparator sees about 50 nA, and the input-referred noise from 50 Hz to 7 kHz is about 290 uV rms, mostly from the bias roots and the gate line of the compressors.
+In the system runs at typical the search ended at trim code 16, but cal_done rose 2.147 ms after enable instead of 1.46 ms: the synthesised logic, simulated as transistors, took three extra search steps (see doc/design_notes.rst), so the calibration time is not yet shown by these runs.
+The supply bench also gives an idle hysteresis current of 0.135 nA at typical.
 
-The whole-circuit benches (system, supply, startup, calibration) are written and run by `make` from benches/whole.toml, but are not yet in the sign-off, because a whole-circuit run takes about 25 CPU minutes and the trim search does not yet see a settled filter (row 2 saturates during the calibration boost).
-With the logic counting right, `make` (system at typical) gives cal_done 1.445 ms after en and trim code 25, with 10 bit errors at full scale and 24 at -20 dB: the sliced data is stuck for about 12 ms after calibration while the 50 Hz section recovers, and every bit after that is right at full scale.
-The supply and start-up benches last gave 4.06 uA and 2903 us at typical, before the logic fix.
+The start-up and calibration benches are written and run by `make whole` from benches/whole.toml, but are not yet in the sign-off, and have not been run since the preset and the rms converter were changed.
 The behavioural model is not built yet.
 
 ## Tools
@@ -52,7 +53,8 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the calibration logic and runs the whole circuit at typical, at full scale and 20 dB below, printing its figures (benches/whole.toml, about 25 CPU minutes a run) |
+| `make` | synthesises the calibration logic and runs the system bench at typical, at full scale and 20 dB below, through `signoff sim` (about 15 CPU minutes a run) |
+| `make whole` | runs the start-up and calibration benches at typical (benches/whole.toml) |
 | `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole and prints signoff/pending |
 
 ## Layout of the repository
@@ -62,7 +64,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | cells/ | one hand-written SPICE subcircuit per block; bpf.spice and avelog.spice are interconnect only |
 | rtl/ | cal_ctrl.sv, the calibration logic |
 | scripts/ | synthesis script and the generator of build/cal_ctrl.spice |
-| benches/ | signoff command benches, block decks, and whole.toml for the whole-circuit benches not yet in the sign-off |
+| benches/ | signoff command benches, block decks, and whole.toml for the start-up and calibration benches not yet in the sign-off |
 | measure/ | corners, THD, dynamic range and Manchester bit errors |
 | model/ | derivation of the orthonormal realisation and its bias currents |
 | signoff/ | configuration, the locked limits and the pending list |
