@@ -183,3 +183,4 @@ With the preset, the boost ramp and the rms limit in place, the system bench in 
 At slow_cold the logic raised cal_done 26 us after enable and no packet was sliced, and at fast_hot cal_done never rose.
 Each system run took about 17 CPU minutes at typical, 15 at slow_cold and 31 at fast_hot, with KLU.
 The whole `signoff run` took 39 minutes on 8 cores (152 CPU minutes), over the 30 minutes that CI aims at, because the two fast_hot system runs alone take 31 minutes each and start after the shorter benches.
+The .ci/run of that revision on a clean clone took 52 minutes (180 CPU minutes), part of it beside a calibration sample run on the same machine.
