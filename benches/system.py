@@ -17,6 +17,7 @@ PACKET_START_S = 2.6e-3
 BIT_S = 1e-3
 EDGE_S = 20e-6
 DECISION_DELAY_S = 0.1e-3
+SAVED = "v(data) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"
 
 
 def envelope_pwl(bits, on_volts, start=PACKET_START_S):
@@ -81,9 +82,9 @@ def main():
 {testbench(env, on_volts, bits)}
 .control
 set num_threads=1
-save v(data) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save {SAVED}
 tran 2u {stop:.6e} uic
-wrdata {waves} v(data) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata {waves} {SAVED}
 .endc
 .end
 """

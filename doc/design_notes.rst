@@ -59,7 +59,7 @@ Rms converter latches and ripple
 
 The rms converter latched at the supply when its pair-3 follower ran out of range, and latched at zero with its source node near 0 V.
 A clamp on the state node and a reference that holds that source node near 0.4 V remove both states.
-A plain diode on that node moved 30 mV with the input and gave 18% ripple through the body effect, which a flipped voltage follower brought to 6.8%.
+A plain diode on that node moved 30 mV with the input and gave 18% ripple through the body effect, which a flipped voltage follower brought to 6.8% (benches/rms_block.sp at typical, schematic, outside signoff, before the later rms changes).
 PMOS switches in the charge path did not conduct at slow_cold and were replaced by NMOS switches.
 
 Bias pull-ups inverted
@@ -130,13 +130,13 @@ In an AC run at typical (scratch deck outside signoff, schematic) the expander c
 The DC zero depends on c1 a23 = -c3 a21, so that error leaked straight through.
 The state scaling now raises q1 until a23 = 2 a21, which makes c3 = 2 |c1| too, and both ratios are built from identical devices: a23 from two stacks of three bias units against one for a21, and every expander from one 5 nA unit, ten for c3 x3 and five each for c1 x1 and the balance, whose source sits at vq so that it matches the c1 units at rest.
 The same run then gave 32.8 dB of DC rejection.
-With the leak gone the lower corner read 67.8 Hz instead of 51.8 Hz, since the leak had been flattening the skirt, so the capacitors of rows 1 and 2 were enlarged by 1.33 (passband bench at typical, `signoff sim`, schematic: 50.6 Hz and 6.97 kHz).
+With the leak gone the lower corner read 67.8 Hz in the same scratch run, against 51.8 Hz in the passband bench before the repair (`signoff run`, schematic), since the leak had been flattening the skirt, so the capacitors of rows 1 and 2 were enlarged by 1.33 (passband bench at typical, `signoff sim`, schematic: 50.6 Hz and 6.97 kHz).
 
 Output scale
 ------------
 
-The comparator saw 86 nA peak at the 1% THD amplitude where 50 nA is intended.
-With the unit expanders the peak gain is 1.22 uA/V and full scale 40.6 mV peak (linearity bench at typical, `signoff sim`, schematic), so the comparator sees about 50 nA, and the expander quiescents fell from about 210 to 140 nA.
+The comparator saw about 86 nA peak at the 1% THD amplitude where 50 nA is intended (peak gain 2.0 uA/V in the passband bench and 43 mV full scale in the linearity bench, `signoff run` at typical, schematic, before the repair).
+With the unit expanders the peak gain is 1.22 uA/V (passband bench at typical, `signoff sim`, schematic) and full scale 40.6 mV peak (linearity bench at typical, `signoff sim`, schematic), so the comparator sees about 50 nA. The expander quiescents fell from about 210 to 140 nA as drawn.
 
 Preset release kicked every state
 ---------------------------------
@@ -146,32 +146,32 @@ When the preset ended the shunts closed with their gates near vdd, vq dipped 90 
 Row 2 then saturated through the whole boost (whole-circuit scratch runs at typical, schematic, outside signoff).
 Closing the shunt during the preset with b still held did not help, because the shunts then fought the vq reference and pulled it to 0.19 V.
 The preset now holds c at cq, the output of a small loop in lcomp that copies the follower at its bias current against vq, while every buffer stays in its own loop, and the logic holds it for eight cycles after its reset is released.
-The states then sit within 1 mV of vq when the preset ends.
+In a whole-circuit scratch run at typical (schematic, outside signoff) the states then sat within 1 mV of vq when the preset ended.
 
 Boost step outran the buffers
 -----------------------------
 
-Switched in at once, the boost added about 80 nA into the nodes of rows 1 to 3 and into vq within a few microseconds, faster than the 5 nA followers could slew, and b2 rose to 0.98 V.
+Switched in at once, the boost added about 80 nA into the nodes of rows 1 to 3 and into vq within a few microseconds, faster than the 5 nA followers could slew, and b2 rose to 0.98 V in a whole-circuit scratch run at typical (schematic, outside signoff).
 A 17 pF capacitor on the gate of the boosted root now ramps the boost over about 50 us, and the states stay within 30 mV of rest through the transition in the same scratch runs.
 
 Rms state charged at done
 -------------------------
 
 With its charge path cut, or with the state cleared, while calibration ran, the rms loop restarted from an output near zero at done.
-Its charge current, proportional to (iin / iout)^2, then had no bound and drove gc to about 1.4 V within microseconds, before the slow sense nodes caught up, and ihys reached 260 nA and decayed one e-fold in 2.7 ms.
+Its charge current, proportional to (iin / iout)^2, then had no bound and drove gc to about 1.4 V within microseconds, before the slow sense nodes caught up, and ihys reached 260 nA and decayed one e-fold in 2.7 ms (whole-circuit scratch runs at typical, schematic, outside signoff).
 The loop now runs throughout, with five times its discharge until done, and a cascode limits the charge to about 16 nA, so gc rises at most 0.4 V/ms.
-In a whole-circuit scratch run at typical the idle ihys stayed under 0.2 nA after done.
+In a whole-circuit scratch run at typical the idle ihys stayed under 0.2 nA after done, and the supply bench gives 0.135 nA (`signoff run`, schematic).
 
 Set-type flip-flops lost the mid code
 -------------------------------------
 
-In a whole-circuit run at typical the two set-type flip-flops of the trim and trial registers flipped to 0 at a falling clock edge after the reset release, and the search never ended.
+In a whole-circuit scratch run at typical (schematic, outside signoff) the two set-type flip-flops of the trim and trial registers flipped to 0 at a falling clock edge after the reset release, and the search never ended.
 Every register now resets to zero, with the code held as its offset from the mid code and the trial bit as a step count.
 
 Flip-flops still miscount in ngspice
 ------------------------------------
 
-With every register of the reset-to-zero type, the logic alone (smoke deck, with the comparator output recorded from a whole-circuit run as its input) still took extra steps or ended early at the default integration settings.
+With every register of the reset-to-zero type, the logic alone (scratch copies of benches/cal_ctrl_smoke.sp at typical, outside signoff, with the comparator output recorded from a whole-circuit scratch run as its input) still took extra steps or ended early at the default integration settings.
 Traced at one failing edge, two count bits toggled twice within 3 ns of a single clock edge, with no second edge on the gated clock at the saved resolution.
 The outcome changed with every setting tried: gear integration, reltol of 1e-4, trtol of 1, 5 and 10 fF wire loads, the clock gate at drive 2 or 4, and a clock buffer before or after the gate.
 Only gear integration at reltol 1e-5 gave the right sequence (cal at 0.336 ms, done at 1.495 ms, code 14), at about ten CPU minutes for 2.3 ms of the logic alone.

@@ -28,7 +28,7 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - A plain 5-step search leaves up to a whole step of residual, and a comparator parked at a rail decides late.
      - blocking
      - 0.25 nA half step while cal is high, equalise at the start of each 6-cycle step.
-     - Block run of cmp (resolve time 6.7 to 10.2 us after eq at 0.25 nA). The calibration bench is written but not yet in the sign-off.
+     - Block run of cmp, benches/cmp_block.sp outside signoff (resolve time 6.7 to 10.2 us after eq at 0.25 nA). The calibration bench is written but not yet in the sign-off.
    * - DR4
      - Offsets of row 2 reach the output at 1 to 2 nA sigma and lie outside a comparator-only trim.
      - blocking
@@ -48,7 +48,7 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - The expanders did not fit their budget, and the rms floor fell below the smallest current.
      - serious
      - One balanced expander pair with a fixed balancing current and a half-scale copy.
-     - Supply bench (0.754 uA at typical, met). The rms floor at fast_hot is not run yet.
+     - Supply bench (0.754 uA at typical in `signoff run`, schematic, met). The rms floor at fast_hot is not run yet.
    * - DR8
      - The system run was too long for the CI budget.
      - serious
@@ -98,7 +98,7 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - The response flattened 12 dB below the peak at DC, from unequal bias stacks in the ratios c1 a23 and c3 a21.
      - serious
      - a23 = 2 a21 and c3 = 2 |c1| from identical devices.
-     - A scratch AC run at typical gave 32.8 dB. The dc_rejection_db row of at least 40 dB is not built yet.
+     - A scratch AC run at typical (schematic, outside signoff) gave 32.8 dB. The dc_rejection_db row of at least 40 dB is not built yet.
    * - RV10
      - The expanders were unbalanced by 2 nA at rest with no mismatch at all.
      - serious

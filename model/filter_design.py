@@ -100,9 +100,7 @@ def scaled(entries=None, peaks=STATE_PEAKS, modulation=MODULATION, row2_ratio=2.
     """
     a, b, c = realisation(entries)
     q = peaks / modulation
-    if row2_ratio is not None:
-        q = q.copy()
-        q[0] = a[1, 2] * q[2] / (-a[1, 0] * row2_ratio)
+    q[0] = a[1, 2] * q[2] / (-a[1, 0] * row2_ratio)
     scale = np.diag(q)
     inverse = np.diag(1 / q)
     return inverse @ a @ scale, inverse @ b, c @ scale, q

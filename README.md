@@ -36,13 +36,13 @@ Rows not yet met, and benches not yet in the configuration, are listed in signof
 | flow_violations (flow) | 0 | 0 | | |
 
 The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode, and the three agree within 0.01 Hz.
-Full scale (1% THD at 1 kHz) is 40.4 mV peak differential at typical, where the comparator sees about 50 nA, and the input-referred noise from 50 Hz to 7 kHz is about 290 uV rms, mostly from the bias roots and the gate line of the compressors.
-In the system runs at typical the search ended at trim code 16, but cal_done rose 2.147 ms after enable instead of 1.46 ms: the synthesised logic, simulated as transistors, took three extra search steps (see doc/design_notes.rst), so the calibration time is not yet shown by these runs.
-The supply bench also gives an idle hysteresis current of 0.135 nA at typical.
+In the same run, full scale (1% THD at 1 kHz) is 40.4 mV peak differential at typical, where the comparator sees about 50 nA, and the input-referred noise from 50 Hz to 7 kHz is about 290 uV rms, mostly from the bias roots and the gate line of the compressors.
+In its system runs at typical the search ended at trim code 16, but cal_done rose 2.147 ms after enable instead of 1.46 ms: the synthesised logic, simulated as transistors, took three extra search steps (see doc/design_notes.rst), so the calibration time is not yet shown by these runs.
+Its supply bench also gives an idle hysteresis current of 0.135 nA at typical.
 
 The start-up and calibration benches are run by `make whole` from benches/whole.toml and are not yet in the sign-off.
 At typical (`signoff sim`, schematic) the start-up bench gives 2828 us against 500 us, set by the rms bias branch, with the filter states within 1.5 mV of rest by 1638 us.
-The calibration bench was stopped after 17 of its 20 mismatch samples: the logic as transistors ended its search anywhere from 0.18 to 1.96 ms after enable, so its offsets are not yet a measurement of the circuit.
+The calibration bench (`signoff sim benches/whole.toml calibration --corner typical`, schematic) was stopped after 17 of its 20 mismatch samples: the logic as transistors ended its search anywhere from 0.18 to 1.96 ms after enable, so its offsets are not yet a measurement of the circuit.
 The behavioural model is not built yet.
 
 ## Tools
