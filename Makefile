@@ -7,18 +7,13 @@ export PDK_ROOT
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all logic system whole test pytest signoff clean
+.PHONY: all logic system test pytest signoff clean
 
 all: logic system
 
 # whole circuit at typical, full scale and 20 dB below
 system: logic
 	$(SIGNOFF) sim signoff/avelog.toml system --corner typical --at level_db=0,-20
-
-# start-up and calibration benches, not yet in the sign-off
-whole: logic
-	$(SIGNOFF) sim benches/whole.toml startup --corner typical
-	$(SIGNOFF) sim benches/whole.toml calibration --corner typical
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -15,7 +15,22 @@ Vdd vdd 0 {supply}
 Vss vss 0 0
 
 * clock, enable and reset
-Vclk clk_drive 0 pulse(0 {supply} {period/2} {edge} {edge} {period/2-edge} {period})
+* The clock edges carry a point every nanosecond from 5 to 19 ns on their 20 ns
+* ramps, as in the whole-circuit benches (benches/tb.py): ngspice cuts its step
+* after each point, and coarser steps through an edge flipped the flip-flops.
+* trtol=1 as in the whole-circuit benches.
+.options trtol=1
+Vclk clk_drive 0 pwl(
++ 0 0 5n {0.25*supply} 6n {0.3*supply} 7n {0.35*supply}
++ 8n {0.4*supply} 9n {0.45*supply} 10n {0.5*supply} 11n {0.55*supply}
++ 12n {0.6*supply} 13n {0.65*supply} 14n {0.7*supply} 15n {0.75*supply}
++ 16n {0.8*supply} 17n {0.85*supply} 18n {0.9*supply} 19n {0.95*supply}
++ 20n {supply} {period/2} {supply} {period/2+5n} {0.75*supply} {period/2+6n} {0.7*supply}
++ {period/2+7n} {0.65*supply} {period/2+8n} {0.6*supply} {period/2+9n} {0.55*supply} {period/2+10n} {0.5*supply}
++ {period/2+11n} {0.45*supply} {period/2+12n} {0.4*supply} {period/2+13n} {0.35*supply} {period/2+14n} {0.3*supply}
++ {period/2+15n} {0.25*supply} {period/2+16n} {0.2*supply} {period/2+17n} {0.15*supply} {period/2+18n} {0.1*supply}
++ {period/2+19n} {0.05*supply} {period/2+20n} 0 {period} 0
++ r=0)
 Rclk clk_drive clk {source}
 Ven en_drive 0 pwl(0 0 100u 0 {100u+edge} {supply})
 Ren en_drive en {source}

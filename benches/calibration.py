@@ -1,12 +1,12 @@
 """Comparator offset before and after the trim search, and the calibration time, on the whole chain."""
 
-import os
 import re
 import sys
 
 import numpy as np
 
-from tb import BIAS_PINS, BPF_BIAS, CLOCK_HZ, BenchError, circuit_includes, environment, iref_amps, run
+from tb import (BIAS_PINS, BPF_BIAS, CALIBRATION_WINDOW_S, CLOCK_HZ, BenchError, circuit_includes,
+                clock_source, environment, iref_amps, run)
 
 EN_RISE_S = 50e-6
 EDGE_S = 20e-9
@@ -15,14 +15,19 @@ STEP_S = 2e-6
 MID_CODE = 16
 DAC_STEP_NA = 0.5
 
-# trim search ends near 1.52 ms, the boost ends with it
+# the search ends 1.445 ms after en (48 clock cycles), the boost with it
 RAMP_START_S = 2.2e-3
 # test current at iyp: down to -span, up to +span, back to -span
 LEAD_S = 20e-6
-RAMP_S = 1e-3
+RAMP_S = 0.5e-3
 SPAN_NA = 4.0
-# run 2 starts at rest and reads the filter before its ramp
+# the filter's own output is averaged over this time before the ramp
 REST_S = 100e-6
+# In run 2 the logic's comparator input is held high until half a cycle after
+# the first decision (cal rises at cycle 0 of the boost, the search starts 8
+# cycles later and decides after 6), then low, so that the search ends at the
+# mid code with the timing of run 1.
+FIRST_DECISION_CYCLES = 14.5
 
 TRIM = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 
@@ -35,10 +40,17 @@ def ramp(start, centre_na):
     return np.array(times), np.array(currents)
 
 
-def testbench(env, reset_volts, times, currents):
+def testbench(env, times, currents, held_from=None):
+    """The detector's blocks with the logic; with held_from, the logic's comparator input is forced."""
     vdd = env["vdd"]
-    period = 1 / CLOCK_HZ
     points = " ".join(f"{time:.9g} {current * 1e-9:.6g}" for time, current in zip(times, currents))
+    if held_from is None:
+        decision = "cmpo"
+        force = ""
+    else:
+        decision = "cmpo_forced"
+        force = (f"* the logic decides high once, then low: the search ends at the mid code\n"
+                 f"vforce cmpo_forced 0 pwl(0 {vdd} {held_from:.9g} {vdd} {held_from + EDGE_S:.9g} 0)")
     return f"""
 {circuit_includes(env, top=False)}
 
@@ -46,12 +58,13 @@ vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
 
 * clock, enable and reset through 1 kOhm
-vclk clks 0 pulse(0 {vdd} 0 {EDGE_S} {EDGE_S} {period / 2 - EDGE_S:.6e} {period:.6e})
+{clock_source(vdd, times[-1], EN_RISE_S + CALIBRATION_WINDOW_S)}
 rclk clks clk 1k
 ven ens 0 pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + EDGE_S} {vdd})
 ren ens en 1k
-vrst rsts 0 {reset_volts}
+vrst rsts 0 {vdd}
 rrst rsts rst_n 1k
+{force}
 
 * detector inputs at the common mode, no signal
 vcm cm 0 {COMMON_MODE_V}
@@ -66,7 +79,7 @@ xa vdd 0 irp irn ia1 ia2 iabs1 iabs2 absv
 xr vdd 0 ia1 ia2 cal_done ihys irms1 irms2 irms3 irms4 rms
 xc iyp iyn ihys eq cmpo icmp vdd 0 cmp
 xt iyp iyn {' '.join(TRIM)} cal itdac 0 tdac
-xl vdd 0 clk rst_n en cmpo cal eq {' '.join(TRIM)} cal_done data cal_ctrl
+xl vdd 0 clk rst_n en {decision} cal eq {' '.join(TRIM)} cal_done data cal_ctrl
 cdata data 0 5f
 
 * The filter's own output currents are read through zero-volt sources at the
@@ -90,101 +103,93 @@ def figures(log, names):
     return values
 
 
-def trips(values, times, currents):
-    """Test currents (nA) at the rising and the falling decision."""
+def trips(log, times, currents):
+    """Test currents (nA) at the rising and the falling decision, or None where the ramp found none."""
+    try:
+        values = figures(log, ["up_at", "down_at"])
+    except BenchError:
+        return None
     up = float(np.interp(values["up_at"], times, currents))
     down = float(np.interp(values["down_at"], times, currents))
     return up, down
 
 
-def trip_measures(times, threshold):
-    low, peak, end = times[2], times[3], times[4]
-    return f"""meas tran up_at when v(cmpo)={threshold} rise=1 from={low:.9g} to={peak:.9g}
-meas tran down_at when v(cmpo)={threshold} fall=1 from={peak:.9g} to={end:.9g}"""
-
-
-def calibrate(env, nodes):
-    folder = env["folder"]
+def deck(env, title, times, currents, held_from=None):
     threshold = env["vdd"] / 2
-    times, currents = ramp(RAMP_START_S, 0.0)
-    stop = times[-1]
+    low, peak, end = times[2], times[3], times[4]
     bits = "\n".join(f"meas tran level_{bit} find v({bit}) at={RAMP_START_S:.9g}" for bit in TRIM)
-    deck = f"""* calibration run 1: trim search, then the trimmed threshold
-{testbench(env, env['vdd'], times, currents)}
+    return f"""* {title}
+{testbench(env, times, currents, held_from)}
 .control
 set num_threads=1
-save v(en) v(cal_done) v(cmpo) {' '.join(f'v({bit})' for bit in TRIM)}
-stop when time > {RAMP_START_S:.9g}
-tran {STEP_S} {stop:.9g} uic
-wrnodev {nodes}
-delete all
-resume
+save v(en) v(cal) v(cal_done) v(cmpo) i(vfyp) i(vfyn) {' '.join(f'v({bit})' for bit in TRIM)}
+tran {STEP_S} {times[-1]:.9g} uic
 meas tran en_at when v(en)={threshold} rise=1
+meas tran cal_at when v(cal)={threshold} rise=1 from={EN_RISE_S:.9g}
 meas tran done_at when v(cal_done)={threshold} rise=1 from={EN_RISE_S:.9g}
+meas tran filter_p avg i(vfyp) from={RAMP_START_S - REST_S:.9g} to={RAMP_START_S:.9g}
+meas tran filter_n avg i(vfyn) from={RAMP_START_S - REST_S:.9g} to={RAMP_START_S:.9g}
 {bits}
-{trip_measures(times, threshold)}
+meas tran up_at when v(cmpo)={threshold} rise=1 from={low:.9g} to={peak:.9g}
+meas tran down_at when v(cmpo)={threshold} fall=1 from={peak:.9g} to={end:.9g}
 .endc
 .end
 """
-    log = run(deck, "calibrate", folder)
-    values = figures(log, ["en_at", "done_at", *(f"level_{bit}" for bit in TRIM)])
+
+
+def search(env, log):
+    """Enable, cal and done times and the trim code at the ramp start, from a run's log."""
+    values = figures(log, ["en_at", "cal_at", "done_at", "filter_p", "filter_n",
+                           *(f"level_{bit}" for bit in TRIM)])
     if values["done_at"] >= RAMP_START_S:
         raise BenchError("cal_done rose after the ramp had started")
-
     code = 0
     for bit in TRIM:
         level = values[f"level_{bit}"] / env["vdd"]
         if 0.1 < level < 0.9:
             raise BenchError(f"{bit} sits at {level * env['vdd']:.3g} V")
         code = 2 * code + int(level > 0.5)
-    return values["done_at"] - values["en_at"], code, log, (times, currents)
+    return values, code
 
 
-def untrimmed(env, nodes, centre_na):
-    folder = env["folder"]
-    threshold = env["vdd"] / 2
-    times, currents = ramp(REST_S, centre_na)
-    stop = times[-1]
-    deck = f"""* calibration run 2: logic held in reset at the mid code, from rest
-{testbench(env, 0, times, currents)}
-.include {nodes}
-.control
-set num_threads=1
-save v(cmpo) i(vfyp) i(vfyn)
-tran {STEP_S} {stop:.9g} uic
-meas tran filter_p avg i(vfyp) from={REST_S / 2:.9g} to={REST_S:.9g}
-meas tran filter_n avg i(vfyn) from={REST_S / 2:.9g} to={REST_S:.9g}
-{trip_measures(times, threshold)}
-.endc
-.end
-"""
-    log = run(deck, "untrimmed", folder)
-    values = figures(log, ["filter_p", "filter_n", "up_at", "down_at"])
-    return values, trips(values, times, currents)
+def offset(name, found):
+    """Print the offset and hysteresis of a pair of trips, or say plainly that the ramp found none."""
+    if found is None:
+        print(f"* {name}: the ramp of +-{SPAN_NA:g} nA found no trip, so no offset is printed")
+        return
+    up, down = found
+    # The mean of the two trips cancels the hysteresis and the equal delay that
+    # the ramp adds in each direction.
+    print(f"offset_{name}_na = {abs(up + down) / 2:.4g}")
+    print(f"hysteresis_{name}_na = {(up - down) / 2:.4g}")
 
 
 def main():
     env = environment()
-    nodes = env["folder"] / "settled.ic"
+    folder = env["folder"]
 
-    cal_time, code, log, (times, currents) = calibrate(env, nodes)
-    print(f"cal_time_ms = {cal_time * 1e3:.4g}")
+    # run 1: the search, then the trimmed threshold
+    times, currents = ramp(RAMP_START_S, 0.0)
+    log = run(deck(env, "calibration run 1: trim search, then the trimmed threshold", times, currents),
+              "calibrate", folder)
+    values, code = search(env, log)
+    print(f"cal_time_ms = {(values['done_at'] - values['en_at']) * 1e3:.4g}")
     print(f"trim_code = {code}")
+    after = trips(log, times, currents)
 
-    # The mean of the two trips cancels the hysteresis and the equal delay that
-    # the ramp adds in each direction.
-    up, down = trips(figures(log, ["up_at", "down_at"]), times, currents)
-    if not nodes.exists():
-        raise BenchError("no settled node voltages from run 1")
-    print(f"offset_after_na = {abs(up + down) / 2:.4g}")
-    print(f"hysteresis_after_na = {(up - down) / 2:.4g}")
-
-    # the search predicts the untrimmed trip point, so the ramp is centred there
-    centre = -DAC_STEP_NA * (code - MID_CODE)
-    rest, (up, down) = untrimmed(env, nodes, centre)
-    print(f"offset_before_na = {abs(up + down) / 2:.4g}")
-    print(f"hysteresis_before_na = {(up - down) / 2:.4g}")
-    print(f"filter_offset_na = {abs(rest['filter_p'] - rest['filter_n']) * 1e9:.4g}")
+    # run 2: the same sequence ending at the mid code; the search predicts the
+    # untrimmed trip point, so the ramp is centred there
+    held_from = values["cal_at"] + FIRST_DECISION_CYCLES / CLOCK_HZ
+    times2, currents2 = ramp(RAMP_START_S, -DAC_STEP_NA * (code - MID_CODE))
+    log2 = run(deck(env, "calibration run 2: the same sequence, ending at the mid code", times2, currents2,
+                    held_from), "untrimmed", folder)
+    values2, code2 = search(env, log2)
+    offset("after", after)
+    if code2 == MID_CODE:
+        offset("before", trips(log2, times2, currents2))
+    else:
+        print(f"* before: run 2 ended at code {code2}, not at the mid code, so no offset is printed")
+    print(f"filter_offset_na = {abs(values2['filter_p'] - values2['filter_n']) * 1e9:.4g}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from tb import CLOCK_HZ, BenchError, circuit_includes, environment, iref_amps, run
+from tb import CALIBRATION_WINDOW_S, BenchError, circuit_includes, clock_source, environment, iref_amps, run
 
 RAMP_S = 10e-6
 EN_RISE_S = 20e-6
@@ -55,7 +55,6 @@ def bias_branches(netlist):
 
 def testbench(env):
     vdd = env["vdd"]
-    period = 1 / CLOCK_HZ
     return f"""
 {circuit_includes(env)}
 
@@ -64,7 +63,7 @@ vdd vdd 0 pwl(0 0 {RAMP_S} {vdd})
 iref vdd iref pwl(0 0 {RAMP_S} {iref_amps(env['temp']):.4e})
 
 * clock from the end of the ramp, enable and reset through 1 kOhm with 20 ns edges
-vclk clks 0 pulse(0 {vdd} {RAMP_S} 20n 20n {period / 2 - 20e-9:.6e} {period:.6e})
+{clock_source(vdd, STOP_S, EN_RISE_S + CALIBRATION_WINDOW_S, delay=RAMP_S)}
 rclk clks clk 1k
 ven ens 0 pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + 20e-9} {vdd})
 ren ens en 1k

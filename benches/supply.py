@@ -19,7 +19,7 @@ def main():
     waves = folder / "supply.txt"
     stop = SETTLED_S + WINDOW_S
     deck = f"""* supply current, no input
-{testbench(env, 0.0, "")}
+{testbench(env, 0.0, "", stop)}
 .control
 set num_threads=1
 save i(vdd) v(cal_done) {IHYS}

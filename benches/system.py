@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from tb import CLOCK_HZ, BenchError, circuit_includes, environment, iref_amps, measure, run
+from tb import (CALIBRATION_WINDOW_S, BenchError, circuit_includes, clock_source, environment, iref_amps,
+                measure, run)
 from measure import manchester
 
 # full scale: on level equal to the peak of the 1 kHz sine at 1% THD, 40.6 mV in the
@@ -39,9 +40,8 @@ def envelope_pwl(bits, on_volts, start=PACKET_START_S):
     return " ".join(f"{time:.7g} {value:.6g}" for time, value in points)
 
 
-def testbench(env, on_volts, bits, common_mode=0.5):
+def testbench(env, on_volts, bits, stop, common_mode=0.5):
     vdd = env["vdd"]
-    period = 1 / CLOCK_HZ
     envelope = envelope_pwl(bits, on_volts)
     return f"""
 {circuit_includes(env)}
@@ -49,7 +49,7 @@ vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
 
 * clock and enable through 1 kOhm with 20 ns edges
-vclk clks 0 pulse(0 {vdd} 0 20n 20n {period / 2 - 20e-9:.6e} {period:.6e})
+{clock_source(vdd, stop, EN_RISE_S + CALIBRATION_WINDOW_S)}
 rclk clks clk 1k
 ven ens 0 pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + 20e-9} {vdd})
 ren ens en 1k
@@ -79,7 +79,7 @@ def main():
     stop = PACKET_START_S + (len(bits) + 1) * BIT_S
     waves = folder / "system.txt"
     deck = f"""* system at {level_db} dB
-{testbench(env, on_volts, bits)}
+{testbench(env, on_volts, bits, stop)}
 .control
 set num_threads=1
 save {SAVED}

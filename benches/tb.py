@@ -13,6 +13,16 @@ BIAS_PINS = ("ibuf1 ibuf2 ibuf3 ibuf4 ip3 im3 ip4 im4 id4 iq ig ir io "
 BPF_BIAS = ("itp itn iq ig ir ibuf1 ibuf2 ibuf3 ibuf4 ip1 ip2 im2 ip3 im3 ip4 im4 id4 io")
 STATES = ["xf.x1.c", "xf.x2.c", "xf.x3.c", "xf.x4.c"]
 CLOCK_HZ = 32768.0
+CLOCK_EDGE_S = 20e-9
+# A source point every nanosecond from 5 to 19 ns into each clock edge, where
+# the kit cells switch. ngspice cuts its step to a tenth of the gap after each
+# source point; without them it crossed the switching in steps of 0.8 ns or
+# more and the flip-flops took wrong states (doc/design_notes.rst, the logic as
+# transistors). Points every 2 ns were not enough, every 1 ns was.
+CLOCK_POINT_S = 1e-9
+CLOCK_POINTS = (5e-9, 19e-9)
+# the search must end within 2 ms of enable; the points run 0.5 ms beyond
+CALIBRATION_WINDOW_S = 2.5e-3
 LOGIC_CELLS = ROOT / "build" / "cal_ctrl.spice"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -43,12 +53,42 @@ def circuit_includes(env, top=True):
 
     Whole-circuit transients use KLU, which cuts their CPU time by more than
     half. Decks with .noise must not use these includes, because KLU breaks it.
+    They also use trtol=1 in place of ngspice's 7, so that the truncation error
+    holds the step short where the flip-flops switch: with the clock points
+    alone, 4 of 20 mismatch samples still miscounted (doc/design_notes.rst).
     """
     lines = [env["header"], env["netlist"], os.path.expandvars(KIT_CELLS), LOGIC_CELLS,
              ROOT / "cells" / "bpf.spice"]
     if top:
         lines.append(ROOT / "cells" / "avelog.spice")
-    return "\n".join(f".include {line}" for line in lines) + "\n.options klu"
+    return "\n".join(f".include {line}" for line in lines) + "\n.options klu trtol=1"
+
+
+def clock_source(vdd, stop, fine_until, delay=0.0):
+    """Clock of CLOCK_EDGE_S linear edges from 0 to vdd, as a PWL source named vclk on node clks.
+
+    Up to fine_until, each edge carries extra points on its straight ramp, so the
+    waveform is that of the pulse source but ngspice steps finely through it.
+    """
+    if stop <= delay or fine_until < 0:
+        raise BenchError("clock window is empty")
+    half = 1 / CLOCK_HZ / 2
+    count = int(round((CLOCK_POINTS[1] - CLOCK_POINTS[0]) / CLOCK_POINT_S))
+    fine = [CLOCK_POINTS[0] + index * CLOCK_POINT_S for index in range(count + 1)]
+    points = [(0.0, 0.0)]
+    edge = 0
+    while delay + edge * half < stop:
+        start = delay + edge * half
+        low, high = (0.0, vdd) if edge % 2 == 0 else (vdd, 0.0)
+        inner = fine if start < fine_until else []
+        points.append((start, low))
+        points += [(start + offset, low + (high - low) * offset / CLOCK_EDGE_S) for offset in inner]
+        points.append((start + CLOCK_EDGE_S, high))
+        edge += 1
+    if points[1][0] == 0.0:
+        points.pop(0)
+    lines = "\n".join(f"+ {time:.10e} {value:.6g}" for time, value in points)
+    return f"vclk clks 0 pwl(\n{lines}\n+ )"
 
 
 def filter_testbench(env, common_mode=0.5, input_line="vin inp inm dc 0 ac 1m", cal="0"):

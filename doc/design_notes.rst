@@ -184,3 +184,27 @@ At slow_cold the logic raised cal_done 26 us after enable and no packet was slic
 Each system run took about 17 CPU minutes at typical, 15 at slow_cold and 31 at fast_hot, with KLU.
 The whole `signoff run` took 39 minutes on 8 cores (152 CPU minutes), over the 30 minutes that CI aims at, because the two fast_hot system runs alone take 31 minutes each and start after the shorter benches.
 The .ci/run of that revision on a clean clone took 52 minutes (180 CPU minutes), part of it beside a calibration sample run on the same machine.
+
+Cause of the miscount: coarse steps through the clock edges
+-----------------------------------------------------------
+
+The same scratch logic-alone deck (comparator output recorded from a whole-circuit run, typical, outside signoff), with every flip-flop output saved, showed the failing edges directly.
+The step that crossed the switching of a 20 ns clock edge was 2 to 3.4 ns long; within that one step the gated clock rose and several flip-flops changed together, four of them before the gated clock had moved, and at a falling edge a count bit took its D input through both latches.
+ngspice lands a step on each source breakpoint and cuts the next to a tenth of the gap to the following one, but a pulse edge has breakpoints only at its two ends, so the step grows back to nanoseconds by the middle of the ramp, where the cells switch, and Newton settles bistable latches in the wrong state.
+Extra PWL points on the straight ramp, the same waveform, bound the step there:
+
+- a point every 5 ns along the edge made it worse (done at 0.96 ms),
+- every 2 ns from 6 to 18 ns into the edge, with gear, still miscounted,
+- every 1 ns from 6 to 18 ns gave the right sequence (done 1.495 ms after the start, code 14, the same as gear at reltol 1e-5) at typical, slow_cold and fast_hot, with 15,800 time points against 6,400, and so did every 0.5 or 1 ns over the whole edge.
+
+The whole-circuit benches now build their clock with benches/tb.py (clock_source): points every 1 ns from 5 to 19 ns into each edge, up to 2.5 ms after enable, and plain edges after that, when the clock gate has closed.
+benches/cal_ctrl_smoke.sp uses the same points as a repeating PWL and gives cal_done 1.456 ms after en and code 20, as before; its earlier right answer at plain edges was luck of the step sequence.
+The first calibration run with the new clock (`signoff sim ... calibration --corner typical --samples 0`, schematic) ended the search 1.445 ms after en, the count of the RTL.
+
+Clock points alone were not enough over mismatch
+------------------------------------------------
+
+In the next `signoff run` (schematic), the system runs at all three corners ended the search 1.445 ms after en, but 4 of the 20 mismatch samples of the calibration bench still miscounted (done at 1.201 ms, late, or never).
+Sample 11, rerun in a scratch copy with the flip-flop outputs saved, missed one toggle of count bit 1 at 0.70 ms, where the steps through the switching were still about 0.3 ns long.
+The same deck to 0.8 ms counted right with points every 0.25 ns (11,300 time points against 5,100), with trtol=1 and the 1 ns points (6,000), or with reltol=1e-4 and the 1 ns points (6,200).
+The whole-circuit decks now add trtol=1 (in place of ngspice's 7) to the 1 ns points; with it, samples 3, 9, 11 and 20 ended the search 1.445 ms after en in scratch copies of their first run.
