@@ -208,3 +208,19 @@ In the next `signoff run` (schematic), the system runs at all three corners ende
 Sample 11, rerun in a scratch copy with the flip-flop outputs saved, missed one toggle of count bit 1 at 0.70 ms, where the steps through the switching were still about 0.3 ns long.
 The same deck to 0.8 ms counted right with points every 0.25 ns (11,300 time points against 5,100), with trtol=1 and the 1 ns points (6,000), or with reltol=1e-4 and the 1 ns points (6,200).
 The whole-circuit decks now add trtol=1 (in place of ngspice's 7) to the 1 ns points; with it, samples 3, 9, 11 and 20 ended the search 1.445 ms after en in scratch copies of their first run.
+
+Search decided on a filter still moving
+---------------------------------------
+
+At typical without mismatch the calibration bench (`signoff sim`, schematic) ends the search at code 15 with 0.69 nA left after trim, while its ramps put the balance near code 13.6.
+A scratch copy of its first run with the filter outputs saved shows the filter's own output (fyp - fyn) at -4.45 nA on average from 0.8 to 1.0 ms after the start, -2.42 nA to 1.2 ms and -0.92 nA to 1.45 ms, and -0.91 nA after done, so the later decisions were made on an output still 1 to 3 nA from rest.
+Not mended yet: the transient after the preset and the boost ramp must settle within the 8 cycles before the search, or the search must start later within the 2 ms allowed.
+
+Sign-off time with every whole-circuit bench
+--------------------------------------------
+
+With trtol=1 and the system, supply, startup and calibration benches in the sign-off, the `signoff run` of .ci/run on a clean clone took 76 minutes on 8 cores (4559 s for the spec check), and the whole .ci/run 79 minutes, against the 30 minutes that CI aims at.
+Wall time of each run, from its folder's file times, with eight runs sharing the eight cores: system 28 minutes at typical, 24 to 25 at slow_cold and 30 at fast_hot (six runs, 165 minutes; 62,002 time points at slow_cold and full scale); calibration 13 to 16 minutes a run, two transients of 3.22 ms each (23 runs, 336 minutes); startup 6 to 7 minutes a corner; supply 9 minutes; linearity 4 minutes a corner; passband, stability, logic and flow under 2 minutes each.
+trtol=1 made the system runs about 60% slower than the 17 minutes of the earlier run at typical, and the calibration bench's 20 samples are now the largest share.
+Not mended yet: the run must come down to 30 minutes on 8 cores.
+In the same run every whole-circuit transient, over the three corners and the 20 samples, ended the search 1.445 ms after en, the count of the RTL.

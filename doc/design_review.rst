@@ -23,17 +23,17 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - The 50 Hz pole pair still holds tens of nA at the comparator when cal_done rises.
      - blocking
      - Rows 1 and 2 draw their coupling currents from one root that is 32 times larger while cal is high.
-     - The system bench in the sign-off starts with the state capacitors discharged, and decodes every bit at typical. The startup bench is not yet in the sign-off and has not been run since the preset was changed.
+     - The system bench in the sign-off starts with the state capacitors discharged, and decodes every bit at typical and fast_hot. The startup bench is in the sign-off, and its row is not met.
    * - DR3
      - A plain 5-step search leaves up to a whole step of residual, and a comparator parked at a rail decides late.
      - blocking
      - 0.25 nA half step while cal is high, equalise at the start of each 6-cycle step.
-     - Block run of cmp, benches/cmp_block.sp outside signoff (resolve time 6.7 to 10.2 us after eq at 0.25 nA). The calibration bench is written but not yet in the sign-off.
+     - Block run of cmp, benches/cmp_block.sp outside signoff (resolve time 6.7 to 10.2 us after eq at 0.25 nA). The calibration bench is in the sign-off; its offset rows are not met (RV9 and RV2 are open).
    * - DR4
      - Offsets of row 2 reach the output at 1 to 2 nA sigma and lie outside a comparator-only trim.
      - blocking
      - calsw shorts the gm inputs while cal is high, so the search trims the whole path.
-     - System bench (trim_code). The calibration bench is written but not yet in the sign-off.
+     - System bench (trim_code) and calibration bench, both in the sign-off; the offset rows are not met.
    * - DR5
      - The first preamble bit at -20 dB is lost to offsets beyond -0.6 nA.
      - serious
@@ -43,7 +43,7 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - A calibration bench without the output stage passes offsets that the trimmed path still carries.
      - serious
      - calsw has one function and the calibration bench holds the whole chain.
-     - Not covered yet (the calibration bench, which holds the whole chain, is not yet in the sign-off).
+     - The calibration bench, which holds the whole chain, is in the sign-off; its offset rows are not met.
    * - DR7
      - The expanders did not fit their budget, and the rms floor fell below the smallest current.
      - serious
@@ -58,7 +58,7 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - Junction leakage on the row 1 and row 2 nodes is a few percent of their smallest currents at fast_hot.
      - serious
      - Small diffusion on those nodes, and the whole-path trim runs at the temperature of use.
-     - Not covered yet (leakage report and calibration at fast_hot missing).
+     - The calibration bench runs at fast_hot in the sign-off; the leakage report is not built yet.
    * - R1
      - Leakage of row 2 does not scale with the boost, so it is hidden during the search and returns within a few ms after cal_done.
      - serious
@@ -88,7 +88,7 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - Row 2 saturated through the calibration boost, so the search decided on a moving filter.
      - blocking
      - The states are preset to rest for eight cycles, with each capacitor held at a copied rest level while its buffer stays in its loop, and the boost is ramped over about 50 us.
-     - System bench (trim_code and bit_errors). The calibration bench does not yet print the states' distance from rest, and is not yet in the sign-off.
+     - System bench (trim_code and bit_errors). The calibration bench is in the sign-off and prints the filter output offset after done, but not yet the states' distance from rest; a scratch run shows the filter output still 1 to 3 nA from rest during the search (doc/design_notes.rst).
    * - RV3
      - The system bench ran 4.7 dB below full scale, and the comparator saw 86 nA at full scale instead of 50 nA.
      - serious
@@ -103,5 +103,5 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - The expanders were unbalanced by 2 nA at rest with no mismatch at all.
      - serious
      - Every expander branch, the balance included, is a repeated unit at one bias current, and the balance units sit at vq.
-     - Not printed yet (the calibration bench's filter offset at rest is pending).
+     - Calibration bench, in the sign-off (filter_offset_na, 0.91 nA at typical without mismatch in `signoff sim`, schematic).
 

@@ -18,14 +18,18 @@ clk, en, rst_n --> cal_ctrl                                                     
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/avelog.toml` on this revision and are all from the schematic (no block is drawn yet).
+The figures below come from the `signoff run signoff/avelog.toml` of the .ci/run of this revision's circuits and benches on a clean clone, and are all from the schematic (no block is drawn yet).
 The limits are the specification's.
-Rows not yet met, and benches not yet in the configuration, are listed in signoff/pending, which CI prints.
+Rows not yet met are listed in signoff/pending, which CI prints.
 
 | Row (bench) | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| detection_typical, detection (system) | 0 bit errors at 0 and -20 dB | 0 and 0 | no result (the logic raised cal_done 26 us after enable) | no result (cal_done never rose) |
-| supply_current (supply) | at most 2 uA | 0.754 uA | | |
+| detection_typical, detection (system) | 0 bit errors at 0 and -20 dB | 0 and 0 | 4 and 24 (missed) | 0 and 0 |
+| supply_current (supply) | at most 2 uA | 0.720 uA | | |
+| startup (startup) | at most 500 us | 2830 us (missed) | no figure: irms1 not settled in 3 ms | 1879 us (missed) |
+| calibration_time (calibration) | at most 2 ms | 1.445 ms, and on all 20 samples | 1.445 ms | 1.445 ms |
+| offset_before_trim (calibration, 20 samples at typical) | at most 6 nA | 0.14 to 7.20 nA on 17 samples, 3 without a trip in the ramp (missed); 1.225 nA without mismatch | | 1.72 nA without mismatch |
+| offset_after_trim (calibration, 20 samples at typical) | at most 0.5 nA | 0.07 to 2.97 nA on 16 samples, 6 of them within 0.5 nA, 4 without a trip (missed); 0.69 nA without mismatch | no trip in the ramp | 1.09 nA without mismatch |
 | passband_low (passband) | 40 to 65 Hz | 50.5 Hz | 41.4 Hz | 60.6 Hz |
 | passband_high (passband) | 5.5 to 9 kHz | 6.96 kHz | 5.61 kHz | 8.50 kHz |
 | thd_half_scale (linearity) | at most -46 dB | -47.8 dB | -47.8 dB | -44.8 dB (missed) |
@@ -37,11 +41,9 @@ Rows not yet met, and benches not yet in the configuration, are listed in signof
 
 The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode, and the three agree within 0.01 Hz.
 In the same run, full scale (1% THD at 1 kHz) is 40.4 mV peak differential at typical, where the comparator sees about 50 nA, and the input-referred noise from 50 Hz to 7 kHz is about 290 uV rms, mostly from the bias roots and the gate line of the compressors.
-In its system runs at typical the search ended at trim code 16, but cal_done rose 2.147 ms after enable instead of 1.46 ms: the synthesised logic, simulated as transistors, took three extra search steps (see doc/design_notes.rst), so the calibration time is not yet shown by these runs.
-Its supply bench also gives an idle hysteresis current of 0.135 nA at typical.
-
-The start-up and calibration benches are in the sign-off.
-At typical (`signoff sim`, schematic) the calibration bench gives cal_done 1.445 ms after enable at trim code 15, an offset of 1.225 nA at the mid code and 0.69 nA after trim, and a filter output offset of 0.91 nA; the start-up bench gives 2828 us against 500 us, set by the rms bias branch.
+The synthesised logic, simulated as transistors, ended the search 1.445 ms after enable in every whole-circuit run, as in Icarus; the system runs ended at trim code 15 at typical and fast_hot and at code 7 at slow_cold.
+The supply bench gives an idle hysteresis current of 0.158 nA at typical.
+The calibration bench also prints the filter's own output offset after done: 0.91 nA at typical, 29.4 nA at slow_cold and 1.42 nA at fast_hot without mismatch, and 0.71 to 15.7 nA over the samples.
 The behavioural model is not built yet.
 
 ## Tools
@@ -54,7 +56,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the calibration logic and runs the system bench at typical, at full scale and 20 dB below, through `signoff sim` (about 15 CPU minutes a run) |
+| `make` | synthesises the calibration logic and runs the system bench at typical, at full scale and 20 dB below, through `signoff sim` (about 28 CPU minutes a run at typical) |
 | `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole and prints signoff/pending |
 
 ## Layout of the repository
