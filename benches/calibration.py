@@ -5,11 +5,10 @@ import sys
 
 import numpy as np
 
-from tb import (BIAS_PINS, BPF_BIAS, CALIBRATION_WINDOW_S, CLOCK_HZ, BenchError, circuit_includes,
-                clock_source, environment, iref_amps, run)
+from tb import (BIAS_PINS, BPF_BIAS, CALIBRATION_WINDOW_S, CLOCK_EDGE_S, CLOCK_HZ, BenchError,
+                circuit_includes, clock_source, environment, iref_amps, run)
 
 EN_RISE_S = 50e-6
-EDGE_S = 20e-9
 COMMON_MODE_V = 0.5
 STEP_S = 2e-6
 MID_CODE = 16
@@ -50,7 +49,7 @@ def testbench(env, times, currents, held_from=None):
     else:
         decision = "cmpo_forced"
         force = (f"* the logic decides high once, then low: the search ends at the mid code\n"
-                 f"vforce cmpo_forced 0 pwl(0 {vdd} {held_from:.9g} {vdd} {held_from + EDGE_S:.9g} 0)")
+                 f"vforce cmpo_forced 0 pwl(0 {vdd} {held_from:.9g} {vdd} {held_from + CLOCK_EDGE_S:.9g} 0)")
     return f"""
 {circuit_includes(env, top=False)}
 
@@ -60,7 +59,7 @@ iref vdd iref {iref_amps(env['temp']):.4e}
 * clock, enable and reset through 1 kOhm
 {clock_source(vdd, times[-1], EN_RISE_S + CALIBRATION_WINDOW_S)}
 rclk clks clk 1k
-ven ens 0 pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + EDGE_S} {vdd})
+ven ens 0 pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + CLOCK_EDGE_S} {vdd})
 ren ens en 1k
 vrst rsts 0 {vdd}
 rrst rsts rst_n 1k

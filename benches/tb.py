@@ -16,9 +16,10 @@ CLOCK_HZ = 32768.0
 CLOCK_EDGE_S = 20e-9
 # A source point every nanosecond from 5 to 19 ns into each clock edge, where
 # the kit cells switch. ngspice cuts its step to a tenth of the gap after each
-# source point; without them it crossed the switching in steps of 0.8 ns or
-# more and the flip-flops took wrong states (doc/design_notes.rst, the logic as
-# transistors). Points every 2 ns were not enough, every 1 ns was.
+# source point; without them it crossed the switching in steps of 2 to 3.4 ns
+# and the flip-flops took wrong states (doc/design_notes.rst, the logic as
+# transistors). Points every 2 ns were not enough; every 1 ns was enough at the
+# three corners but not over mismatch, hence also trtol=1 in circuit_includes.
 CLOCK_POINT_S = 1e-9
 CLOCK_POINTS = (5e-9, 19e-9)
 # the search must end within 2 ms of enable; the points run 0.5 ms beyond
@@ -75,7 +76,7 @@ def clock_source(vdd, stop, fine_until, delay=0.0):
     half = 1 / CLOCK_HZ / 2
     count = int(round((CLOCK_POINTS[1] - CLOCK_POINTS[0]) / CLOCK_POINT_S))
     fine = [CLOCK_POINTS[0] + index * CLOCK_POINT_S for index in range(count + 1)]
-    points = [(0.0, 0.0)]
+    points = [(0.0, 0.0)] if delay > 0 else []
     edge = 0
     while delay + edge * half < stop:
         start = delay + edge * half
@@ -85,8 +86,6 @@ def clock_source(vdd, stop, fine_until, delay=0.0):
         points += [(start + offset, low + (high - low) * offset / CLOCK_EDGE_S) for offset in inner]
         points.append((start + CLOCK_EDGE_S, high))
         edge += 1
-    if points[1][0] == 0.0:
-        points.pop(0)
     lines = "\n".join(f"+ {time:.10e} {value:.6g}" for time, value in points)
     return f"vclk clks 0 pwl(\n{lines}\n+ )"
 
