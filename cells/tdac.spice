@@ -81,8 +81,10 @@ xb0u0 node0 ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 
 * half step while cal is high
 * Two units in series give close to half the unit current. The half step need
-* not be exact, because it only centres the residual of the search.
-xscal code cal nodecal vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long for low off leakage
+* not be exact, because it only centres the residual of the search. The search
+* keeps a bit while iyp wins, so it ends at the last code below the balance;
+* the half step sinks from the iyp side, which makes that the nearest code.
+xscal zero cal nodecal vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long for low off leakage
 xhalf1 nodecal ref half vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhalf2 half ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

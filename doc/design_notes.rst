@@ -224,3 +224,10 @@ Wall time of each run, from its folder's file times, with eight runs sharing the
 trtol=1 made the system runs about 60% slower than the 17 minutes of the earlier run at typical, and the calibration bench's 20 samples are now the largest share.
 Not mended yet: the run must come down to 30 minutes on 8 cores.
 In the same run every whole-circuit transient, over the three corners and the 20 samples, ended the search 1.445 ms after en, the count of the RTL.
+
+Half step on the wrong side
+---------------------------
+
+The search keeps a bit while iyp wins, so it ends at the last code below the balance, and the half step must move the comparison point the other way.
+It sank from the code node, on iyn, and moved the trip point during cal by +0.275 nA (benches/cmp_block.sp, block run at typical, outside signoff); it now sinks from the zero node, on iyp, and moves it by -0.275 nA.
+The calibration bench at typical (`signoff sim`, schematic) still ended at code 15, with 0.69 nA after trim and 1.225 nA at the mid code, because the filter was still moving during the search (the section above).

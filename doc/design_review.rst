@@ -99,6 +99,11 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - serious
      - a23 = 2 a21 and c3 = 2 |c1| from identical devices.
      - A scratch AC run at typical (schematic, outside signoff) gave 32.8 dB. The dc_rejection_db row of at least 40 dB is not built yet.
+   * - RV9
+     - The half step of the search sank from the iyn side, so the search ended one half to one and a half steps below the balance.
+     - serious
+     - The half step sinks from the iyp side (the zero node of tdac) while cal is high.
+     - benches/cmp_block.sp (block run, outside signoff): the trip point during cal moves by -0.275 nA, was +0.275. In the calibration bench at typical (`signoff sim`, schematic) the search still ends at code 15 with 0.69 nA after trim, because the filter output still moves by 1 to 3 nA during the search (RV2).
    * - RV10
      - The expanders were unbalanced by 2 nA at rest with no mismatch at all.
      - serious
