@@ -22,7 +22,12 @@ xcl vdd g b vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 
 * its operating point when the preset ends. Holding b at vq with the shunt
 * opened instead left that drain near vdd, and the release kicked every
 * state far enough to saturate row 2 through the boost.
+* At slow_cold the nfet alone has under 0.1 V of overdrive at the rest level,
+* so an lvt pfet in parallel carries the preset there.
 xps c preset cq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small diffusion on c
+xpp c presetn cq vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small diffusion on c
+xpi1 presetn preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpi2 presetn preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * positive term
 xp1 ipl ipl b vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ 32 um2 for replica matching
