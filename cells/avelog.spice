@@ -13,7 +13,7 @@ xa vdd vss irp irn ia1 ia2 iabs1 iabs2 absv
 xr vdd vss ia1 ia2 cal_done ihys irms1 irms2 irms3 irms4 rms
 
 * slicer and trim
-xc iyp iyn ihys eq cmpo icmp vdd vss cmp
+xc iyp iyn ihys eq cmpo icmp en vdd vss cmp
 xt iyp iyn trim4 trim3 trim2 trim1 trim0 cal itdac vss tdac
 
 * calibration logic

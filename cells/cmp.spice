@@ -1,4 +1,4 @@
-.subckt cmp iyp iyn ihys eq cmpo ib vdd vss
+.subckt cmp iyp iyn ihys eq cmpo ib en vdd vss
 
 * input mirrors
 * The diodes run in weak inversion because a long pfet would need more than
@@ -42,5 +42,10 @@ xne sum eq mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 
 * output stage, class a, limited by xn2l
 xp2 cmpo mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xp1
 xn2l cmpo ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with xnb
+
+* standby hold
+* With en low the bias is off and nothing drives cmpo, so the logic inputs it
+* feeds would float and draw current. This pfet holds it at vdd instead.
+xph cmpo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and 1 um long, so it leaks about 3 pa against the 2.5 na of xn2l while en is high
 
 .ends
