@@ -4,24 +4,31 @@ import sys
 
 import numpy as np
 
-from tb import BenchError, environment, filter_testbench, run, settle
+from loads import GM_DEVICES, loaded_testbench, state_probes
+from tb import BenchError, environment, run, settle
 from measure import MeasureError
+from measure.contributors import contributors
 from measure.dynrange import amplitude_at_thd, dynamic_range
+from measure.peak import modulation, peak_deviation
 from measure.thd import thd
-from measure.wrdata import read_vector
+from measure.wrdata import read, read_vector
 
 TONE_HZ = 1e3
 SEARCH_START_V = 0.02
 MAX_TRANSIENTS = 8
 RUN_PERIODS = 10
 MEASURED_PERIODS = 4
+NOISE_BAND_HZ = (50, 7000)
+CONTRIBUTORS = 10
 
 
 def noise(env, nodeset):
+    """Input-referred spectrum, and each device's share over the band from a second run."""
     folder = env["folder"]
     spectrum = folder / "noise.txt"
+    low, high = NOISE_BAND_HZ
     deck = f"""* input-referred noise
-{filter_testbench(env, input_line="vin inp inm dc 0 ac 1")}
+{loaded_testbench(env, input_line="vin inp inm dc 0 ac 1")}
 hp outp 0 vyp 1meg
 hn outn 0 vyn 1meg
 .include {nodeset}
@@ -30,42 +37,74 @@ set num_threads=1
 noise v(outp, outn) vin dec 40 20 20k
 setplot noise1
 wrdata {spectrum} inoise_spectrum
+destroy all
+noise v(outp, outn) vin dec 40 {low} {high} 1
+setplot noise2
+print all
 .endc
 .end
 """
-    run(deck, "noise", folder)
-    return read_vector(spectrum)
+    log = run(deck, "noise", folder)
+    frequency, density = read_vector(spectrum)
+    total, ranked = contributors(log)
+    return frequency, density, total, ranked
 
 
-def distortion(env, initial, amplitude, index):
-    """THD of the differential output current for a differential input sine of this peak."""
+def tone(env, initial, amplitude, index, vectors):
+    """Transient of a differential input sine of this peak; returns the time and the vectors."""
     folder = env["folder"]
     wave = folder / f"tone{index}.txt"
     stop = RUN_PERIODS / TONE_HZ
+    saved = " ".join(["i(vyp)", "i(vyn)"] + [vector for vector in vectors if vector.startswith("@")]
+                     + [vector[2:-1] + "#branch" for vector in vectors if vector.startswith("i(vstate")])
     deck = f"""* 1 kHz tone of {amplitude * 1e3:.4g} mV peak
-{filter_testbench(env, input_line=f"vin inp inm sin(0 {amplitude:.6e} {TONE_HZ:.6e})")}
+{loaded_testbench(env, input_line=f"vin inp inm sin(0 {amplitude:.6e} {TONE_HZ:.6e})")}
+{state_probes()}
 .include {initial}
 .control
 set num_threads=1
+save {saved}
 tran 0.5u {stop:.6e} 0 0.5u uic
 let y = i(vyp) - i(vyn)
-wrdata {wave} y
+wrdata {wave} y {" ".join(vectors)}
 .endc
 .end
 """
     run(deck, f"tone{index}", folder)
-    time, value = read_vector(wave)
-    return thd(time, value, TONE_HZ, MEASURED_PERIODS)["thd_pct"]
+    scale, values = read(wave)
+    if values.shape[1] != 1 + len(vectors):
+        raise BenchError(f"{wave.name} holds {values.shape[1]} vectors, expected {1 + len(vectors)}")
+    return scale, values
+
+
+def distortion(env, initial, amplitude, index):
+    """THD of the differential output current."""
+    time, values = tone(env, initial, amplitude, index, [])
+    return thd(time, values[:, 0], TONE_HZ, MEASURED_PERIODS)["thd_pct"]
+
+
+def full_scale_swing(env, initial, amplitude, index):
+    """Peak differential current at the comparator, and the peak modulation of gm and the states."""
+    states = [f"i(vstate{number})" for number in range(1, 5)]
+    time, values = tone(env, initial, amplitude, index, GM_DEVICES + states)
+    swing = peak_deviation(time, values[:, 0], TONE_HZ, MEASURED_PERIODS)["peak"]
+    names = ["gm output p", "gm output n"] + [f"state x{number}" for number in range(1, 5)]
+    modulations = {}
+    for column, name in enumerate(names, 1):
+        # ngspice gives a pfet's drain current positive, unlike a source's branch current
+        current = values[:, column] * np.sign(np.mean(values[:, column]))
+        modulations[name] = modulation(time, current, TONE_HZ, MEASURED_PERIODS)
+    return swing, modulations
 
 
 def main():
     env = environment()
     folder = env["folder"]
-    nodeset = settle(env, lambda cal: filter_testbench(env, cal=cal), "settle")
+    nodeset = settle(env, lambda cal: loaded_testbench(env, cal=cal), "settle")
     initial = folder / "settled.ic"
     initial.write_text(nodeset.read_text().replace(".nodeset", ".ic"))
 
-    frequency, density = noise(env, nodeset)
+    frequency, density, band_total, ranked = noise(env, nodeset)
 
     # amplitude search, doubling or halving until 1% is bracketed, then one log step between
     pairs = []
@@ -87,9 +126,17 @@ def main():
     figures = dynamic_range(full_scale, frequency, density)
 
     half = distortion(env, initial, full_scale / 2, MAX_TRANSIENTS - 1)
+    swing, modulations = full_scale_swing(env, initial, full_scale, MAX_TRANSIENTS)
     print(f"* full scale {full_scale * 1e3:.4g} mV peak, noise {figures['noise_uv_rms']:.4g} uV rms")
+    for name, value in modulations.items():
+        print(f"* peak modulation of {name} at full scale {value:.3g}")
+    print(f"* largest noise contributors, {NOISE_BAND_HZ[0]} Hz to {NOISE_BAND_HZ[1]} Hz, "
+          f"of {band_total * 1e6:.4g} uV rms at the input")
+    for name, value in ranked[:CONTRIBUTORS]:
+        print(f"* {name} {value * 1e6:.4g} uV rms, {100 * (value / band_total) ** 2:.3g}% of the power")
     print(f"dr_db = {figures['dr_db']:.4g}")
     print(f"thd_m6_db = {20 * np.log10(half / 100):.4g}")
+    print(f"comparator_peak_na = {swing * 1e9:.4g}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
-"""Passband of gm, filter and output expanders, at the three input common modes of the pin table."""
+"""Passband of gm, filter and output expanders into their loads, at the three input common modes of the pin table."""
 
 import sys
 
-from tb import BenchError, environment, filter_testbench, measure, run, settle
+from loads import loaded_testbench
+from tb import BenchError, environment, measure, run, settle
 
 COMMON_MODES = (0.3, 0.5, 0.7)
 
@@ -10,8 +11,8 @@ COMMON_MODES = (0.3, 0.5, 0.7)
 def corners(env, common_mode):
     folder = env["folder"]
     tag = f"cm{int(common_mode * 1000)}"
-    nodeset = settle(env, lambda cal: filter_testbench(env, common_mode, cal=cal), f"settle_{tag}")
-    body = filter_testbench(env, common_mode)
+    nodeset = settle(env, lambda cal: loaded_testbench(env, common_mode, cal=cal), f"settle_{tag}")
+    body = loaded_testbench(env, common_mode)
     response = folder / f"ac_{tag}.txt"
     deck = f"""* passband at {common_mode} V common mode
 {body}
