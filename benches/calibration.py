@@ -76,7 +76,7 @@ xb vdd 0 iref en cal {BIAS_PINS} bias
 xf vdd 0 inp inn fyp fyn irp irn preset {BPF_BIAS} bpf
 xa vdd 0 irp irn ia1 ia2 iabs1 iabs2 absv
 xr vdd 0 ia1 ia2 cal_done ihys irms1 irms2 irms3 irms4 rms
-xc iyp iyn ihys eq cmpo icmp vdd 0 cmp
+xc iyp iyn ihys eq cmpo icmp en vdd 0 cmp
 xt iyp iyn {' '.join(TRIM)} cal itdac 0 tdac
 xl vdd 0 clk rst_n en {decision} cal eq {' '.join(TRIM)} cal_done data cal_ctrl
 cdata data 0 5f

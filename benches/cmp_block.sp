@@ -45,7 +45,7 @@ xbt1 0 0 0 logic logic trim1 sky130_fd_sc_hd__buf_1
 xbt0 0 0 0 logic logic trim0 sky130_fd_sc_hd__buf_1
 
 * blocks
-xcmp iyp iyn ihys eq cmpo ib vdd 0 cmp
+xcmp iyp iyn ihys eq cmpo ib vdd vdd 0 cmp
 xtdac iyp iyn trim4 trim3 trim2 trim1 trim0 cal ibt tvss tdac
 
 * loads, wire estimates and the synchroniser input

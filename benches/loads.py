@@ -48,7 +48,7 @@ vtrim0 trim0 0 0
 * slicer, trim and rms path as in the detector
 xa vdd 0 irp irn ia1 ia2 iabs1 iabs2 absv
 xr vdd 0 ia1 ia2 done ihys irms1 irms2 irms3 irms4 rms
-xc iyp iyn ihys eq cmpo icmp vdd 0 cmp
+xc iyp iyn ihys eq cmpo icmp en vdd 0 cmp
 xt iyp iyn trim4 trim3 trim2 trim1 trim0 cal itdac 0 tdac
 ccmpo cmpo 0 2f
 """

@@ -9,9 +9,9 @@ from tb import (CALIBRATION_WINDOW_S, BenchError, circuit_includes, clock_source
                 measure, run)
 from measure import manchester
 
-# full scale: on level equal to the peak of the 1 kHz sine at 1% THD, 40.6 mV in the
-# linearity bench at typical (signoff sim, schematic)
-FULL_SCALE_V = 0.0406
+# full scale: on level equal to the peak of the 1 kHz sine at 1% THD, 57.0 mV in the
+# linearity bench at typical, with the 1.1 MOhm degeneration (signoff sim, schematic)
+FULL_SCALE_V = 0.0570
 SEED = 1
 EN_RISE_S = 50e-6
 PACKET_START_S = 2.6e-3
