@@ -23,11 +23,12 @@ xcq iq vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * rest level cq of the integrator capacitors, for their preset
 * A copy of the integrators' follower at their buffer current senses cq
-* against vq, and a source follower from vdd drives it. It sources the
-* charge of all four capacitors after enable and sinks only the bleed, so
-* cq settles from below.
+* against vq, and a complementary follower drives it. The pfet half pulls cq
+* back down when vq overshoots at start-up, which the bleed alone took ms to
+* undo. Once cq has settled the pfet is off.
 xrs ir cq vq vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the integrator follower, at ir = ibuf
-xrk vdd ir cq vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts 200 pF in about 100 us
+xrk vdd ir cq vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at slow_cold, lifts 200 pF in about 100 us
+xrd vss ir cq cq sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well on cq, so no body effect
 xrb cq vq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bleed, tens of pA to a few nA over the corners
 xrc cq vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90 $ 16 pF, dominant pole of the loop once the preset ends
 
