@@ -231,3 +231,46 @@ Half step on the wrong side
 The search keeps a bit while iyp wins, so it ends at the last code below the balance, and the half step must move the comparison point the other way.
 It sank from the code node, on iyn, and moved the trip point during cal by +0.275 nA (benches/cmp_block.sp, block run at typical, outside signoff); it now sinks from the zero node, on iyp, and moves it by -0.275 nA.
 The calibration bench at typical (`signoff sim`, schematic) still ended at code 15, with 0.69 nA after trim and 1.225 nA at the mid code, because the filter was still moving during the search (the section above).
+
+Preset that did not hold at slow_cold
+-------------------------------------
+
+At slow_cold the search ended at code 7 and the filter output sat 29 nA from rest after done.
+A scratch copy of the calibration bench's first run (2.2 ms, outside signoff, schematic) showed two causes.
+The nfet preset switch had under 0.1 V of overdrive at the 0.97 V rest level, so row 4's capacitor rose to 1.3 to 1.5 V during the preset while the others sat near the rest level.
+The nfet follower that drives the rest level cq had its gate at vdd and still could not lift the four capacitors to 0.97 V within the preset.
+Each preset switch now has an lvt pfet beside the nfet, and the rest-level follower is an lvt nfet.
+In the same scratch run the states were within 6 mV of vq at the end of the preset, and the filter output was 1.3 nA at the first decision (0.8 ms) against -52 nA before.
+
+Rest level left high by a start-up overshoot
+--------------------------------------------
+
+At typical and fast_hot, vq overshoots by about 70 mV in the first 0.1 ms after enable, and cq followed it up.
+The follower could only source, so cq came back down through its bleed alone, and at the end of the preset it was still 38 mV above the rest level at typical and 21 mV at fast_hot.
+The states were released 30 to 50 mV from rest, which is the filter output of -4.45 nA during the early decisions at typical (the section on the search deciding on a moving filter).
+An lvt pfet follower with its gate on the same node now pulls cq down; between the two followers' thresholds both are off.
+In scratch copies of the calibration bench's first run (schematic, outside signoff), the states were 3 to 6 mV below vq at the end of the preset, and the filter output at the first decision (0.8 ms) was 0.75 nA at typical, 0.16 nA at fast_hot and 1.3 nA at slow_cold, against -4.2, -2.8 and -52 nA before.
+The release of the preset together with the boost still kicks the output by about 20 nA, which decays by 0.6 to 0.7 ms.
+
+Degeneration resistor a third of its value
+------------------------------------------
+
+The gm degeneration was one res_high_po strip of 0.35 by 240 um, about 240 kOhm at the kit's 325 ohm per square, against the 700 kOhm its comment gave, so gm R / 2 was about 0.11.
+It is now four 275 um strips in series, 1.1 MOhm, the 1/gm of one input device at 50 nA (0.91 uS at typical).
+In the linearity bench at typical (`signoff sim`, schematic) full scale rose from 40.0 to 57.0 mV peak and the peak gain fell from 1.21 to 0.88 uA/V, while dynamic range stayed at 40.0 dB.
+The bench's peak modulations show why: at full scale row 3's state reaches about 0.88 of its quiescent while the gm outputs reach 0.33, so full scale is set by row 3, and the noise of the bias root and of the compressors' gate line, referred to the input through the lower gm, rose with it.
+
+Filter benches on fixed voltages
+--------------------------------
+
+The passband, linearity and noise decks ended the expander outputs in fixed voltages.
+They now load them with the comparator, the trim DAC at its mid code and the rms path, as in the detector, and read the output currents through 0 V sources (benches/loads.py).
+The passband corners moved by less than 0.1 Hz and the full scale by 0.4 mV at typical.
+
+Comparator output floating in standby
+-------------------------------------
+
+With en low the bias is off and nothing drove cmpo, the comparator output into the calibration logic.
+In a scratch run at typical it floated between 0.3 and 0.6 V for 8 ms, and it was kicked to 1.94 V when started at mid supply, so the logic's standby current was undefined.
+A minimum pfet gated by en now holds cmpo at vdd, and leaks a few pA while en is high against the 2.5 nA output pull-down.
+The supply bench gives 22.95 nA with en low at typical (`signoff sim`, schematic): about 11 nA in the logic, whose clock keeps running, and 10 nA of iref.

@@ -87,18 +87,33 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
    * - RV2
      - Row 2 saturated through the calibration boost, so the search decided on a moving filter.
      - blocking
-     - The states are preset to rest for eight cycles, with each capacitor held at a copied rest level while its buffer stays in its loop, and the boost is ramped over about 50 us.
+     - The states are preset to rest for eight cycles, with each capacitor held at a copied rest level while its buffer stays in its loop, and the boost is ramped over about 50 us. The preset switches carry an lvt pfet, and the rest level is driven by a complementary lvt follower, so the preset holds at slow_cold and after a start-up overshoot of vq.
      - System bench (trim_code and bit_errors). The calibration bench is in the sign-off and prints the filter output offset after done, but not yet the states' distance from rest; a scratch run shows the filter output still 1 to 3 nA from rest during the search (doc/design_notes.rst).
    * - RV3
      - The system bench ran 4.7 dB below full scale, and the comparator saw 86 nA at full scale instead of 50 nA.
      - serious
-     - Expanders scaled to 1.22 uA/V, and the on-level set to the 40.6 mV full scale of the linearity bench at typical.
-     - Linearity and passband benches (the comparator_peak_na figure is not printed yet).
+     - Expanders scaled so that full scale gives about 50 nA at the comparator, and the system bench's on-level set to the full scale of the linearity bench at typical (57.0 mV since RV11).
+     - Linearity bench, comparator_peak_na: 48.2 nA at typical, 37.8 at slow_cold and 52.5 at fast_hot (`signoff sim`, schematic).
    * - RV4
      - The response flattened 12 dB below the peak at DC, from unequal bias stacks in the ratios c1 a23 and c3 a21.
      - serious
      - a23 = 2 a21 and c3 = 2 |c1| from identical devices.
      - A scratch AC run at typical (schematic, outside signoff) gave 32.8 dB. The dc_rejection_db row of at least 40 dB is not built yet.
+   * - RV5
+     - Dynamic range was 6 to 8 dB short of 46 dB, and it was not known which stage limits full scale or noise.
+     - serious
+     - Not fixed. The degeneration (RV11) did not raise it, because row 3's state sets full scale and the noise of the bias root and the compressors' gate line rose with the lower gm.
+     - Linearity bench: peak modulations at full scale (gm outputs 0.33, row 3 0.88 at typical) and the ten largest noise contributors as comment lines. The dynamic_range row is not met (40.0 dB at typical, `signoff sim`, schematic).
+   * - RV7
+     - The passband, linearity and noise decks ended the expander outputs in fixed voltages.
+     - minor
+     - Each deck loads the outputs with the comparator, trim DAC and rms path of the detector and reads their currents through 0 V sources.
+     - Passband and linearity benches in the sign-off (benches/loads.py).
+   * - RV8
+     - The supply current of each block was not known.
+     - minor
+     - The supply bench reads every block's supply and bias pins through 0 V sources in a copy of the top level, and fails if they do not add up to the total.
+     - Supply bench, in the sign-off at typical; the table is in the README.
    * - RV9
      - The half step of the search sank from the iyn side, so the search ended one half to one and a half steps below the balance.
      - serious
@@ -109,4 +124,13 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - serious
      - Every expander branch, the balance included, is a repeated unit at one bias current, and the balance units sit at vq.
      - Calibration bench, in the sign-off (filter_offset_na, 0.91 nA at typical without mismatch in `signoff sim`, schematic).
-
+   * - RV11
+     - The gm degeneration was about 240 kOhm, a third of the value its comment gave, so the pair was barely degenerated.
+     - serious
+     - Four res_high_po strips in series, 1.1 MOhm from the kit's sheet resistance, gm R / 2 = 0.5.
+     - Linearity and passband benches (full scale 57.0 mV peak at typical, `signoff sim`, schematic).
+   * - RV12
+     - With en low, cmpo floated into the logic's inputs.
+     - minor
+     - A pfet gated by en holds cmpo at vdd.
+     - Supply bench, idd_standby_na (22.95 nA at typical, `signoff sim`, schematic).

@@ -46,6 +46,31 @@ The supply bench gives an idle hysteresis current of 0.158 nA at typical.
 The calibration bench also prints the filter's own output offset after done: 0.91 nA at typical, 29.4 nA at slow_cold and 1.42 nA at fast_hot without mismatch, and 0.71 to 15.7 nA over the samples.
 The behavioural model is not built yet.
 
+## Supply by block
+
+The supply bench reads each block's own supply pin and the bias currents into its pins through 0 V sources in a copy of the top level (`signoff sim signoff/avelog.toml supply --corner typical`, schematic, after calibration with no input).
+Currents are in nA, and the budgets are those of the plan.
+The expanders have no device on vdd: their outputs are sunk from the input diodes of the comparator and the absolute-value cell, so their current is counted in those rows.
+
+| Block | Own supply | From bias | Total | Budget |
+|---|---|---|---|---|
+| bias, without its outputs | 23.8 | | 23.8 | 120 |
+| gm | 0.0 | 104.3 | 104.3 | 300 |
+| lcomp | 0.3 | 15.8 | 16.1 | 60 |
+| ldi, rows 1 to 4 (14.2, 29.1, 52.4 and 176.9) | 202.9 | 69.6 | 272.5 | 500 |
+| oex | 0 | 5.3 | 5.3 | 230 |
+| absv, with the irp and irn outputs of oex | 63.9 | 5.3 | 69.2 | 40 |
+| rms | 14.0 | 10.6 | 24.6 | 100 |
+| cmp, with the iyp and iyn outputs of oex and the tdac sinks | 186.4 | 2.7 | 189.1 | 80 |
+| tdac (no supply pin) | | 2.6 | 2.6 | 40 |
+| calsw | 0.02 | | 0.02 | 0 |
+| cal_ctrl | 2.2 | | 2.2 | 10 |
+| iref (bench source) | 10.0 | | 10.0 | |
+| total (idd_ua) | | | 719.6 | 1480 |
+
+With en low the detector draws 22.95 nA (idd_standby_na), about 11 nA of it in the logic, whose clock keeps running, and 10 nA in iref.
+These figures were taken before the rest-level follower of the compressor cell was changed; that change draws no current once cq has settled.
+
 ## Tools
 
 The project needs ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with its flow scripts under FLOW_HOME, the sky130A PDK under PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the sign-off command installed on the design machines.
