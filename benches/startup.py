@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from tb import CALIBRATION_WINDOW_S, BenchError, circuit_includes, clock_source, environment, iref_amps, run
+from tb import (CALIBRATION_WINDOW_S, BenchError, check_search_end, circuit_includes, clock_source,
+                environment, iref_amps, run)
 
 RAMP_S = 10e-6
 EN_RISE_S = 20e-6
@@ -62,8 +63,10 @@ def testbench(env):
 vdd vdd 0 pwl(0 0 {RAMP_S} {vdd})
 iref vdd iref pwl(0 0 {RAMP_S} {iref_amps(env['temp']):.4e})
 
-* clock from the end of the ramp, enable and reset through 1 kOhm with 20 ns edges
-{clock_source(vdd, STOP_S, EN_RISE_S + CALIBRATION_WINDOW_S, delay=RAMP_S)}
+* clock from the end of the ramp until the search has ended, enable and reset
+* through 1 kOhm with 20 ns edges
+{clock_source(vdd, STOP_S, EN_RISE_S + CALIBRATION_WINDOW_S, delay=RAMP_S,
+              until=EN_RISE_S + CALIBRATION_WINDOW_S)}
 rclk clks clk 1k
 ven ens 0 pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + 20e-9} {vdd})
 ren ens en 1k
@@ -134,6 +137,7 @@ wrdata {waves} {' '.join(nodes + devices)}
     if not len(falling):
         raise BenchError("cal never fell")
     cal_rise, cal_fall = time[rising[0] + 1], time[falling[0] + 1]
+    check_search_end(cal_fall - EN_RISE_S)
     if STOP_S - cal_fall < 4 * FINAL_S:
         raise BenchError(f"cal fell at {cal_fall * 1e3:.3g} ms, too late for the final values")
 

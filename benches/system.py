@@ -1,12 +1,13 @@
 """Whole detector with the calibration logic: enable, calibrate, then slice a Manchester packet."""
 
+import math
 import os
 import sys
 
 import numpy as np
 
-from tb import (CALIBRATION_WINDOW_S, BenchError, circuit_includes, clock_source, environment, iref_amps,
-                measure, run)
+from tb import (CALIBRATION_WINDOW_S, BenchError, check_search_end, circuit_includes, clock_source,
+                environment, iref_amps, measure, run)
 from measure import manchester
 
 # full scale: on level equal to the peak of the 1 kHz sine at 1% THD, 40.6 mV in the
@@ -40,7 +41,7 @@ def envelope_pwl(bits, on_volts, start=PACKET_START_S):
     return " ".join(f"{time:.7g} {value:.6g}" for time, value in points)
 
 
-def testbench(env, on_volts, bits, stop, common_mode=0.5):
+def testbench(env, on_volts, bits, stop, common_mode=0.5, clock_until=math.inf):
     vdd = env["vdd"]
     envelope = envelope_pwl(bits, on_volts)
     return f"""
@@ -49,7 +50,7 @@ vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
 
 * clock and enable through 1 kOhm with 20 ns edges
-{clock_source(vdd, stop, EN_RISE_S + CALIBRATION_WINDOW_S)}
+{clock_source(vdd, stop, EN_RISE_S + CALIBRATION_WINDOW_S, until=clock_until)}
 rclk clks clk 1k
 ven ens 0 pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + 20e-9} {vdd})
 ren ens en 1k
@@ -78,8 +79,11 @@ def main():
     folder = env["folder"]
     stop = PACKET_START_S + (len(bits) + 1) * BIT_S
     waves = folder / "system.txt"
+    # The clock stops once the search has ended. Past the closed clock gate it
+    # only switches the gate's own latch, which costs about 30 time points an
+    # edge at trtol=1, most of the run. The supply bench keeps it running.
     deck = f"""* system at {level_db} dB
-{testbench(env, on_volts, bits, stop)}
+{testbench(env, on_volts, bits, stop, clock_until=EN_RISE_S + CALIBRATION_WINDOW_S)}
 .control
 set num_threads=1
 save {SAVED}
@@ -99,6 +103,7 @@ wrdata {waves} {SAVED}
     if not len(rising):
         raise BenchError("cal_done never rose after enable")
     done_at = time[rising[0] + 1] - EN_RISE_S
+    check_search_end(done_at)
     code = sum(int(data[-1, 5 + 2 * bit] > env["vdd"] / 2) << (4 - bit) for bit in range(5))
     print(f"cal_done_ms = {done_at * 1e3:.4g}")
     print(f"trim_code = {code}")

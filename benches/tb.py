@@ -1,5 +1,6 @@
 """Shared pieces of the command benches: the filter testbench and ngspice runs."""
 
+import math
 import os
 import subprocess
 import sys
@@ -22,8 +23,12 @@ CLOCK_EDGE_S = 20e-9
 # three corners but not over mismatch, hence also trtol=1 in circuit_includes.
 CLOCK_POINT_S = 1e-9
 CLOCK_POINTS = (5e-9, 19e-9)
-# the search must end within 2 ms of enable; the points run 0.5 ms beyond
-CALIBRATION_WINDOW_S = 2.5e-3
+# The RTL ends the search 48 cycles after the reset release, 1.445 ms after en.
+# The points stop 4 cycles later, because each pointed edge costs about 75 time
+# points at trtol=1 and the clock gate is closed by then. A run whose search
+# ends later was stepped coarsely and fails (check_search_end).
+SEARCH_END_S = 1.445e-3
+CALIBRATION_WINDOW_S = SEARCH_END_S + 4 / CLOCK_HZ
 LOGIC_CELLS = ROOT / "build" / "cal_ctrl.spice"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -49,36 +54,49 @@ def iref_amps(temp):
     return 10e-9 * (temp + 273.15) / 300.15
 
 
-def circuit_includes(env, top=True):
+def circuit_includes(env, top=True, logic=True):
     """Models, cells, kit standard cells, the synthesised logic and the interconnect levels.
 
     Whole-circuit transients use KLU, which cuts their CPU time by more than
     half. Decks with .noise must not use these includes, because KLU breaks it.
-    They also use trtol=1 in place of ngspice's 7, so that the truncation error
-    holds the step short where the flip-flops switch: with the clock points
-    alone, 4 of 20 mismatch samples still miscounted (doc/design_notes.rst).
+    With the logic they also use trtol=1 in place of ngspice's 7, so that the
+    truncation error holds the step short where the flip-flops switch: with
+    the clock points alone, 4 of 20 mismatch samples still miscounted
+    (doc/design_notes.rst).
     """
-    lines = [env["header"], env["netlist"], os.path.expandvars(KIT_CELLS), LOGIC_CELLS,
-             ROOT / "cells" / "bpf.spice"]
+    lines = [env["header"], env["netlist"]]
+    if logic:
+        lines += [os.path.expandvars(KIT_CELLS), LOGIC_CELLS]
+    lines.append(ROOT / "cells" / "bpf.spice")
     if top:
         lines.append(ROOT / "cells" / "avelog.spice")
-    return "\n".join(f".include {line}" for line in lines) + "\n.options klu trtol=1"
+    options = ".options klu trtol=1" if logic else ".options klu"
+    return "\n".join(f".include {line}" for line in lines) + "\n" + options
 
 
-def clock_source(vdd, stop, fine_until, delay=0.0):
+def check_search_end(done_after_en):
+    """Fail a run whose search ended after the finely stepped clock edges."""
+    if done_after_en > CALIBRATION_WINDOW_S:
+        raise BenchError(f"cal_done rose {done_after_en * 1e3:.4g} ms after en, after the clock "
+                         f"points end at {CALIBRATION_WINDOW_S * 1e3:.4g} ms, where the logic "
+                         f"is not stepped finely enough to trust its count")
+
+
+def clock_source(vdd, stop, fine_until, delay=0.0, until=math.inf):
     """Clock of CLOCK_EDGE_S linear edges from 0 to vdd, as a PWL source named vclk on node clks.
 
     Up to fine_until, each edge carries extra points on its straight ramp, so the
     waveform is that of the pulse source but ngspice steps finely through it.
+    From the first falling edge after until, the clock stays low.
     """
-    if stop <= delay or fine_until < 0:
+    if stop <= delay or fine_until < 0 or until <= delay:
         raise BenchError("clock window is empty")
     half = 1 / CLOCK_HZ / 2
     count = int(round((CLOCK_POINTS[1] - CLOCK_POINTS[0]) / CLOCK_POINT_S))
     fine = [CLOCK_POINTS[0] + index * CLOCK_POINT_S for index in range(count + 1)]
     points = [(0.0, 0.0)] if delay > 0 else []
     edge = 0
-    while delay + edge * half < stop:
+    while delay + edge * half < stop and not (edge % 2 == 0 and delay + edge * half > until):
         start = delay + edge * half
         low, high = (0.0, vdd) if edge % 2 == 0 else (vdd, 0.0)
         inner = fine if start < fine_until else []
