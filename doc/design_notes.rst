@@ -274,3 +274,24 @@ With en low the bias is off and nothing drove cmpo, the comparator output into t
 In a scratch run at typical it floated between 0.3 and 0.6 V for 8 ms, and it was kicked to 1.94 V when started at mid supply, so the logic's standby current was undefined.
 A minimum pfet gated by en now holds cmpo at vdd, and leaks a few pA while en is high against the 2.5 nA output pull-down.
 The supply bench gives 22.95 nA with en low at typical (`signoff sim`, schematic): about 11 nA in the logic, whose clock keeps running, and 10 nA of iref.
+
+Whole-circuit runs stepping through idle clock edges
+----------------------------------------------------
+
+The whole `signoff run` took 76 minutes on 8 cores.
+A profile of the calibration bench's first run at typical (ngspice rusage at stops between phases, scratch copy outside signoff) put three quarters of its 256 s in device load, with about 75 time points for each clock edge carrying the 1 ns points and 28 for each plain edge at trtol=1.
+Every whole-circuit run stepped through those points for about 1 ms after the search had ended, kept the clock running through the ramps and the packet, and the mid-code run of the calibration bench repeated the whole search in transistors.
+The points now end 4 cycles after the search end of the RTL, and a run whose search ends later fails.
+The system and startup benches stop the clock there, so only the supply bench runs the clock with its gate closed, for 2 ms after the search.
+The mid-code run replays the first run's cal, equalize and done edges from sources with the trim held at code 16.
+A system run at typical fell from 22.9 to 7.8 CPU minutes and the calibration bench at typical from 8.1 to 4.2, with the same done time, codes and bit errors (`signoff sim`, schematic).
+Stepping through the search itself, about 120 s a run, is now the largest share; trtol cannot be changed within one ngspice transient.
+
+Search trims the boosted filter
+-------------------------------
+
+With the states now at rest when the search starts, the calibration bench at typical (`signoff sim`, schematic, without mismatch) ends the search at the mid code 16, and the ramp after done finds 1.27 nA of offset there, where the search had seen the balance between codes 16 and 17.
+The filter's own output is about 0.15 to 0.2 nA over the last decisions, with rows 1 and 2 boosted, and 0.91 to 1.0 nA once the boost has ended.
+An error current of fixed size in rows 1 and 2 (leakage or a mirror error that does not scale with the terms) is 32 times smaller against the boosted terms, so the search trims an offset that the running filter does not have.
+The earlier 0.69 nA after trim at code 15 came from a search biased by the moving filter, not from a better trim.
+Not mended yet: the error of rows 1 and 2 at their unboosted currents must be found and made small against 0.25 nA, or the last decisions must be made with the boost off.

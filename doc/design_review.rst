@@ -134,3 +134,8 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - minor
      - A pfet gated by en holds cmpo at vdd.
      - Supply bench, idd_standby_na (22.95 nA at typical, `signoff sim`, schematic).
+   * - RV13
+     - The whole sign-off took 76 minutes on 8 cores, against 30.
+     - serious
+     - Clock points and the clock itself end 4 cycles after the search, except in the supply bench, and the mid-code calibration run replays the logic's edges from sources.
+     - CPU time of the system and calibration benches at typical in doc/design_notes.rst. No .ci/run has yet shown whether the whole run fits 30 minutes.

@@ -18,7 +18,8 @@ clk, en, rst_n --> cal_ctrl                                                     
 
 ## Results
 
-The figures below come from the `signoff run signoff/avelog.toml` of the .ci/run of this revision's circuits and benches on a clean clone, and are all from the schematic (no block is drawn yet).
+The table comes from the `signoff run signoff/avelog.toml` of a clean-clone .ci/run of the first cut, before the repairs of its review described in doc/design_review.rst, and is all from the schematic (no block is drawn yet).
+Figures measured since those repairs, with `signoff sim` on the schematic, follow the table; the clean-clone .ci/run of this revision is not recorded here.
 The limits are the specification's.
 Rows not yet met are listed in signoff/pending, which CI prints.
 
@@ -39,8 +40,12 @@ Rows not yet met are listed in signoff/pending, which CI prints.
 | flow_setup_slack, flow_hold_slack (flow) | at least 0 ns | 30512 ns, 0.212 ns | | |
 | flow_violations (flow) | 0 | 0 | | |
 
+Since the repairs (`signoff sim`, schematic): the degeneration of 1.1 MOhm raised full scale to 57.0, 57.2 and 48.3 mV peak at typical, slow_cold and fast_hot, with the comparator peak at full scale 48.2, 37.8 and 52.5 nA, dynamic range 40.0, 38.5 and 39.8 dB and THD at half scale -47.7, -47.2 and -44.5 dB.
+The passband corners moved by less than 0.2 Hz with the product's loads on the expander outputs.
+The calibration bench at typical without mismatch ends the search at code 16 with 1.27 nA after trim, and the supply bench gives 0.7196 uA, 0.158 nA of idle hysteresis and 22.95 nA with en low.
+
 The passband bench runs each corner at 0.3, 0.5 and 0.7 V input common mode, and the three agree within 0.01 Hz.
-In the same run, full scale (1% THD at 1 kHz) is 40.4 mV peak differential at typical, where the comparator sees about 50 nA, and the input-referred noise from 50 Hz to 7 kHz is about 290 uV rms, mostly from the bias roots and the gate line of the compressors.
+In the first-cut run, full scale (1% THD at 1 kHz) was 40.4 mV peak differential at typical, where the comparator sees about 50 nA, and the input-referred noise from 50 Hz to 7 kHz is about 290 uV rms, mostly from the bias roots and the gate line of the compressors.
 The synthesised logic, simulated as transistors, ended the search 1.445 ms after enable in every whole-circuit run, as in Icarus; the system runs ended at trim code 15 at typical and fast_hot and at code 7 at slow_cold.
 The supply bench gives an idle hysteresis current of 0.158 nA at typical.
 The calibration bench also prints the filter's own output offset after done: 0.91 nA at typical, 29.4 nA at slow_cold and 1.42 nA at fast_hot without mismatch, and 0.71 to 15.7 nA over the samples.
@@ -81,7 +86,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the calibration logic and runs the system bench at typical, at full scale and 20 dB below, through `signoff sim` (about 28 CPU minutes a run at typical) |
+| `make` | synthesises the calibration logic and runs the system bench at typical, at full scale and 20 dB below, through `signoff sim` (about 8 CPU minutes a run at typical) |
 | `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole and prints signoff/pending |
 
 ## Layout of the repository
