@@ -88,7 +88,7 @@ Only the RV rows fixed so far are listed. The last column names the run that cov
      - Row 2 saturated through the calibration boost, so the search decided on a moving filter.
      - blocking
      - The states are preset to rest for eight cycles, with each capacitor held at a copied rest level while its buffer stays in its loop, and the boost is ramped over about 50 us. The preset switches carry an lvt pfet, and the rest level is driven by a complementary lvt follower, so the preset holds at slow_cold and after a start-up overshoot of vq.
-     - System bench (trim_code and bit_errors). The calibration bench is in the sign-off and prints the filter output offset after done, but not yet the states' distance from rest; a scratch run shows the filter output still 1 to 3 nA from rest during the search (doc/design_notes.rst).
+     - System bench (trim_code and bit_errors): 0 bit errors at 0 and -20 dB at slow_cold, code 18, where the first cut had 4 and 24 at code 7 (`signoff sim`, schematic). The calibration bench prints each state's distance from its value at the end of the run (state_distance_mv_1 to 4) and the filter output at the last decision and at done. Still open: the search trims the boosted filter, whose own output differs from the running one by about 0.8 nA at typical (doc/design_notes.rst).
    * - RV3
      - The system bench ran 4.7 dB below full scale, and the comparator saw 86 nA at full scale instead of 50 nA.
      - serious
