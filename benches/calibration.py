@@ -12,7 +12,6 @@ EN_RISE_S = 50e-6
 COMMON_MODE_V = 0.5
 STEP_S = 2e-6
 MID_CODE = 16
-DAC_STEP_NA = 0.5
 
 # the search ends 1.445 ms after en (48 clock cycles), the boost with it
 RAMP_START_S = 2.2e-3
@@ -20,6 +19,11 @@ RAMP_START_S = 2.2e-3
 LEAD_S = 20e-6
 RAMP_S = 0.5e-3
 SPAN_NA = 4.0
+# The mid-code ramp spans +-16 nA about zero. The search decides on the boosted
+# filter, whose offset differed from the running one by up to about 10 nA on
+# mismatch samples, so its code does not predict the untrimmed trip, and the
+# hysteresis there reached 4 nA.
+UNTRIMMED_SPAN_NA = 16.0
 # the filter's own output is averaged over this time before the ramp
 REST_S = 100e-6
 # the last bit is decided on the comparator output of two clock cycles before done
@@ -35,9 +39,9 @@ WAVES = [*(f"v({name})" for name in REPLAYED), *(f"v(xf.{state})" for state in S
          "i(vfyp)", "i(vfyn)"]
 
 
-def ramp(start, centre_na):
+def ramp(start, centre_na, span_na):
     """Times and currents (nA) of the test current, zero until start."""
-    low, high = centre_na - SPAN_NA, centre_na + SPAN_NA
+    low, high = centre_na - span_na, centre_na + span_na
     times = [0.0, start, start + LEAD_S, start + LEAD_S + RAMP_S, start + LEAD_S + 2 * RAMP_S]
     currents = [0.0, 0.0, low, high, low]
     return np.array(times), np.array(currents)
@@ -215,10 +219,10 @@ def search(env, log):
     return values, code
 
 
-def offset(name, found):
+def offset(name, found, span_na):
     """Print the offset and hysteresis of a pair of trips, or say plainly that the ramp found none."""
     if found is None:
-        print(f"* {name}: the ramp of +-{SPAN_NA:g} nA found no trip, so no offset is printed")
+        print(f"* {name}: the ramp of +-{span_na:g} nA found no trip, so no offset is printed")
         return
     up, down = found
     # The mean of the two trips cancels the hysteresis and the equal delay that
@@ -233,7 +237,7 @@ def main():
     threshold = env["vdd"] / 2
 
     # run 1: the search, then the trimmed threshold
-    times, currents = ramp(RAMP_START_S, 0.0)
+    times, currents = ramp(RAMP_START_S, 0.0, SPAN_NA)
     waves = folder / "calibrate.txt"
     log = run(deck(env, "calibration run 1: trim search, then the trimmed threshold", times, currents,
                    waves=waves), "calibrate", folder)
@@ -245,17 +249,16 @@ def main():
     time, column = read_waves(waves, times[-1])
     settling(time, column, values["done_at"])
 
-    # run 2: the timing of run 1 at the mid code; the search predicts the
-    # untrimmed trip point, so the ramp is centred there
+    # run 2: the timing of run 1 at the mid code
     replay = {name: replay_pwl(time, column[f"v({name})"], threshold) for name in REPLAYED}
-    times2, currents2 = ramp(RAMP_START_S, -DAC_STEP_NA * (code - MID_CODE))
+    times2, currents2 = ramp(RAMP_START_S, 0.0, UNTRIMMED_SPAN_NA)
     log2 = run(deck(env, "calibration run 2: the timing of run 1 at the mid code", times2, currents2, replay),
                "untrimmed", folder)
     values2, code2 = search(env, log2)
     if code2 != MID_CODE:
         raise BenchError(f"run 2 holds code {code2}, not the mid code")
-    offset("after", after)
-    offset("before", trips(log2, times2, currents2))
+    offset("after", after, SPAN_NA)
+    offset("before", trips(log2, times2, currents2), UNTRIMMED_SPAN_NA)
     print(f"filter_offset_na = {abs(values2['filter_p'] - values2['filter_n']) * 1e9:.4g}")
 
 

@@ -295,3 +295,12 @@ The filter's own output is about 0.15 to 0.2 nA over the last decisions, with ro
 An error current of fixed size in rows 1 and 2 (leakage or a mirror error that does not scale with the terms) is 32 times smaller against the boosted terms, so the search trims an offset that the running filter does not have.
 The earlier 0.69 nA after trim at code 15 came from a search biased by the moving filter, not from a better trim.
 Not mended yet: the error of rows 1 and 2 at their unboosted currents must be found and made small against 0.25 nA, or the last decisions must be made with the boost off.
+
+Mid-code ramp missing its trips
+-------------------------------
+
+The clean-clone .ci/run after the preset repair (schematic) decoded every bit at the three corners, and its `signoff run` took 40 minutes on 8 cores (2385 s for the spec check), against 76 before.
+In the same run the calibration bench found the mid-code trips on only 9 of its 20 samples.
+Its ramp of +-4 nA was centred where the search's code predicted the untrimmed trip, but the search decides on the boosted filter (the section above), and on samples that ended at codes 3, 24 or 30 the true trips lay 5 to 10 nA from the prediction.
+Scratch reruns of that run's mid-code decks with a wider ramp also showed up to 4 nA of hysteresis at the mid code.
+The mid-code ramp now spans +-16 nA about zero, and the centre of its two trips still cancels the hysteresis and the comparator's delay.

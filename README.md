@@ -42,6 +42,7 @@ Rows not yet met are listed in signoff/pending, which CI prints.
 
 Since the repairs (`signoff sim`, schematic): the degeneration of 1.1 MOhm raised full scale to 57.0, 57.2 and 48.3 mV peak at typical, slow_cold and fast_hot, with the comparator peak at full scale 48.2, 37.8 and 52.5 nA, dynamic range 40.0, 38.5 and 39.8 dB and THD at half scale -47.7, -47.2 and -44.5 dB.
 The passband corners moved by less than 0.2 Hz with the product's loads on the expander outputs.
+A clean-clone .ci/run after the preset repair confirmed the bit errors below and gave 0.42 to 2.71 nA after trim on 19 of the 20 samples at typical, and a start-up of 2879 us at typical and 2011 us at fast_hot (signoff/pending has the rest).
 The system bench decodes every bit at 0 and -20 dB at all three corners, with the search ending at code 16 at typical and fast_hot and 18 at slow_cold.
 The calibration bench at typical without mismatch ends the search at code 16 with 1.27 nA after trim, and the supply bench gives 0.7196 uA, 0.158 nA of idle hysteresis and 22.95 nA with en low.
 
