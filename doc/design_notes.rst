@@ -304,3 +304,5 @@ In the same run the calibration bench found the mid-code trips on only 9 of its 
 Its ramp of +-4 nA was centred where the search's code predicted the untrimmed trip, but the search decides on the boosted filter (the section above), and on samples that ended at codes 3, 24 or 30 the true trips lay 5 to 10 nA from the prediction.
 Scratch reruns of that run's mid-code decks with a wider ramp also showed up to 4 nA of hysteresis at the mid code.
 The mid-code ramp now spans +-16 nA about zero, and the centre of its two trips still cancels the hysteresis and the comparator's delay.
+In the clean-clone .ci/run with the new ramp (49 minutes on 8 cores, 2899 s for the spec check, schematic) the mid-code run found both trips on all 20 samples, with 0.37 to 11.6 nA and a hysteresis of 2.4 to 3.1 nA.
+A scratch rerun of sample 11's mid-code deck from the run before, outside signoff and under another HOME, gave 4.4 nA where the clean-clone run gave 11.45 nA, so the filter after done is not yet a defined state for this measurement.
