@@ -108,33 +108,6 @@ def clock_source(vdd, stop, fine_until, delay=0.0, until=math.inf):
     return f"vclk clks 0 pwl(\n{lines}\n+ )"
 
 
-def filter_testbench(env, common_mode=0.5, input_line="vin inp inm dc 0 ac 1m", cal="0"):
-    """Bias, calibration switch and filter, inputs through 100 kOhm, outputs into fixed voltages."""
-    vdd = env["vdd"]
-    return f"""
-.include {env['header']}
-.include {env['netlist']}
-.include {ROOT / 'cells' / 'bpf.spice'}
-vdd vdd 0 {vdd}
-iref vdd iref {iref_amps(env['temp']):.4e}
-ven en 0 {vdd}
-vcal cal 0 {cal}
-vcm inm 0 {common_mode}
-{input_line}
-rp inp gp 100k
-rn inm gn 100k
-vdone done 0 {vdd}
-xsw vdd 0 gp gn cal done preset calsw
-xb vdd 0 iref en cal {BIAS_PINS} bias
-xf vdd 0 gp gn yp yn rp rn preset {BPF_BIAS} bpf
-* comparator and rms inputs sit near their diode voltages
-vyp vdd yp 0.7
-vyn vdd yn 0.7
-vrp vdd rp 0.8
-vrn vdd rn 0.8
-"""
-
-
 def run(deck_text, name, folder, timeout_s=1800):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
