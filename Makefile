@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 YOSYS ?= yosys
+IVERILOG ?= iverilog
 PYTHON ?= python3
 
 export PDK_ROOT
@@ -7,21 +8,25 @@ export PDK_ROOT
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all logic system test pytest signoff clean
+.PHONY: all logic cosim system characterise test pytest signoff clean
 
-all: logic system
+all: logic cosim system
 
 # whole circuit at typical, full scale and 20 dB below
-system: logic
+system: logic cosim
 	$(SIGNOFF) sim signoff/avelog.toml system --corner typical --at level_db=0,-20
+
+# recovery from a packet 20 dB above full scale, too long for the sign-off
+characterise: logic cosim
+	$(SIGNOFF) sim characterise/avelog.toml overload --corner typical
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic cosim
 	$(SIGNOFF) run -j $(JOBS) signoff/avelog.toml
 
-test: logic pytest signoff
+test: logic cosim pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -34,6 +39,16 @@ build/cal_ctrl.json: rtl/cal_ctrl.sv scripts/synth_cal_ctrl.tcl
 
 build/cal_ctrl.spice: build/cal_ctrl.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py build/cal_ctrl.json $@
+
+# the rtl with the kit's clock gate, for d_cosim in the whole-circuit benches
+cosim: build/cal_ctrl_cosim.vvp
+
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+build/cal_ctrl_cosim.vvp: rtl/cal_ctrl.sv benches/cal_ctrl_cosim.v
+	mkdir -p build
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s cal_ctrl_cosim -o $@ \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v rtl/cal_ctrl.sv benches/cal_ctrl_cosim.v
 
 clean:
 	rm -rf build

@@ -42,9 +42,10 @@ Bcode code 0 v = 16*v(trim4)/{supply} + 8*v(trim3)/{supply} + 4*v(trim2)/{supply
 Bcmpo cmpo_drive 0 v = {supply}*0.5*(1 - tanh(20*(v(code) - 20.5)))
 Rcmpo cmpo_drive cmpo {source}
 
-Xlogic vdd vss clk rst_n en cmpo cal eq trim4 trim3 trim2 trim1 trim0 cal_done data cal_ctrl
+Xlogic vdd vss clk rst_n en cmpo cal boost eq trim4 trim3 trim2 trim1 trim0 cal_done data cal_ctrl
 
 Ccal cal 0 {load}
+Cboost boost 0 {load}
 Ceq eq 0 {load}
 Ctrim4 trim4 0 {load}
 Ctrim3 trim3 0 {load}
@@ -55,7 +56,7 @@ Cdone cal_done 0 {load}
 Cdata data 0 {load}
 
 .save v(en) v(cal) v(eq) v(cal_done) v(data) v(code) i(Vdd)
-.tran 1u 2m
+.tran 1u 2.4m
 
 .control
 set num_threads=1
@@ -67,9 +68,9 @@ meas tran cal_rise when v(cal)=0.9 rise=1
 meas tran cal_fall when v(cal)=0.9 fall=1
 meas tran eq_first when v(eq)=0.9 rise=1
 meas tran eq_last when v(eq)=0.9 rise=5
-meas tran code_final find v(code) at=1.95m
-meas tran data_final find v(data) at=1.95m
-meas tran supply_done avg i(Vdd) from=1.7m to=2m
+meas tran code_final find v(code) at=2.3m
+meas tran data_final find v(data) at=2.3m
+meas tran supply_done avg i(Vdd) from=2.1m to=2.4m
 
 let cal_time_ms = (done_time - enable_time)*1e3
 let cal_cycles = (done_time - enable_time)*32768

@@ -13,7 +13,7 @@ COMMON_MODE_V = 0.5
 STEP_S = 2e-6
 MID_CODE = 16
 
-# the search ends 1.445 ms after en (48 clock cycles), the boost with it
+# the search ends 1.811 ms after en (60 clock cycles), the boost 12 cycles before it starts
 RAMP_START_S = 2.2e-3
 # test current at iyp: down to -span, up to +span, back to -span
 LEAD_S = 20e-6
@@ -28,15 +28,15 @@ UNTRIMMED_SPAN_NA = 16.0
 REST_S = 100e-6
 # the last bit is decided on the comparator output of two clock cycles before done
 DECISION_CYCLES = 2
-REPLAY_EDGE_S = 1e-9
-# two and2 inputs of the logic (1.6 fF each in the kit's Liberty) and its 2 fF wire
-LOGIC_LOAD_F = 5.3e-15
+# The two runs of a sample are one deck but for the trim hold and the ramp
+# span, so they draw the same mismatch. Their filter outputs before the ramps
+# must then agree, within what the other trim code does to the pin voltages.
+SHARED_DRAW_NA = 0.5
+DONE_AGREEMENT_S = 1e-6
 
 TRIM = ["trim4", "trim3", "trim2", "trim1", "trim0"]
-REPLAYED = ["cal", "equalize", "cal_done"]
 STATES = ["b1", "b2", "b3", "b4"]
-WAVES = [*(f"v({name})" for name in REPLAYED), *(f"v(xf.{state})" for state in STATES), "v(xf.vq)",
-         "i(vfyp)", "i(vfyn)"]
+WAVES = [*(f"v(xf.{state})" for state in STATES), "v(xf.vq)", "i(vfyp)", "i(vfyn)"]
 
 
 def ramp(start, centre_na, span_na):
@@ -47,30 +47,12 @@ def ramp(start, centre_na, span_na):
     return np.array(times), np.array(currents)
 
 
-def testbench(env, times, currents, replay=None):
-    """The detector's blocks with the logic, or with replay, the logic's outputs as sources."""
+def testbench(env, times, currents, mid_code=False):
+    """The detector's blocks with the logic co-simulated, its trim outputs held at the mid code if asked."""
     vdd = env["vdd"]
     points = " ".join(f"{time:.9g} {current * 1e-9:.6g}" for time, current in zip(times, currents))
-    if replay is None:
-        logic = f"""* clock until the search has ended, reset through 1 kOhm
-{clock_source(vdd, times[-1], EN_RISE_S + CALIBRATION_WINDOW_S, until=EN_RISE_S + CALIBRATION_WINDOW_S)}
-rclk clks clk 1k
-vrst rsts 0 {vdd}
-rrst rsts rst_n 1k
-
-xl vdd 0 clk rst_n en cmpo cal equalize {' '.join(TRIM)} cal_done data cal_ctrl
-cdata data 0 5f"""
-    else:
-        sources = "\n".join(f"v{name} {name} 0 pwl({replay[name]})" for name in REPLAYED)
-        trim = "\n".join(f"v{bit} {bit} 0 {vdd if bit == TRIM[0] else 0}" for bit in TRIM)
-        logic = f"""* The logic's cal, equalize and done edges of run 1 and the mid code, from sources.
-* The logic plays no part in the untrimmed threshold, and as transistors it
-* needs fine steps at every clock edge.
-{sources}
-{trim}
-ccmpo cmpo 0 {LOGIC_LOAD_F:.3g}"""
     return f"""
-{circuit_includes(env, top=False, logic=replay is None)}
+{circuit_includes(env, top=False, logic="cosim", mid_code=mid_code)}
 
 vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
@@ -79,7 +61,14 @@ iref vdd iref {iref_amps(env['temp']):.4e}
 ven ens 0 pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + CLOCK_EDGE_S} {vdd})
 ren ens en 1k
 
-{logic}
+* clock until the search has ended, reset through 1 kOhm
+{clock_source(vdd, times[-1], 0, until=EN_RISE_S + CALIBRATION_WINDOW_S)}
+rclk clks clk 1k
+vrst rsts 0 {vdd}
+rrst rsts rst_n 1k
+
+xl vdd 0 clk rst_n en cmpo cal boost equalize {' '.join(TRIM)} cal_done data cal_ctrl
+cdata data 0 5f
 
 * detector inputs at the common mode, no signal
 vcm cm 0 {COMMON_MODE_V}
@@ -88,7 +77,7 @@ rn cm inn 100k
 
 * top level as in avelog
 xsw vdd 0 inp inn cal cal_done preset calsw
-xb vdd 0 iref en cal {BIAS_PINS} bias
+xb vdd 0 iref en boost {BIAS_PINS} bias
 xf vdd 0 inp inn fyp fyn irp irn preset {BPF_BIAS} bpf
 xa vdd 0 irp irn ia1 ia2 iabs1 iabs2 absv
 xr vdd 0 ia1 ia2 cal_done ihys irms1 irms2 irms3 irms4 rms
@@ -127,20 +116,25 @@ def trips(log, times, currents):
     return up, down
 
 
-def deck(env, title, times, currents, replay=None, waves=None):
+def deck(env, title, times, currents, mid_code=False, waves=None):
     threshold = env["vdd"] / 2
     low, peak, end = times[2], times[3], times[4]
     bits = "\n".join(f"meas tran level_{bit} find v({bit}) at={RAMP_START_S:.9g}" for bit in TRIM)
-    saved = ["v(en)", "v(cmpo)", *(f"v({bit})" for bit in TRIM), *WAVES]
-    write = "" if waves is None else f"set wr_singlescale\nset wr_vecnames\nwrdata {waves} {' '.join(WAVES)}"
+    saved = ["v(en)", "v(cal)", "v(boost)", "v(cal_done)", "v(cmpo)", *(f"v({bit})" for bit in TRIM),
+             "i(vfyp)", "i(vfyn)"]
+    write = ""
+    if waves is not None:
+        saved = list(dict.fromkeys(saved + WAVES))
+        write = f"set wr_singlescale\nset wr_vecnames\nwrdata {waves} {' '.join(WAVES)}"
     return f"""* {title}
-{testbench(env, times, currents, replay)}
+{testbench(env, times, currents, mid_code)}
 .control
 set num_threads=1
 save {' '.join(saved)}
 tran {STEP_S} {times[-1]:.9g} uic
 meas tran en_at when v(en)={threshold} rise=1
 meas tran cal_at when v(cal)={threshold} rise=1 from={EN_RISE_S:.9g}
+meas tran boost_end_at when v(boost)={threshold} fall=1 from={EN_RISE_S:.9g}
 meas tran done_at when v(cal_done)={threshold} rise=1 from={EN_RISE_S:.9g}
 meas tran filter_p avg i(vfyp) from={RAMP_START_S - REST_S:.9g} to={RAMP_START_S:.9g}
 meas tran filter_n avg i(vfyn) from={RAMP_START_S - REST_S:.9g} to={RAMP_START_S:.9g}
@@ -163,21 +157,6 @@ def read_waves(path, stop):
     return data[:, 0], dict(zip(WAVES, data[:, 1:].T))
 
 
-def replay_pwl(time, wave, threshold):
-    """PWL text of a logic output: its level switches at each crossing of threshold."""
-    high = wave > threshold
-    level = float(high[0])
-    points = [(0.0, level)]
-    for index in np.nonzero(high[1:] != high[:-1])[0]:
-        (start, end), (before, after) = time[index:index + 2], wave[index:index + 2]
-        crossing = float(start + (threshold - before) * (end - start) / (after - before))
-        if crossing - REPLAY_EDGE_S / 2 <= points[-1][0]:
-            raise BenchError("logic output edges closer than the replayed edge")
-        points += [(crossing - REPLAY_EDGE_S / 2, level), (crossing + REPLAY_EDGE_S / 2, 1 - level)]
-        level = 1 - level
-    return " ".join(f"{moment:.10e} {value * 2 * threshold:.6g}" for moment, value in points)
-
-
 def mean(time, wave, start, end):
     inside = (time >= start) & (time <= end)
     if inside.sum() < 2:
@@ -185,11 +164,13 @@ def mean(time, wave, start, end):
     return float(np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def settling(time, column, done_at):
+def settling(time, column, boost_end_at, done_at):
     """Distance of each integrator state from its end value, and the filter's own output, at done.
 
     The filter output is averaged over the clock cycle before each moment,
     because the comparator's switching kicks it by some 10 nA at clock edges.
+    Returns the filter output at the end of the boost, over the last decisions
+    and at rest before the ramp, in nA.
     """
     cycle = 1 / CLOCK_HZ
     decision_at = done_at - DECISION_CYCLES * cycle
@@ -200,13 +181,16 @@ def settling(time, column, done_at):
     print(f"* states b1 to b4 minus vq at done: {above} mV")
     for index, wave in enumerate(states.values(), start=1):
         print(f"state_distance_mv_{index} = {(np.interp(done_at, time, wave) - wave[-1]) * 1e3:.4g}")
-    print(f"filter_at_decision_na = {mean(time, output, decision_at - cycle, decision_at):.4g}")
+    at_decision = mean(time, output, decision_at - cycle, decision_at)
+    print(f"filter_at_decision_na = {at_decision:.4g}")
     print(f"filter_at_done_na = {mean(time, output, done_at - cycle, done_at):.4g}")
+    at_boost = mean(time, output, boost_end_at - cycle, boost_end_at)
+    return at_boost, at_decision, mean(time, output, RAMP_START_S - REST_S, RAMP_START_S)
 
 
 def search(env, log):
     """Enable, cal and done times and the trim code at the ramp start, from a run's log."""
-    values = figures(log, ["en_at", "cal_at", "done_at", "filter_p", "filter_n",
+    values = figures(log, ["en_at", "cal_at", "boost_end_at", "done_at", "filter_p", "filter_n",
                            *(f"level_{bit}" for bit in TRIM)])
     if values["done_at"] >= RAMP_START_S:
         raise BenchError("cal_done rose after the ramp had started")
@@ -231,10 +215,16 @@ def offset(name, found, span_na):
     print(f"hysteresis_{name}_na = {(up - down) / 2:.4g}")
 
 
+def shared_draw(trimmed_na, untrimmed_na):
+    """Fail when the two runs of a sample disagree on the filter's own output before the ramps."""
+    if not abs(trimmed_na - untrimmed_na) <= SHARED_DRAW_NA:
+        raise BenchError(f"the filter output before the ramps is {trimmed_na:.4g} nA in run 1 and "
+                         f"{untrimmed_na:.4g} nA in run 2, so the runs drew different mismatch")
+
+
 def main():
     env = environment()
     folder = env["folder"]
-    threshold = env["vdd"] / 2
 
     # run 1: the search, then the trimmed threshold
     times, currents = ramp(RAMP_START_S, 0.0, SPAN_NA)
@@ -247,19 +237,31 @@ def main():
     print(f"trim_code = {code}")
     after = trips(log, times, currents)
     time, column = read_waves(waves, times[-1])
-    settling(time, column, values["done_at"])
+    at_boost, at_decision, at_rest = settling(time, column, values["boost_end_at"], values["done_at"])
+    # The boost ends before the search, so its shift is seen by every decision.
+    # What the trim code misses is the drift from the last decision to rest.
+    print(f"boost_shift_na = {at_rest - at_boost:.4g}")
+    print(f"decision_drift_na = {at_rest - at_decision:.4g}")
 
-    # run 2: the timing of run 1 at the mid code
-    replay = {name: replay_pwl(time, column[f"v({name})"], threshold) for name in REPLAYED}
+    # run 2: the same deck with the trim held at the mid code
     times2, currents2 = ramp(RAMP_START_S, 0.0, UNTRIMMED_SPAN_NA)
-    log2 = run(deck(env, "calibration run 2: the timing of run 1 at the mid code", times2, currents2, replay),
-               "untrimmed", folder)
+    log2 = run(deck(env, "calibration run 2: the same deck at the mid code", times2, currents2,
+                    mid_code=True), "untrimmed", folder)
     values2, code2 = search(env, log2)
     if code2 != MID_CODE:
         raise BenchError(f"run 2 holds code {code2}, not the mid code")
+    if abs(values2["done_at"] - values["done_at"]) > DONE_AGREEMENT_S:
+        raise BenchError("the search ended at another time in run 2")
+    rest1 = (values["filter_p"] - values["filter_n"]) * 1e9
+    rest2 = (values2["filter_p"] - values2["filter_n"]) * 1e9
+    window = f"{(RAMP_START_S - REST_S) * 1e3:.3g} to {RAMP_START_S * 1e3:.3g} ms"
+    print(f"* filter's own output from {window}: {rest1:.4g} nA in run 1, {rest2:.4g} nA in run 2")
+    print(f"filter_rest_trimmed_na = {rest1:.4g}")
+    print(f"filter_rest_untrimmed_na = {rest2:.4g}")
+    shared_draw(rest1, rest2)
     offset("after", after, SPAN_NA)
     offset("before", trips(log2, times2, currents2), UNTRIMMED_SPAN_NA)
-    print(f"filter_offset_na = {abs(values2['filter_p'] - values2['filter_n']) * 1e9:.4g}")
+    print(f"filter_offset_na = {abs(rest2):.4g}")
 
 
 if __name__ == "__main__":

@@ -9,12 +9,19 @@ from tb import BenchError, environment, run, settle
 from measure import MeasureError
 from measure.contributors import contributors
 from measure.dynrange import amplitude_at_thd, dynamic_range
+from measure.excursion import excursions
+from measure.noise_groups import group_shares
 from measure.peak import modulation, peak_deviation
 from measure.thd import thd
 from measure.wrdata import read, read_vector
 
 TONE_HZ = 1e3
-SEARCH_START_V = 0.02
+# The search starts near the full scale of the last schematic runs and steps
+# by SEARCH_STEP, whose bracket the log-log interpolation spans to within a
+# percent or two of amplitude. A corner far from the first guess costs one
+# more transient a step.
+SEARCH_START_V = 0.055
+SEARCH_STEP = 1.25
 MAX_TRANSIENTS = 8
 RUN_PERIODS = 10
 MEASURED_PERIODS = 4
@@ -47,7 +54,7 @@ print all
     log = run(deck, "noise", folder)
     frequency, density = read_vector(spectrum)
     total, ranked = contributors(log)
-    return frequency, density, total, ranked
+    return frequency, density, total, ranked, group_shares(total, ranked)
 
 
 def tone(env, initial, amplitude, index, vectors):
@@ -61,10 +68,11 @@ def tone(env, initial, amplitude, index, vectors):
 {loaded_testbench(env, input_line=f"vin inp inm sin(0 {amplitude:.6e} {TONE_HZ:.6e})")}
 {state_probes()}
 .include {initial}
+.options klu
 .control
 set num_threads=1
 save {saved}
-tran 0.5u {stop:.6e} 0 0.5u uic
+tran 1u {stop:.6e} 0 1u uic
 let y = i(vyp) - i(vyn)
 wrdata {wave} y {" ".join(vectors)}
 .endc
@@ -84,7 +92,10 @@ def distortion(env, initial, amplitude, index):
 
 
 def full_scale_swing(env, initial, amplitude, index):
-    """Peak differential current at the comparator, and the peak modulation of gm and the states."""
+    """Peak differential current at the comparator, and the modulation of gm and the states.
+
+    Each modulation comes as its peak, its most negative and its most positive value.
+    """
     states = [f"i(vstate{number})" for number in range(1, 5)]
     time, values = tone(env, initial, amplitude, index, GM_DEVICES + states)
     swing = peak_deviation(time, values[:, 0], TONE_HZ, MEASURED_PERIODS)["peak"]
@@ -93,7 +104,9 @@ def full_scale_swing(env, initial, amplitude, index):
     for column, name in enumerate(names, 1):
         # ngspice gives a pfet's drain current positive, unlike a source's branch current
         current = values[:, column] * np.sign(np.mean(values[:, column]))
-        modulations[name] = modulation(time, current, TONE_HZ, MEASURED_PERIODS)
+        sides = excursions(time, current, TONE_HZ, MEASURED_PERIODS)
+        modulations[name] = (modulation(time, current, TONE_HZ, MEASURED_PERIODS),
+                             sides["low"], sides["high"])
     return swing, modulations
 
 
@@ -104,9 +117,9 @@ def main():
     initial = folder / "settled.ic"
     initial.write_text(nodeset.read_text().replace(".nodeset", ".ic"))
 
-    frequency, density, band_total, ranked = noise(env, nodeset)
+    frequency, density, band_total, ranked, shares = noise(env, nodeset)
 
-    # amplitude search, doubling or halving until 1% is bracketed, then one log step between
+    # amplitude search, stepping until 1% is bracketed within one step
     pairs = []
     amplitude = SEARCH_START_V
     for index in range(MAX_TRANSIENTS - 1):
@@ -117,21 +130,24 @@ def main():
         above = [a for a, p in pairs if p >= 1.0]
         if below and above:
             low, high = max(below), min(above)
-            if high / low < 1.15:
+            if high / low < SEARCH_STEP * 1.01:
                 break
             amplitude = float(np.sqrt(low * high))
         else:
-            amplitude = amplitude * 2 if not above else amplitude / 2
+            amplitude = amplitude * SEARCH_STEP if not above else amplitude / SEARCH_STEP
     full_scale = amplitude_at_thd(pairs)
     figures = dynamic_range(full_scale, frequency, density)
 
     half = distortion(env, initial, full_scale / 2, MAX_TRANSIENTS - 1)
     swing, modulations = full_scale_swing(env, initial, full_scale, MAX_TRANSIENTS)
     print(f"* full scale {full_scale * 1e3:.4g} mV peak, noise {figures['noise_uv_rms']:.4g} uV rms")
-    for name, value in modulations.items():
-        print(f"* peak modulation of {name} at full scale {value:.3g}")
-    print(f"* largest noise contributors, {NOISE_BAND_HZ[0]} Hz to {NOISE_BAND_HZ[1]} Hz, "
+    for name, (peak, low, high) in modulations.items():
+        print(f"* modulation of {name} at full scale: peak {peak:.3g}, from {low:.3g} to {high:.3g}")
+    print(f"* noise power by group, {NOISE_BAND_HZ[0]} Hz to {NOISE_BAND_HZ[1]} Hz, "
           f"of {band_total * 1e6:.4g} uV rms at the input")
+    for group, share in shares.items():
+        print(f"* {group} {share:.3g}%")
+    print(f"* largest noise contributors, {NOISE_BAND_HZ[0]} Hz to {NOISE_BAND_HZ[1]} Hz")
     for name, value in ranked[:CONTRIBUTORS]:
         print(f"* {name} {value * 1e6:.4g} uV rms, {100 * (value / band_total) ** 2:.3g}% of the power")
     print(f"dr_db = {figures['dr_db']:.4g}")

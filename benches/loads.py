@@ -54,16 +54,17 @@ ccmpo cmpo 0 2f
 """
 
 
-def state_probes():
+def state_probes(prefix=""):
     """A copy of one expander unit on each state, read as i(vstate1) to i(vstate4).
 
     Each unit's source follows its buffer output through a unity voltage
-    source, so the probes draw nothing from the filter.
+    source, so the probes draw nothing from the filter. prefix is the path of
+    the instance that holds the filter and its bias, such as "xdut.".
     """
     lines = []
     for number, node in enumerate(STATE_BUFFERS, 1):
-        lines += [f"estate{number} scopy{number} 0 {node} 0 1",
+        lines += [f"estate{number} scopy{number} 0 {prefix}{node} 0 1",
                   f"vstate{number} vdd sdrain{number} 0",
-                  f"xstate{number} sdrain{number} io scopy{number} 0 sky130_fd_pr__nfet_01v8 "
+                  f"xstate{number} sdrain{number} {prefix}io scopy{number} 0 sky130_fd_pr__nfet_01v8 "
                   "w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
     return "\n".join(lines)

@@ -28,7 +28,8 @@ PROBES = [
 ]
 
 # cal and eq levels of each operating state
-CONDITIONS = {"run": (False, False), "boost": (True, False), "equalise": (True, True)}
+# cal, boost and eq; the boost ends before the search, so the comparator equalises unboosted
+CONDITIONS = {"run": (False, False, False), "boost": (True, True, False), "equalise": (True, False, True)}
 
 # The comparator's hysteresis loop is positive feedback by design, so it has no margin to judge.
 LOOPS = [
@@ -107,6 +108,7 @@ def analog_instances():
 
 
 def testbench(env, netlist, cal="0", eq="0"):
+    """The analog top level with the logic outputs from sources; the boost starts at the level of cal."""
     vdd = env["vdd"]
     return f"""
 .include {env['header']}
@@ -118,6 +120,7 @@ ven en 0 {vdd}
 
 * logic outputs, mid trim code
 vcal cal 0 {cal}
+vboost boost 0 {cal}
 bdone cal_done 0 v = {vdd} - v(cal)
 veq eq 0 {eq}
 vtrim4 trim4 0 {vdd}
@@ -146,8 +149,9 @@ def control(env, folder):
     state = "run"
     for number, (_, path, cell, tag, wanted) in enumerate(LOOPS):
         if wanted != state:
-            cal, eq = CONDITIONS[wanted]
-            lines += [f"alter @vcal[dc]={vdd if cal else 0}", f"alter @veq[dc]={vdd if eq else 0}"]
+            cal, boost, eq = CONDITIONS[wanted]
+            lines += [f"alter @vcal[dc]={vdd if cal else 0}", f"alter @vboost[dc]={vdd if boost else 0}",
+                      f"alter @veq[dc]={vdd if eq else 0}"]
             state = wanted
         probe = next(node for c, t, _, node in PROBES if (c, t) == (cell, tag))
         source = f"v.{path}.vloop_{tag}"

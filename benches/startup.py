@@ -12,7 +12,9 @@ from tb import (CALIBRATION_WINDOW_S, BenchError, check_search_end, circuit_incl
 
 RAMP_S = 10e-6
 EN_RISE_S = 20e-6
-STOP_S = 3e-3
+# Long enough that every branch has settled well before the final values are
+# taken, so that a slow drift cannot read as settled.
+STOP_S = 8e-3
 STEP_S = 2e-6
 BAND = 0.05
 ROOTS = ("pa", "pb", "pg")
@@ -34,7 +36,7 @@ def bias_branches(netlist):
         raise BenchError("no bias cell in the netlist")
     header, body = match.groups()
     pins = header.split()
-    outputs = pins[pins.index("cal") + 1:]
+    outputs = pins[pins.index("boost") + 1:]
     branches = {name: [] for name in (*ROOTS, *outputs)}
     for line in body.splitlines():
         fields = line.split()
@@ -57,7 +59,7 @@ def bias_branches(netlist):
 def testbench(env):
     vdd = env["vdd"]
     return f"""
-{circuit_includes(env)}
+{circuit_includes(env, logic="cosim")}
 
 * supply and reference ramp together
 vdd vdd 0 pwl(0 0 {RAMP_S} {vdd})
@@ -65,8 +67,7 @@ iref vdd iref pwl(0 0 {RAMP_S} {iref_amps(env['temp']):.4e})
 
 * clock from the end of the ramp until the search has ended, enable and reset
 * through 1 kOhm with 20 ns edges
-{clock_source(vdd, STOP_S, EN_RISE_S + CALIBRATION_WINDOW_S, delay=RAMP_S,
-              until=EN_RISE_S + CALIBRATION_WINDOW_S)}
+{clock_source(vdd, STOP_S, 0, delay=RAMP_S, until=EN_RISE_S + CALIBRATION_WINDOW_S)}
 rclk clks clk 1k
 ven ens 0 pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + 20e-9} {vdd})
 ren ens en 1k
@@ -100,7 +101,7 @@ def main():
     vdd = env["vdd"]
     branches, roots = bias_branches(env["netlist"])
     devices = [device for group in branches.values() for device in group]
-    nodes = ["v(xdut.cal)", "v(xdut.xf.vq)"] + [f"v(xdut.xf.{state})" for state in STATES]
+    nodes = ["v(xdut.cal)", "v(xdut.boost)", "v(xdut.xf.vq)"] + [f"v(xdut.xf.{state})" for state in STATES]
 
     waves = folder / "startup.txt"
     deck = f"""* start-up from a supply ramp
@@ -138,17 +139,22 @@ wrdata {waves} {' '.join(nodes + devices)}
         raise BenchError("cal never fell")
     cal_rise, cal_fall = time[rising[0] + 1], time[falling[0] + 1]
     check_search_end(cal_fall - EN_RISE_S)
+    boost = column["v(xdut.boost)"] > vdd / 2
+    boost_falling = np.nonzero(~boost[1:] & boost[:-1] & (time[1:] > cal_rise))[0]
+    if not len(boost_falling):
+        raise BenchError("boost never fell")
+    boost_fall = time[boost_falling[0] + 1]
     if STOP_S - cal_fall < 4 * FINAL_S:
         raise BenchError(f"cal fell at {cal_fall * 1e3:.3g} ms, too late for the final values")
 
     # branch currents, judged from en rising
     end = time >= STOP_S - FINAL_S
-    boosted = (time >= cal_fall - FINAL_S / 2) & (time < cal_fall)
+    boosted = (time >= boost_fall - FINAL_S / 2) & (time < boost_fall)
     times = {}
     for name, group in branches.items():
         current = np.abs(sum(column[device] for device in group))
         if BOOSTED_ROOT in (name, roots.get(name)):
-            window = after_en & (time < cal_fall)
+            window = after_en & (time < boost_fall)
             target = current[boosted].mean()
         else:
             window = after_en
@@ -164,19 +170,23 @@ wrdata {waves} {' '.join(nodes + devices)}
         final = level[end].mean()
         times[f"state {state}"] = settled_after(time[after_en], level[after_en], final, band)
 
-    slowest = max(times, key=times.get)
-    if not math.isfinite(times[slowest]):
-        raise BenchError(f"{slowest} has not settled by the end of the run")
+    unsettled = [name for name, moment in times.items() if not math.isfinite(moment)]
+    if unsettled:
+        raise BenchError(f"{' '.join(unsettled)} not settled by the end of the run")
     bias = max((name for name in times if not name.startswith("state")), key=times.get)
     last_state = max((name for name in times if name.startswith("state")), key=times.get)
     after = {name: (moment - EN_RISE_S) * 1e6 for name, moment in times.items()}
     cal_span = [(moment - EN_RISE_S) * 1e6 for moment in (cal_rise, cal_fall)]
-    print(f"* cal high from {cal_span[0]:.0f} to {cal_span[1]:.0f} us after en, "
+    print(f"* cal high from {cal_span[0]:.0f} to {cal_span[1]:.0f} us after en, boost until "
+          f"{(boost_fall - EN_RISE_S) * 1e6:.0f} us, "
           f"state band {band * 1e3:.2f} mV")
-    print(f"* slowest bias branch {bias} at {after[bias]:.0f} us, "
-          f"{last_state} at {after[last_state]:.0f} us")
-    print(f"* slowest branch {slowest}")
-    print(f"settle_us = {after[slowest]:.4g}")
+    late = sorted((name for name in after if not name.startswith("state")), key=after.get, reverse=True)[:4]
+    print(f"* slowest bias branches: {', '.join(f'{name} {after[name]:.0f} us' for name in late)}")
+    print(f"settle_us = {after[bias]:.4g}")
+
+    # the states recover through the search and the filter's own settling, judged by detection
+    print(f"* slowest state {last_state}")
+    print(f"states_settle_us = {after[last_state]:.4g}")
 
 if __name__ == "__main__":
     try:

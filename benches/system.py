@@ -8,18 +8,28 @@ import numpy as np
 
 from tb import (CALIBRATION_WINDOW_S, BenchError, check_search_end, circuit_includes, clock_source,
                 environment, iref_amps, measure, run)
-from measure import manchester
+from loads import state_probes
+from measure import MeasureError, manchester
+from measure.excursion import window_excursions
 
-# full scale: on level equal to the peak of the 1 kHz sine at 1% THD, 57.0 mV in the
-# linearity bench at typical, with the 1.1 MOhm degeneration (signoff sim, schematic)
-FULL_SCALE_V = 0.0570
+# full scale: on level equal to the peak of the 1 kHz sine at 1% THD, 46.1 mV in the
+# linearity bench at typical with the capacitors of rows 3 and 4 at 7.1 kHz
+# (signoff sim, schematic)
+FULL_SCALE_V = 0.0461
 SEED = 1
 EN_RISE_S = 50e-6
-PACKET_START_S = 2.6e-3
+# one bit after cal_done, which rises 1.811 ms after en
+PACKET_START_S = 2.9e-3
 BIT_S = 1e-3
 EDGE_S = 20e-6
 DECISION_DELAY_S = 0.1e-3
 SAVED = "v(data) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"
+PROBES = [f"i(vstate{number})" for number in range(1, 5)]
+# state probe currents at rest, averaged before the packet
+QUIESCENT_S = 200e-6
+# The whole circuit as transistors is judged at typical. The other corners
+# co-simulate the logic, which cuts a run from about 9 CPU minutes.
+TRANSISTOR_CORNERS = ("typical",)
 
 
 def envelope_pwl(bits, on_volts, start=PACKET_START_S):
@@ -41,16 +51,20 @@ def envelope_pwl(bits, on_volts, start=PACKET_START_S):
     return " ".join(f"{time:.7g} {value:.6g}" for time, value in points)
 
 
-def testbench(env, on_volts, bits, stop, common_mode=0.5, clock_until=math.inf):
+def testbench(env, on_volts, bits, stop, common_mode=0.5, clock_until=math.inf, logic="transistors",
+              envelope=None):
+    """The detector with its clock, enable and input; envelope, a PWL point list, replaces the one packet."""
     vdd = env["vdd"]
-    envelope = envelope_pwl(bits, on_volts)
+    if envelope is None:
+        envelope = envelope_pwl(bits, on_volts)
+    fine_until = EN_RISE_S + CALIBRATION_WINDOW_S if logic == "transistors" else 0
     return f"""
-{circuit_includes(env)}
+{circuit_includes(env, logic=logic)}
 vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
 
 * clock and enable through 1 kOhm with 20 ns edges
-{clock_source(vdd, stop, EN_RISE_S + CALIBRATION_WINDOW_S, until=clock_until)}
+{clock_source(vdd, stop, fine_until, until=clock_until)}
 rclk clks clk 1k
 ven ens 0 pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + 20e-9} {vdd})
 ren ens en 1k
@@ -78,17 +92,24 @@ def main():
     on_volts = FULL_SCALE_V * 10 ** (level_db / 20)
     folder = env["folder"]
     stop = PACKET_START_S + (len(bits) + 1) * BIT_S
+    logic = "transistors" if os.environ.get("SIGNOFF_CORNER") in TRANSISTOR_CORNERS else "cosim"
     waves = folder / "system.txt"
+    probes = folder / "probes.txt"
     # The clock stops once the search has ended. Past the closed clock gate it
     # only switches the gate's own latch, which costs about 30 time points an
     # edge at trtol=1, most of the run. The supply bench keeps it running.
     deck = f"""* system at {level_db} dB
-{testbench(env, on_volts, bits, stop, clock_until=EN_RISE_S + CALIBRATION_WINDOW_S)}
+{testbench(env, on_volts, bits, stop, clock_until=EN_RISE_S + CALIBRATION_WINDOW_S, logic=logic)}
+
+* expander copies on the states
+{state_probes("xdut.")}
 .control
 set num_threads=1
-save {SAVED}
+save {SAVED} {' '.join(f"{probe[2:-1]}#branch" for probe in PROBES)}
 tran 2u {stop:.6e} uic
 wrdata {waves} {SAVED}
+set wr_singlescale
+wrdata {probes} {' '.join(PROBES)}
 .endc
 .end
 """
@@ -104,12 +125,30 @@ wrdata {waves} {SAVED}
         raise BenchError("cal_done never rose after enable")
     done_at = time[rising[0] + 1] - EN_RISE_S
     check_search_end(done_at)
+    if PACKET_START_S < EN_RISE_S + done_at + BIT_S:
+        raise BenchError("the packet starts less than one bit after cal_done")
     code = sum(int(data[-1, 5 + 2 * bit] > env["vdd"] / 2) << (4 - bit) for bit in range(5))
     print(f"cal_done_ms = {done_at * 1e3:.4g}")
     print(f"trim_code = {code}")
     figures = measure("manchester", waves, "--threshold", env["vdd"] / 2, "--start", PACKET_START_S,
                       "--period", BIT_S, "--delay", DECISION_DELAY_S, "--bits", bits)
     print(f"bit_errors = {figures['bit_errors']}")
+
+    try:
+        probe = np.loadtxt(probes)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {probes.name}: {error}") from None
+    if probe.ndim != 2 or probe.shape[1] != 1 + len(PROBES):
+        raise BenchError(f"{probes.name} is incomplete")
+    packet_end = PACKET_START_S + len(bits) * BIT_S
+    for number in range(1, len(PROBES) + 1):
+        try:
+            sides = window_excursions(probe[:, 0], probe[:, number], (PACKET_START_S - QUIESCENT_S, PACKET_START_S),
+                                      (PACKET_START_S, packet_end))
+        except MeasureError as error:
+            raise BenchError(f"state {number}: {error}") from None
+        print(f"modulation_min_x{number} = {sides['low']:.4g}")
+        print(f"modulation_max_x{number} = {sides['high']:.4g}")
 
 
 if __name__ == "__main__":

@@ -23,14 +23,24 @@ CLOCK_EDGE_S = 20e-9
 # three corners but not over mismatch, hence also trtol=1 in circuit_includes.
 CLOCK_POINT_S = 1e-9
 CLOCK_POINTS = (5e-9, 19e-9)
-# The RTL ends the search 48 cycles after the reset release, 1.445 ms after en.
+# The RTL ends the search 60 cycles after the reset release, 1.811 ms after en.
 # The points stop 4 cycles later, because each pointed edge costs about 75 time
 # points at trtol=1 and the clock gate is closed by then. A run whose search
 # ends later was stepped coarsely and fails (check_search_end).
-SEARCH_END_S = 1.445e-3
+SEARCH_END_S = 1.811e-3
 CALIBRATION_WINDOW_S = SEARCH_END_S + 4 / CLOCK_HZ
 LOGIC_CELLS = ROOT / "build" / "cal_ctrl.spice"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LOGIC_COSIM = ROOT / "build" / "cal_ctrl_cosim.vvp"
+LOGIC_PINS = ("vdd vss clk rst_n en cmpo cal boost eq trim4 trim3 trim2 trim1 trim0 cal_done data").split()
+LOGIC_INPUTS = ("clk", "rst_n", "en", "cmpo")
+LOGIC_OUTPUTS = ("cal", "boost", "eq", "trim4", "trim3", "trim2", "trim1", "trim0", "cal_done", "data")
+# two and2 inputs of the logic (1.6 fF each in the kit's Liberty) and its 2 fF wire
+LOGIC_LOAD_F = 5.3e-15
+# Bridge delays and edges of 1 ns, near those of the kit cells, in place of
+# the XSPICE defaults. The logic's own delays come from the kit's unit-delay
+# Verilog models.
+BRIDGE_DELAY_S = 1e-9
 
 
 class BenchError(RuntimeError):
@@ -54,24 +64,64 @@ def iref_amps(temp):
     return 10e-9 * (temp + 273.15) / 300.15
 
 
-def circuit_includes(env, top=True, logic=True):
-    """Models, cells, kit standard cells, the synthesised logic and the interconnect levels.
+def cosim_logic(vdd, folder, mid_code=False):
+    """The calibration logic as an Icarus co-simulation of the RTL, a subcircuit with the pins of cal_ctrl.
 
-    Whole-circuit transients use KLU, which cuts their CPU time by more than
-    half. Decks with .noise must not use these includes, because KLU breaks it.
-    With the logic they also use trtol=1 in place of ngspice's 7, so that the
+    With mid_code the trim outputs hold the mid code while the search runs
+    with its own timing. ngspice lowercases the model line, sim_args too, so
+    the compiled logic is named from folder, where ngspice runs (see run),
+    by a path that holds no capital letter; an absolute path under a folder
+    with capitals left the co-simulator without its file and the run hung.
+    """
+    if not LOGIC_COSIM.exists():
+        raise BenchError(f"{LOGIC_COSIM} is missing; run make cosim")
+    compiled = os.path.relpath(LOGIC_COSIM, folder)
+    if compiled != compiled.lower():
+        raise BenchError(f"{compiled}, the compiled logic seen from {folder}, has capitals, "
+                         "which ngspice would lowercase")
+    digital_in = " ".join(f"{pin}_d" for pin in (*LOGIC_INPUTS, "mid"))
+    digital_out = " ".join(f"{pin}_d" for pin in LOGIC_OUTPUTS)
+    return f"""
+.subckt cal_ctrl {' '.join(LOGIC_PINS)}
+vmid mid vss {vdd if mid_code else 0}
+ccmpo cmpo vss {LOGIC_LOAD_F:.3g}
+ain [{' '.join(LOGIC_INPUTS)} mid] [{digital_in}] logic_in
+alogic [{digital_in}] [{digital_out}] logic_core
+aout [{digital_out}] [{' '.join(LOGIC_OUTPUTS)}] logic_out
+.model logic_in adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g}
++ rise_delay={BRIDGE_DELAY_S:.3g} fall_delay={BRIDGE_DELAY_S:.3g}
+.model logic_out dac_bridge out_low=0 out_high={vdd:.6g} out_undef=0
++ t_rise={BRIDGE_DELAY_S:.3g} t_fall={BRIDGE_DELAY_S:.3g}
+.model logic_core d_cosim simulation="ivlng" sim_args=["{compiled}"]
+.ends cal_ctrl
+"""
+
+
+def circuit_includes(env, top=True, logic="transistors", mid_code=False):
+    """Models, cells, the calibration logic and the interconnect levels.
+
+    logic is "transistors" for the synthesised netlist on kit standard cells,
+    "cosim" for the Icarus co-simulation, or None. Whole-circuit transients
+    use KLU, which cuts their CPU time by more than half. Decks with .noise
+    must not use these includes, because KLU breaks it. With the logic as
+    transistors they also use trtol=1 in place of ngspice's 7, so that the
     truncation error holds the step short where the flip-flops switch: with
     the clock points alone, 4 of 20 mismatch samples still miscounted
-    (doc/design_notes.rst).
+    (doc/design_notes.rst). XSPICE sets trtol=1 itself under co-simulation.
     """
+    if logic not in ("transistors", "cosim", None):
+        raise BenchError(f"no logic of kind {logic}")
     lines = [env["header"], env["netlist"]]
-    if logic:
+    if logic == "transistors":
         lines += [os.path.expandvars(KIT_CELLS), LOGIC_CELLS]
     lines.append(ROOT / "cells" / "bpf.spice")
     if top:
         lines.append(ROOT / "cells" / "avelog.spice")
-    options = ".options klu trtol=1" if logic else ".options klu"
-    return "\n".join(f".include {line}" for line in lines) + "\n" + options
+    options = ".options klu trtol=1" if logic == "transistors" else ".options klu"
+    text = "\n".join(f".include {line}" for line in lines) + "\n" + options
+    if logic == "cosim":
+        text += cosim_logic(env["vdd"], env["folder"], mid_code)
+    return text
 
 
 def check_search_end(done_after_en):
@@ -132,6 +182,10 @@ def settle(env, make_body, name, stop_ms=20.0, start_volts=0.9):
     """
     folder = env["folder"]
     nodes = folder / f"{name}.nodes"
+    # wrnodev lowercases its file name, unlike wrdata, so it is named from the
+    # run folder, where ngspice runs, by a name without capitals
+    if nodes.name != nodes.name.lower():
+        raise BenchError(f"{nodes.name} has capitals, which wrnodev would lowercase")
     ics = " ".join(f"v({state})={start_volts}" for state in STATES)
     boost = f"pwl(0 {env['vdd']} {stop_ms / 2}m {env['vdd']} {stop_ms / 2 + 0.01}m 0)"
     deck = f"""* {name}: settle
@@ -140,7 +194,7 @@ def settle(env, make_body, name, stop_ms=20.0, start_volts=0.9):
 .control
 set num_threads=1
 tran 5u {stop_ms}m uic
-wrnodev {nodes}
+wrnodev {nodes.name}
 .endc
 .end
 """

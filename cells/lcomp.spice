@@ -3,8 +3,8 @@
 .subckt lcomp vdd vss iup iun vup vun vq cq iq ig ir
 
 * gate line, two diodes stacked
-xg1 ig ig g2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2 g2 g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, sets vq near 0.3 V
+xg1 ig ig g2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 nA, eight times the width of the 5 nA line, so the line keeps its level
+xg2 g2 g2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, sets vq near 0.4 V
 
 * compressor of iup
 xu1 iup ig vup vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 50 nA, deep weak inversion
@@ -17,9 +17,11 @@ xn2 vun iun vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 xcn iun vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * quiescent reference, same current density as the compressors at rest
-xq1 iq ig vq vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w/10 at iq = 5 nA
-xq2 vq iq vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shunt sinks every replica current
-xcq iq vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* vq is the reference of every term and of the expander balance, so its noise
+* reaches the output unscaled. Line and reference run at 40 nA for that.
+xq1 iq ig vq vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ density of the compressors, 8/10 of their width at 40 nA
+xq2 vq iq vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ shunt sinks every replica current, about 250 nA, with iq clear of vq
+xcq iq vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, dominant pole of the vq loop against the terms on vq
 
 * rest level cq of the integrator capacitors, for their preset
 * A copy of the integrators' follower at their buffer current senses cq

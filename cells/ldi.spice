@@ -1,13 +1,14 @@
 * log-domain integrator with fvf buffer, three log-domain terms, mirror subtractor and state capacitor
 * the term "pl" adds +i (x_j - x_r) to the state, "mi" and "da" add -i (x_j - x_r)
 .subckt ldi vdd vss b g cq preset ibuf ipl jpl rpl imi jmi rmi ida jda rda cap_w=100 cap_l=100
++ term_w=4 term_l=8 sub_w=2 sub_l=8 mir_w=2 mir_l=8 buf_w=2 shunt_w=0.42
 
 * state capacitor
 xcs c vss sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l}
 
 * fvf buffer, b follows c at constant current
-xmf ibuf c b vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, weak inversion at ibuf
-xms b ibuf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shunt, weak so that its gate clears b
+xmf ibuf c b vss sky130_fd_pr__nfet_01v8 w={buf_w} l=2 ad={0.29*buf_w} as={0.29*buf_w} pd={2*buf_w+0.58} ps={2*buf_w+0.58} $ follower, weak inversion at ibuf
+xms b ibuf vss vss sky130_fd_pr__nfet_01v8 w={shunt_w} l=8 ad={0.29*shunt_w} as={0.29*shunt_w} pd={2*shunt_w+0.58} ps={2*shunt_w+0.58} $ shunt, weak so that its gate clears b
 
 * start-up: when the follower starves its drain rises and charges c, off in normal operation
 xmk vdd ibuf c vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to lift 40 pF in tens of us
@@ -30,31 +31,31 @@ xpi1 presetn preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xpi2 presetn preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * positive term
-xp1 ipl ipl b vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ 32 um2 for replica matching
-xp2 sn ipl jpl vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
-xp3 sp ipl rpl vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xp1 ipl ipl b vss sky130_fd_pr__nfet_01v8 w={term_w} l={term_l} ad={0.29*term_w} as={0.29*term_w} pd={2*term_w+0.58} ps={2*term_w+0.58} $ sizes from the row, its replica alike
+xp2 sn ipl jpl vss sky130_fd_pr__nfet_01v8 w={term_w} l={term_l} ad={0.29*term_w} as={0.29*term_w} pd={2*term_w+0.58} ps={2*term_w+0.58}
+xp3 sp ipl rpl vss sky130_fd_pr__nfet_01v8 w={term_w} l={term_l} ad={0.29*term_w} as={0.29*term_w} pd={2*term_w+0.58} ps={2*term_w+0.58}
 
 * negative term
-xm1 imi imi b vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
-xm2 sp imi jmi vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
-xm3 sn imi rmi vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xm1 imi imi b vss sky130_fd_pr__nfet_01v8 w={term_w} l={term_l} ad={0.29*term_w} as={0.29*term_w} pd={2*term_w+0.58} ps={2*term_w+0.58}
+xm2 sp imi jmi vss sky130_fd_pr__nfet_01v8 w={term_w} l={term_l} ad={0.29*term_w} as={0.29*term_w} pd={2*term_w+0.58} ps={2*term_w+0.58}
+xm3 sn imi rmi vss sky130_fd_pr__nfet_01v8 w={term_w} l={term_l} ad={0.29*term_w} as={0.29*term_w} pd={2*term_w+0.58} ps={2*term_w+0.58}
 
 * damping or second negative term
-xd1 ida ida b vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
-xd2 sp ida jda vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
-xd3 sn ida rda vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xd1 ida ida b vss sky130_fd_pr__nfet_01v8 w={term_w} l={term_l} ad={0.29*term_w} as={0.29*term_w} pd={2*term_w+0.58} ps={2*term_w+0.58}
+xd2 sp ida jda vss sky130_fd_pr__nfet_01v8 w={term_w} l={term_l} ad={0.29*term_w} as={0.29*term_w} pd={2*term_w+0.58} ps={2*term_w+0.58}
+xd3 sn ida rda vss sky130_fd_pr__nfet_01v8 w={term_w} l={term_l} ad={0.29*term_w} as={0.29*term_w} pd={2*term_w+0.58} ps={2*term_w+0.58}
 
 * mirror subtractor, sp charges c and sn discharges it
-xsp1 sp sp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching at nA
-xsp2 c sp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn1 sn sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn2 vb sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1 sp sp vdd vdd sky130_fd_pr__pfet_01v8 w={sub_w} l={sub_l} ad={0.29*sub_w} as={0.29*sub_w} pd={2*sub_w+0.58} ps={2*sub_w+0.58} $ long for matching at nA
+xsp2 c sp vdd vdd sky130_fd_pr__pfet_01v8 w={sub_w} l={sub_l} ad={0.29*sub_w} as={0.29*sub_w} pd={2*sub_w+0.58} ps={2*sub_w+0.58}
+xsn1 sn sn vdd vdd sky130_fd_pr__pfet_01v8 w={sub_w} l={sub_l} ad={0.29*sub_w} as={0.29*sub_w} pd={2*sub_w+0.58} ps={2*sub_w+0.58}
+xsn2 vb sn vdd vdd sky130_fd_pr__pfet_01v8 w={sub_w} l={sub_l} ad={0.29*sub_w} as={0.29*sub_w} pd={2*sub_w+0.58} ps={2*sub_w+0.58}
 
 * nmos mirror with its output cascoded to the input's drain voltage, because the long nfet's
 * output conductance otherwise gives a few percent of systematic error at the 0.5 V difference
 xnc1 vb vb nd vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked diode sets the cascode gate
-xnd1 nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnd2 y nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd1 nd nd vss vss sky130_fd_pr__nfet_01v8 w={mir_w} l={mir_l} ad={0.29*mir_w} as={0.29*mir_w} pd={2*mir_w+0.58} ps={2*mir_w+0.58}
+xnd2 y nd vss vss sky130_fd_pr__nfet_01v8 w={mir_w} l={mir_l} ad={0.29*mir_w} as={0.29*mir_w} pd={2*mir_w+0.58} ps={2*mir_w+0.58}
 xnc2 c vb y vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds y at nd
 
 * estimated wire loads

@@ -55,6 +55,7 @@ xf3e ib gp s3 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xch pch iin1 s3 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh3 s3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc3 ib vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xgk vdd ib gp vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts gp only while the follower starves and ib rises
 
 * done inverted for the switches
 xiv1 doneb done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

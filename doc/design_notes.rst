@@ -294,7 +294,8 @@ With the states now at rest when the search starts, the calibration bench at typ
 The filter's own output is about 0.15 to 0.2 nA over the last decisions, with rows 1 and 2 boosted, and 0.91 to 1.0 nA once the boost has ended.
 An error current of fixed size in rows 1 and 2 (leakage or a mirror error that does not scale with the terms) is 32 times smaller against the boosted terms, so the search trims an offset that the running filter does not have.
 The earlier 0.69 nA after trim at code 15 came from a search biased by the moving filter, not from a better trim.
-Not mended yet: the error of rows 1 and 2 at their unboosted currents must be found and made small against 0.25 nA, or the last decisions must be made with the boost off.
+The figures of up to about 10 nA between the boosted and the running offsets that were given for the mismatch samples compared two mismatch draws (the section on two draws in one calibration sample below); within one draw the shift was -0.13 to -2.2 nA.
+The boost now ends before the search (the section on decisions on the running filter below).
 
 Mid-code ramp missing its trips
 -------------------------------
@@ -305,4 +306,171 @@ Its ramp of +-4 nA was centred where the search's code predicted the untrimmed t
 Scratch reruns of that run's mid-code decks with a wider ramp also showed up to 4 nA of hysteresis at the mid code.
 The mid-code ramp now spans +-16 nA about zero, and the centre of its two trips still cancels the hysteresis and the comparator's delay.
 In the clean-clone .ci/run with the new ramp (49 minutes on 8 cores, 2899 s for the spec check, schematic) the mid-code run found both trips on all 20 samples, with 0.37 to 11.6 nA and a hysteresis of 2.4 to 3.1 nA.
-A scratch rerun of sample 11's mid-code deck from the run before, outside signoff and under another HOME, gave 4.4 nA where the clean-clone run gave 11.45 nA, so the filter after done is not yet a defined state for this measurement.
+A scratch rerun of sample 11's mid-code deck from the run before, outside signoff and under another HOME, gave 4.4 nA where the clean-clone run gave 11.45 nA.
+The two runs of a sample drew different mismatch, so the distance between the predicted and the true trips, and this rerun, compare two draws (the section below).
+
+Two draws in one calibration sample
+-----------------------------------
+
+The calibration bench ran each sample twice, the search with the logic as transistors ahead of the analog blocks and the mid-code ramp with the logic's edges from sources.
+The kit draws its mismatch in the order of the deck, so the two runs of one seed drew different mismatch, and the offset before trim was measured on another circuit than the search and the offset after trim.
+Both runs are now one deck with the logic co-simulated in Icarus (d_cosim with the RTL), which differ only in a source that holds the trim outputs at the mid code and in the ramp's span.
+The bench prints the filter's own output from 2.1 to 2.2 ms in both runs and fails if they differ by more than 0.5 nA.
+Over the 20 samples at typical they agreed within 0.045 nA (`signoff sim`, schematic).
+
+Logic co-simulated where a run judges the analog path
+-----------------------------------------------------
+
+The 23 calibration runs of the sign-off took 116 CPU minutes, most of it stepping the synthesised logic as transistors through the search.
+The calibration and startup benches, and the system bench at slow_cold and fast_hot, now co-simulate the RTL in Icarus through XSPICE bridges with 1 ns edges.
+Both runs of a calibration sample take 31 s of CPU, against 4.2 minutes for the first run alone before, and a startup run of 8 ms takes 14 s (`signoff sim`, schematic, typical).
+The supply bench and the system bench at typical keep the logic as transistors, where the whole circuit is the point.
+The linearity bench's amplitude search now starts near the last full scale and steps by 1.25, which saves about three of its transients.
+
+Decisions on the running filter
+-------------------------------
+
+Within one draw the filter's own output shifted by -0.13 to -2.2 nA when the boost ended with the search (20 samples at typical, mean -1.1 nA), and the search could not see that shift.
+In the waves of the calibration bench's first run at typical without mismatch, the filter's own output settled within about 0.3 ms after the boost ended while b1 and b2 drifted on, because the DC zero keeps the slow modes of rows 1 and 2 from the output.
+The logic now has a boost output of its own, which ends 12 cycles (0.37 ms) before the search, so every decision is made on the running filter; the search ends 1.811 ms after enable against the 2 ms limit.
+The calibration bench prints the boost shift and the drift from the last decision to rest for each sample.
+In the 20 samples at typical the drift was -0.12 to 0.15 nA, and the offset after trim fell from 0.42 to 2.71 nA (19 samples, one without a trip) to 0.03 to 0.85 nA, with 5 samples above 0.5 nA (`signoff sim`, schematic).
+This is the third recorded attempt on offset_after_trim, after the half step on the other side and the preset of the states.
+The remaining misses come with trim codes 16 to 23 on samples whose offset is well inside the trim range, so they come from the decisions, not from the range.
+
+Offset of the filter
+--------------------
+
+At the DC of the bandpass only row 2's errors reach the output, about 24 nA for 1 nA of error in row 2, and its mirror subtractor, cascoded nmos mirror and term cells were 16 um2 devices at 2.5 nA.
+Row 2's devices are now 16 by 16 um, and the filter's own output over the 20 samples at typical fell from a sigma of 6.0 nA to 2.26 nA, with the offset before trim at 0.21 to 8.09 nA and one sample above 6 nA (`signoff sim`, schematic).
+This is the second recorded attempt on offset_before_trim, after the balance of the expanders by construction.
+Larger expander units (4 by 8 um) were tried as well and dropped: they raised the capacitance on the shared gate line io, which the rectified swing of the rms copies couples into every unit, and dynamic range fell from 44.9 to 41.2 dB with THD at half scale from -58.5 to -46.5 dB at typical.
+The bigger term devices also loaded vq, and the phase margin of its loop fell to 41.9 deg; its compensation capacitor is now 0.4 pF, which gives 55.9 deg.
+
+Noise of the shared references
+------------------------------
+
+In the .noise of the linearity bench at typical, root a (one 2.5 nA unit), the reference diodes, and the vq reference and gate line of the compressors gave about half of the 393 uV rms at the input.
+Root a is now sixteen units (40 nA), and the gate line and the vq reference run at 40 nA on devices eight times wider, so their voltages stay where they were.
+Dynamic range rose from 40.0 to 43.2 dB and the noise fell to 264 uV rms at typical, with THD at half scale at -49.2 dB (`signoff sim`, schematic).
+This is the second recorded attempt on dynamic_range, after the degeneration.
+The reference diodes on iref now give most of the root group's share, as the shot noise of the 10 nA that the pin sinks, and area does not lower it.
+
+Rows 3 and 4 at four times their current
+----------------------------------------
+
+After the references, rows 3 and 4 gave 71% of the noise power, their capacitors being a tenth of those of rows 1 and 2.
+Both rows now run at four times their first current, on four times the capacitance and the device widths, so the time constants hold and the noise power of the two rows is a quarter.
+Dynamic range rose from 43.2 to 45.4 dB and the noise fell to 181 uV rms at typical, with THD at half scale at -56.8 dB (`signoff sim`, schematic).
+This is the third recorded attempt on dynamic_range.
+Full scale fell from 54.9 to 47.4 mV peak, because state 3 now reaches -0.92 of its quiescent at the lower amplitude, and with row 2's larger devices it is 45.2 mV and 44.9 dB.
+
+State 3 scaled by 1.5
+---------------------
+
+Under the 1 kHz sine at full scale, state 3 swung to -0.92 of its quiescent while the others stayed within 0.25, so it alone sets full scale.
+State 3 was scaled by 1.5 on its capacitor, in a23 (three stacks against one for a21), in a43 and in c3 (15 expander units against 5 and 10), which keeps the DC zero.
+Full scale rose from 47.4 to 57.6 mV at typical with state 3 at -0.75, but the noise rose from 181 to 216 uV rms, so dynamic range gained only 0.16 dB, and THD at half scale rose from -56.8 to -47.1 dB, close to the limit at typical (`signoff sim`, schematic).
+The scaling was not kept.
+
+Boost sink kicked the reference
+-------------------------------
+
+The boost's 31 sink units hung on iref through a switch on their drains.
+When the boost ended, their drains fell by about 1 V, and their gate-drain capacitance pulled iref down, so every root dipped by 25% for about 40 us.
+With the boost now ending 0.54 ms after enable, that dip set the start-up at 590 us at typical.
+The sink is now one short device on a gate line of its own, fed with 2.5 nA from root a, so its switching no longer reaches iref, and the start-up is 385 us at typical (`signoff sim`, schematic).
+
+Rms follower starved at start-up
+--------------------------------
+
+The rms bias branch irms1 set the start-up at 2879 us at typical, and had not settled at slow_cold.
+Its follower's gate gp rides one diode above s2 on iout, which is near zero at start-up, so the follower could not take its 2.5 nA and the branch left saturation until the rms state caught up.
+A minimum nfet from vdd with its gate on the follower's drain now lifts gp only while the follower starves and its drain rises.
+With it the start-up at typical was 1637 us, set then by the rest level and the states (`signoff sim`, schematic).
+A floor clamp that sourced into the rms state from a replica was tried as well and dropped, because at idle it held the state in place of the rms loop, and the phase margin of the follower at s2 fell to 44.9 deg.
+
+Packet start after the longer search
+------------------------------------
+
+With the search ending 1.811 ms after enable, the system bench's packet at 2.6 ms started less than a bit after cal_done.
+It now starts at 2.9 ms, and the bench fails if the packet comes less than one bit after cal_done.
+
+Larger row 2 and expander units for the offset
+----------------------------------------------
+
+With row 2 on 256 um2 devices, the filter's own output still gave most of the offset before trim: on the sample above 6 nA, 7.07 of the 7.28 nA came from the filter.
+Two sizings were tried in `signoff sim` runs at typical (schematic) and not kept; each changes the deck, so its 20 samples draw other mismatch than those of the kept circuit.
+
+- The expander units at 2 by 16 um (four times the area, the same gate-drain capacitance) with four diodes at 20 nA on io: the filter's own output had a sigma of 1.95 nA and the offset before trim was 0.27 to 7.28 nA, one sample above 6 nA, but full scale fell from 45.2 to 26.8 mV peak and dynamic range to 40.35 dB, because the larger gate capacitance from the source lines to io distorts every unit.
+- The same expander units with row 2's subtractor, mirror and term devices at 32 by 20 um (640 um2, the longest the kit's models bin): the offset before trim was 0.07 to 5.79 nA, all 20 samples within 6 nA, and 3 samples above 0.5 nA after trim. But the lower passband corner rose from 52.7 to 57.5 Hz with the larger gate capacitance of row 2, the least phase margin fell from 52.7 to 45.0 deg, dynamic range fell to 42.35 dB, and without mismatch the boost shift grew from -3.1 to -9.9 nA and the offset after trim to 1.08 nA.
+
+This is the third recorded attempt on offset_before_trim, after the balance of the expanders by construction and row 2 on 256 um2 devices; the row stays in signoff/pending with the kept circuit's figure.
+A row 2 whose matching does not cost gate capacitance on the subtractor (a cascoded subtractor with its own pole well above the band, or a chopped or averaged trim) is the next step.
+
+Recovery from a packet 20 dB above full scale
+---------------------------------------------
+
+The overload bench (`make characterise`) sends a packet at ten times the system bench's on-level and then three packets 20 dB below full scale, 10, 35 and 60 ms after its end.
+At typical (`signoff sim characterise/avelog.toml overload`, schematic, on c943021 and again on e7dccf1) the packet 10 ms after lost 18 of its 24 bits and the later two decoded without error, so overload_recovery_ms is 35, a figure with the bench's spacing of 25 ms between packets.
+A probe copy of that deck with the states saved (outside signoff) shows where the time goes:
+
+- During the strong packet state 1 holds the packet's mean at 3.7 times its quiescent (b1 47 mV below vq).
+  After the packet it drives state 2 to its class-A cut-off, 1.5% of its quiescent with b2 151 mV above vq, where b2 stops because the follower of row 2 runs out of drain room and its capacitor climbs to 1.74 V.
+- Row 1 can then only slew back at the rate of its a12 term with state 2 at zero, and b1 took 22 ms to come back to 9 mV below vq.
+  There the terms of row 2 balance, and b2 left its limit within 1 ms (49.0 ms), so the capacitor's climb cost about 1 ms, not the hold.
+- The rms state stood at 0.90 V after the strong packet, against 0.65 V after calibration, and fell only to 0.77 V by 60 ms, so the hysteresis stayed above the weak packet's level for about 30 ms after the strong packet.
+
+Neither is changed in the circuit yet: a clamp on the state of row 1 would clip the full-scale packet, whose mean already takes state 1 to twice its quiescent (system bench at typical), and a faster rms decay needs a detector of a charge current far below the discharge.
+The recovery is stated in the README and kept in signoff/pending.
+
+Upper corner below 5.5 kHz at slow_cold
+---------------------------------------
+
+The clean-clone .ci/run of 3dfdd1e, after the start-up and THD repairs (schematic), gave an upper corner of 6268, 5049 and 7726 Hz at typical, slow_cold and fast_hot, so slow_cold missed the 5.5 kHz limit; the lower corner was 52.7, 42.1 and 65.0 Hz.
+Both corners move together over the corners with the PTAT currents, and the upper one sat 10% below the design's 7 kHz at typical while the lower one sat 5% above 50 Hz.
+The capacitors of rows 3 and 4 are now 12% smaller in area (108.3 and 80.9 um sides), which puts the upper corner at 7100 Hz at typical and 5708 Hz at slow_cold, with the lower corner at 52.67 and 42.03 Hz (passband bench, `signoff sim`, schematic).
+In the linearity bench at typical, full scale is now 46.1 mV peak with 177 uV rms of noise, dynamic range 45.3 dB and THD at half scale -57.2 dB, and the system bench's on-level follows that full scale.
+
+Filter still settling after calibration at slow_cold
+----------------------------------------------------
+
+In the same clean-clone run the system bench at slow_cold lost 8 bits of the packet 20 dB below full scale: data stayed low from 11 to 19.7 ms.
+A probe copy of that deck with 0 V sources on the filter outputs, and with no input at all, shows the filter's own output moving from -1.39 nA just after cal_done to +0.43 nA by 15 ms, against a peak of about 2.4 nA for the weak packet, so the trim is off by most of the signal for the first half of the packet.
+In the same run state 1 stood 5 mV below vq while rows 1 and 2 were boosted and settled 4.5 mV above vq after the boost, with the 50 Hz section's time constant of several ms, so a longer boost would not bring it to its running level.
+Removing the floor source (xcl) or the start-up device (xmk) from every row moved the drift by under 0.05 nA, and with row 2 on its first 32 um2 devices the output moved by 1.6 nA with another time course.
+A copy of the passband deck at slow_cold (outside signoff), run at rest and then held boosted for 3 ms, put the boosted filter's own output 1.5 nA above the running one, about 0.25 nA of it the half step, with b1 6.7 mV above vq against 3.9 mV.
+At the output only row 2's errors remain at DC, and in that run the drains of row 2's two pfet mirror outputs sat unlike their diodes: c 0.26 V above sp while running and 0.44 V while boosted, and vb, the input of the stacked nmos mirror, 0.21 V above sn while running and 0.66 V while boosted, as vb carries two diode voltages that rise with the 32 times larger current while c stays at its rest level; the difference between the two sides went from +0.05 to -0.22 V.
+The error that the two output conductances leave therefore changes between the boosted and the running filter, which is the likely cause; the attempt below cut the loss of bits, which supports it without proving it.
+Matched cascodes on both outputs find no room at slow_cold, where the pfet diodes of row 2 already take 0.9 V of the 1.62 V supply.
+As a first attempt both outputs of every subtractor were ended in a like lvt pfet (w as the subtractor, l=1) with its gate on c, xsp2 through it as a diode into c and xsn2 through it into vb, so that both output drains sit one lvt gate voltage above c.
+In `signoff sim` runs of that copy (schematic) the packet 20 dB below full scale at slow_cold lost 2 bits instead of 8, but the lower corner at slow_cold fell to 39.4 Hz, below the 40 Hz limit, since the outputs then have only 0.2 to 0.3 V of drain room at 1.62 V, and at typical the offset before trim was 0.27 to 8.91 nA with 2 samples above 6 nA and after trim 0.002 to 1.04 nA with 4 above 0.5 nA; it was not kept.
+The detection row at slow_cold stays in signoff/pending with this one attempt recorded.
+
+Sign-off time on a clean clone
+------------------------------
+
+Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on this machine's 8 cores; the bench shares are the wall time of each run folder, from its command file to its last file, and each run is one ngspice thread.
+
+- The review's run of the corners work: 229 CPU minutes of user time, 31 minutes.
+- 3dfdd1e, the logic co-simulated where a run judges the analog path: 62.7 CPU minutes, 14.2 minutes, SIGNOFF FAIL on the upper corner at slow_cold and on detection at slow_cold 20 dB below full scale, neither of them on the pending list then.
+- e7dccf1, the capacitors of rows 3 and 4 made smaller: 63.1 CPU minutes, 14.6 minutes, SIGNOFF OPEN, 164 tests passed.
+  Shares: system 25.2 minutes (6 runs, of which the two at typical, with the logic as transistors, took 10.5 and 11.1), calibration 12.5 (23 runs), supply 12.5 (1 run, logic as transistors), linearity 7.1 (3), passband 2.9 (3), stability 1.7 (3), flow 1.0, startup 1.0 (3), logic under 0.1.
+- bca0de7, the documents of e7dccf1 and no circuit change: 72.0 CPU minutes, 17.9 minutes, SIGNOFF OPEN with the same figures; three benches of another copy ran beside it on the same machine for about five of those minutes.
+- 8ed3f7c, one attempt recorded and the measurement scripts' arguments shared, no circuit change: 67.2 CPU minutes, 14.8 minutes, SIGNOFF OPEN with the same misses, 164 tests passed.
+- 55dd4b9, cloned under a temporary folder with capitals in its name: 53.1 CPU minutes, 22.8 minutes, SIGNOFF FAIL, because the co-simulated system run at slow_cold 20 dB below full scale hung until it was stopped by its process id (the section on the co-simulated logic below a folder with capitals).
+- a494d59, cloned under a temporary folder with capitals: 70.0 CPU minutes, 16.7 minutes, SIGNOFF FAIL, because the passband, linearity and stability benches found no node voltages from their settling runs (the same section).
+- 4a67d31, cloned under a temporary folder with capitals with a copy of the shared folder beside it, as CI does: 83.0 CPU minutes, 18.2 minutes, SIGNOFF OPEN with the same misses as e7dccf1, 166 tests passed.
+  Shares: system 31.7 minutes (6 runs), calibration 17.9 (23), supply 15.4 (1), linearity 10.2 (3), passband 3.8 (3), stability 2.3 (3), startup 1.2 (3), flow 1.2 (1); every bench took about a quarter longer than in the run of e7dccf1 with the same decks, and the cause was not looked for.
+
+On a machine with 2 cores the run of e7dccf1 would take somewhat over 32 minutes and that of 4a67d31 about 42, since the supply run and the two system runs at typical, about 11 to 13 minutes each, can run side by side with the rest.
+
+Co-simulated logic below a folder with capitals
+-----------------------------------------------
+
+ngspice lowercases the whole model line of the co-simulation, sim_args too, so the compiled logic was named by an absolute path that no longer existed when the clone sat below a folder with capitals, such as one made by mktemp.
+Icarus then had no file, the bridge counts did not match, and the run hung without a time point (clean-clone .ci/run of 55dd4b9).
+The benches now name the compiled logic by its path from the run folder, where ngspice runs, and fail at once if that path holds a capital.
+A system run at slow_cold in a clone below /tmp/CapTest decoded every bit at full scale (`signoff sim`, schematic).
+The next clean-clone run (a494d59) showed that wrnodev lowercases its file name as well, unlike wrdata, so the settling runs of the passband, linearity and stability benches wrote their node voltages to a folder that did not exist.
+The settling run now names that file from the run folder, and fails at once on a name with capitals.

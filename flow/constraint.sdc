@@ -10,7 +10,7 @@ set_false_path -from [get_ports {rst_n en}]
 set_false_path -from [get_ports cmpo]
 
 # outputs
-set_output_delay 0 -clock clk [get_ports {cal eq trim[*] cal_done}]
+set_output_delay 0 -clock clk [get_ports {cal boost eq trim[*] cal_done}]
 set_load 0.01 [all_outputs]
 
 # the bench judges both corners with this derate, so repair against it too

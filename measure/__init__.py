@@ -20,6 +20,16 @@ def transient(time, value):
     return time, value
 
 
+def add_periodic_record(parser, what="signal"):
+    """Arguments of a command that reads the last whole periods of one vector of a wrdata file."""
+    parser.add_argument("file", help=f"wrdata file of time and {what}")
+    parser.add_argument("--frequency", type=float, required=True, help="fundamental in Hz")
+    parser.add_argument("--periods", type=int, required=True,
+                        help="whole periods at the end of the record")
+    parser.add_argument("--column", type=int, default=0, help="vector index (default 0)")
+    parser.add_argument("--header", action="store_true", help="skip leading text lines")
+
+
 def format_figure(name, value):
     if isinstance(value, int):
         return f"{name} = {value:d}"

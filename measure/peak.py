@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, run_command, transient
+from measure import MeasureError, add_periodic_record, run_command, transient
 from measure.wrdata import read_vector
 
 
@@ -40,12 +40,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.peak",
         description="Mean, peak deviation and modulation over the last whole periods of a transient.")
-    parser.add_argument("file", help="wrdata file of time and signal")
-    parser.add_argument("--frequency", type=float, required=True, help="fundamental in Hz")
-    parser.add_argument("--periods", type=int, required=True,
-                        help="whole periods at the end of the record")
-    parser.add_argument("--column", type=int, default=0, help="vector index (default 0)")
-    parser.add_argument("--header", action="store_true", help="skip leading text lines")
+    add_periodic_record(parser)
     arguments = parser.parse_args(argv)
 
     time, value = read_vector(arguments.file, arguments.column, arguments.header)

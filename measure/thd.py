@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, run_command, transient
+from measure import MeasureError, add_periodic_record, run_command, transient
 from measure.wrdata import read_vector
 
 
@@ -53,15 +53,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.thd",
         description="THD over the last whole periods of a transient.")
-    parser.add_argument("file", help="wrdata file of time and signal")
-    parser.add_argument("--frequency", type=float, required=True, help="fundamental in Hz")
-    parser.add_argument("--periods", type=int, required=True,
-                        help="whole periods at the end of the record")
+    add_periodic_record(parser)
     parser.add_argument("--harmonics", type=int, default=9,
                         help="highest harmonic included (default 9)")
     parser.add_argument("--points-per-period", type=int, default=256)
-    parser.add_argument("--column", type=int, default=0, help="vector index (default 0)")
-    parser.add_argument("--header", action="store_true", help="skip leading text lines")
     arguments = parser.parse_args(argv)
 
     time, value = read_vector(arguments.file, arguments.column, arguments.header)

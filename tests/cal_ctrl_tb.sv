@@ -4,16 +4,17 @@ module cal_ctrl_tb;
 
   localparam realtime PERIOD = 30517.578ns;
   localparam int CAL_EDGE = 10;
-  localparam int SEARCH_EDGE = 18;
-  localparam int DONE_EDGE = 48;
+  localparam int BOOST_END_EDGE = 18;
+  localparam int SEARCH_EDGE = 30;
+  localparam int DONE_EDGE = 60;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       en;
   logic       cmpo = 1'b0;
-  logic       cal, eq, cal_done, data;
+  logic       cal, boost, eq, cal_done, data;
   logic [4:0] trim;
-  logic [9:0] outputs;
+  logic [10:0] outputs;
 
   int         threshold = 0;
   realtime    resolve_time = 20us;
@@ -24,7 +25,7 @@ module cal_ctrl_tb;
   cal_ctrl dut (.*);
 
   // icarus 13 reports every concatenation as unknown, so test a vector
-  assign outputs = {cal, eq, trim, cal_done, data};
+  assign outputs = {cal, boost, eq, trim, cal_done, data};
 
   always #(PERIOD / 2) clk = !clk;
 
@@ -49,7 +50,7 @@ module cal_ctrl_tb;
     if ($isunknown(outputs))
       unknown_outputs++;
     check(!$isunknown(outputs), {where, ": unknown output"});
-    check(cal == 1'b0 && eq == 1'b0 && cal_done == 1'b0, {where, ": control outputs not cleared"});
+    check(cal == 1'b0 && boost == 1'b0 && eq == 1'b0 && cal_done == 1'b0, {where, ": control outputs not cleared"});
     check(trim == 5'b10000, {where, ": trim not at 10000"});
     check(data == 1'b0, {where, ": data not held low"});
   endtask
@@ -90,6 +91,7 @@ module cal_ctrl_tb;
 
       check(!$isunknown(outputs), $sformatf("unknown output after edge %0d", n));
       check(cal == (n >= CAL_EDGE && n < DONE_EDGE), $sformatf("cal wrong after edge %0d", n));
+      check(boost == (n >= CAL_EDGE && n < BOOST_END_EDGE), $sformatf("boost wrong after edge %0d", n));
       check(cal_done == (n >= DONE_EDGE), $sformatf("cal_done wrong after edge %0d", n));
       check(eq == (n >= SEARCH_EDGE && n < DONE_EDGE && (n - SEARCH_EDGE) % 6 == 0),
             $sformatf("eq wrong after edge %0d", n));
@@ -133,7 +135,7 @@ module cal_ctrl_tb;
     // rst_n and en dropped during the search, then a full calibration
     resolve_time = 20us;
     threshold = 21;
-    calibrate(31);
+    calibrate(43);
     rst_n = 1'b0;
     #100ns;
     check_reset_state("rst_n falling during search");

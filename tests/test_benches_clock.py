@@ -48,12 +48,65 @@ def test_search_end_beyond_the_fine_window_fails():
         tb.check_search_end(tb.CALIBRATION_WINDOW_S + 1e-6)
 
 
-def test_replay_switches_at_each_crossing():
-    time = np.linspace(0, 10e-6, 1001)
-    wave = np.where((time > 2.0e-6) & (time < 7.0e-6), VDD, 0.0)
-    fields = [float(field) for field in calibration.replay_pwl(time, wave, VDD / 2).split()]
-    moments, values = np.array(fields[0::2]), np.array(fields[1::2])
-    assert np.all(np.diff(moments) > 0)
-    assert list(values) == [0, 0, VDD, VDD, 0]
-    assert moments[1:3].mean() == pytest.approx(2.005e-6)
-    assert moments[3:5].mean() == pytest.approx(6.995e-6)
+def test_shared_draw_accepts_equal_rest_outputs():
+    calibration.shared_draw(-5.237, -5.216)
+
+
+@pytest.mark.parametrize("first, second", [(11.23, 0.05), (0.05, 11.23), (-1.0, 1.0)])
+def test_shared_draw_fails_on_unequal_rest_outputs(first, second):
+    with pytest.raises(tb.BenchError, match="different mismatch"):
+        calibration.shared_draw(first, second)
+
+
+def test_shared_draw_fails_on_a_missing_figure():
+    with pytest.raises(tb.BenchError):
+        calibration.shared_draw(float("nan"), 0.0)
+
+
+def test_cosim_logic_has_one_input_and_one_output_vector(monkeypatch, tmp_path):
+    vvp = tmp_path / "build" / "cal_ctrl_cosim.vvp"
+    vvp.parent.mkdir()
+    vvp.write_text("")
+    folder = tmp_path / "runs" / "typical"
+    folder.mkdir(parents=True)
+    monkeypatch.setattr(tb, "LOGIC_COSIM", vvp)
+    text = tb.cosim_logic(1.8, folder, mid_code=True)
+    assert text.count("adc_bridge") == 1 and text.count("dac_bridge") == 1
+    assert "vmid mid vss 1.8" in text
+    assert "vmid mid vss 0" in tb.cosim_logic(1.8, folder)
+    # named from the run folder, since ngspice lowercases the model line
+    assert 'sim_args=["../../build/cal_ctrl_cosim.vvp"]' in text
+
+
+def test_cosim_logic_below_a_folder_with_capitals_fails(monkeypatch, tmp_path):
+    vvp = tmp_path / "Build" / "cal_ctrl_cosim.vvp"
+    vvp.parent.mkdir()
+    vvp.write_text("")
+    monkeypatch.setattr(tb, "LOGIC_COSIM", vvp)
+    with pytest.raises(tb.BenchError, match="capitals"):
+        tb.cosim_logic(1.8, tmp_path / "runs")
+
+
+def test_cosim_logic_without_its_build_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(tb, "LOGIC_COSIM", tmp_path / "missing.vvp")
+    with pytest.raises(tb.BenchError, match="make cosim"):
+        tb.cosim_logic(1.8, tmp_path)
+
+
+def test_settle_names_its_node_file_from_the_run_folder(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(deck, name, folder):
+        decks.append(deck)
+        (folder / f"{name}.nodes").write_text(".ic v(a)=0.5\n")
+        return ""
+
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    monkeypatch.setattr(tb, "run", fake_run)
+    env = {"folder": folder, "vdd": 1.8}
+    nodeset = tb.settle(env, lambda boost: "", "settle")
+    assert "wrnodev settle.nodes" in decks[0]
+    assert nodeset.read_text() == ".nodeset v(a)=0.5\n"
+    with pytest.raises(tb.BenchError, match="capitals"):
+        tb.settle(env, lambda boost: "", "Settle")

@@ -10,13 +10,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, read_figures  # noqa: E402
+from timebase import uneven_time  # noqa: E402
 from measure import peak, wrdata  # noqa: E402
-
-
-def uneven_time(stop, mean_step, seed=3):
-    steps = np.random.default_rng(seed).uniform(0.2, 1.8, int(1.2 * stop / mean_step))
-    time = np.concatenate(([0.0], np.cumsum(steps * mean_step)))
-    return np.append(time[time < stop], stop)
 
 
 def class_a_current(time, quiescent=50e-9, depth=0.4):
@@ -26,31 +21,31 @@ def class_a_current(time, quiescent=50e-9, depth=0.4):
 
 
 def test_known_peak_and_mean():
-    time = uneven_time(10e-3, 1e-6)
+    time = uneven_time(10e-3, 1e-6, seed=3)
     figures = peak.peak_deviation(time, class_a_current(time), 1e3, 4)
     assert figures["mean"] == pytest.approx(50e-9, rel=1e-3)
     assert figures["peak"] == pytest.approx(20e-9, rel=2e-3)
 
 
 def test_known_modulation():
-    time = uneven_time(10e-3, 1e-6)
+    time = uneven_time(10e-3, 1e-6, seed=3)
     assert peak.modulation(time, class_a_current(time, depth=0.8), 1e3, 4) == pytest.approx(0.8, rel=3e-3)
 
 
 def test_negative_quiescent_fails():
-    time = uneven_time(10e-3, 1e-6)
+    time = uneven_time(10e-3, 1e-6, seed=3)
     with pytest.raises(MeasureError, match="not a positive quiescent"):
         peak.modulation(time, -class_a_current(time), 1e3, 4)
 
 
 def test_record_shorter_than_periods_fails():
-    time = uneven_time(3e-3, 1e-6)
+    time = uneven_time(3e-3, 1e-6, seed=3)
     with pytest.raises(MeasureError, match="shorter than 4 periods"):
         peak.peak_deviation(time, class_a_current(time), 1e3, 4)
 
 
 def test_non_finite_sample_fails():
-    time = uneven_time(10e-3, 1e-6)
+    time = uneven_time(10e-3, 1e-6, seed=3)
     value = class_a_current(time)
     value[len(value) // 2] = np.nan
     with pytest.raises(MeasureError, match="non-finite"):
@@ -63,7 +58,7 @@ def run_module(*arguments):
 
 
 def test_command_line(tmp_path):
-    time = uneven_time(10e-3, 1e-6)
+    time = uneven_time(10e-3, 1e-6, seed=3)
     path = tmp_path / "tone.txt"
     wrdata.write(path, time, class_a_current(time))
     result = run_module(path, "--frequency", 1e3, "--periods", 4)

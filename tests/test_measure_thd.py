@@ -11,13 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, read_figures, run_command  # noqa: E402
 from measure import thd, wrdata  # noqa: E402
-
-
-def uneven_time(stop, mean_step, seed=5):
-    # variable steps like a transient, with a settling part ahead of the window
-    steps = np.random.default_rng(seed).uniform(0.2, 1.8, int(1.2 * stop / mean_step))
-    time = np.concatenate(([0.0], np.cumsum(steps * mean_step)))
-    return np.append(time[time < stop], stop)
+from timebase import uneven_time  # noqa: E402
 
 
 def distorted_sine(time, amplitude=1.0, second=0.01, third=0.005):
