@@ -462,6 +462,10 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
 - a494d59, cloned under a temporary folder with capitals: 70.0 CPU minutes, 16.7 minutes, SIGNOFF FAIL, because the passband, linearity and stability benches found no node voltages from their settling runs (the same section).
 - 4a67d31, cloned under a temporary folder with capitals with a copy of the shared folder beside it, as CI does: 83.0 CPU minutes, 18.2 minutes, SIGNOFF OPEN with the same misses as e7dccf1, 166 tests passed.
   Shares: system 31.7 minutes (6 runs), calibration 17.9 (23), supply 15.4 (1), linearity 10.2 (3), passband 3.8 (3), stability 2.3 (3), startup 1.2 (3), flow 1.2 (1); every bench took about a quarter longer than in the run of e7dccf1 with the same decks, and the cause was not looked for.
+- 1fe5040, the same tree as 4a67d31 with its records, as one commit on main: 72.1 CPU minutes, 17.4 minutes, SIGNOFF OPEN with the same figures as e7dccf1, 166 tests passed; benches of three other worktrees ran beside it for part of the time.
+  Shares: system 30.0 minutes (6 runs, of which the two at typical took 12.9 and 12.4), calibration 19.4 (23), supply 14.8 (1), linearity 9.8 (3), passband 3.5 (3), stability 2.9 (3), flow 1.6 (1), startup 1.6 (3), logic under 0.1.
+
+The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 
 On a machine with 2 cores the run of e7dccf1 would take somewhat over 32 minutes and that of 4a67d31 about 42, since the supply run and the two system runs at typical, about 11 to 13 minutes each, can run side by side with the rest.
 

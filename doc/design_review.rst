@@ -88,12 +88,12 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - Row 2 saturated through the calibration boost, so the search decided on a moving filter.
      - blocking
      - The states are preset to rest for eight cycles, with each capacitor held at a copied rest level while its buffer stays in its loop, and the boost is ramped over about 50 us. The preset switches carry an lvt pfet, and the rest level is driven by a complementary lvt follower, so the preset holds at slow_cold and after a start-up overshoot of vq.
-     - System bench (trim_code and bit_errors): codes 17, 19 and 16 and no bit error at typical and fast_hot and at full scale at slow_cold (clean-clone .ci/run of e7dccf1, schematic). The calibration bench prints each state's distance from its value at the end of the run (state_distance_mv_1 to 4) and the filter output at the last decision and at done. Still open: at slow_cold the filter's own output moves by about 1.8 nA for some 15 ms after calibration, and the packet 20 dB below full scale loses 8 bits there (signoff/pending, detection).
+     - System bench (trim_code and bit_errors): codes 17, 19 and 16 and no bit error at typical and fast_hot and at full scale at slow_cold (clean-clone .ci/run of 1fe5040, schematic). The calibration bench prints each state's distance from its value at the end of the run (state_distance_mv_1 to 4) and the filter output at the last decision and at done. Still open: at slow_cold the filter's own output moves by about 1.8 nA for some 15 ms after calibration, and the packet 20 dB below full scale loses 8 bits there (signoff/pending, detection).
    * - RV3
      - The system bench ran 4.7 dB below full scale, and the comparator saw 86 nA at full scale instead of 50 nA.
      - serious
      - Expanders scaled so that full scale gives about 50 nA at the comparator, and the system bench's on-level set to the full scale of the linearity bench at typical.
-     - Linearity bench, comparator_peak_na: 47.1 nA at typical, 37.0 at slow_cold and 59.6 at fast_hot, with the system bench's on-level at the typical full scale of 46.1 mV (clean-clone .ci/run of e7dccf1, schematic).
+     - Linearity bench, comparator_peak_na: 47.1 nA at typical, 37.0 at slow_cold and 59.6 at fast_hot, with the system bench's on-level at the typical full scale of 46.1 mV (clean-clone .ci/run of 1fe5040, schematic).
    * - RV4
      - The response flattened 12 dB below the peak at DC, from unequal bias stacks in the ratios c1 a23 and c3 a21.
      - serious
@@ -103,12 +103,12 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - Dynamic range was 6 to 8 dB short of 46 dB, and it was not known which stage limits full scale or noise.
      - serious
      - Not fixed at every corner. The degeneration (RV11) did not raise it; the quieter references (RV14) and rows 3 and 4 at four times their current (RV16) took it from 40.0 to 45.3 dB at typical.
-     - Linearity bench: peak modulations at full scale, the noise power by group and the ten largest noise contributors. The dynamic_range row is met at fast_hot (46.6 dB) and not at typical (45.3) or slow_cold (43.7) (clean-clone .ci/run of e7dccf1, schematic); it stays in signoff/pending after three recorded attempts.
+     - Linearity bench: peak modulations at full scale, the noise power by group and the ten largest noise contributors. The dynamic_range row is met at fast_hot (46.6 dB) and not at typical (45.3) or slow_cold (43.7) (clean-clone .ci/run of 1fe5040, schematic); it stays in signoff/pending after three recorded attempts.
    * - RV6
      - The startup bench took each final value from the last 50 us of a 3 ms run while b2 still moved, so a drifting branch could read as settled.
      - serious
      - The run lasts 8 ms, every bias branch is timed against its value at the end of it, and the states' settling is printed beside it (states_settle_us).
-     - Startup bench, settle_us and states_settle_us: 384, 429 and 377 us for the bias branches and 3.2, 5.9 and 0.75 ms for the states at typical, slow_cold and fast_hot (clean-clone .ci/run of e7dccf1, schematic).
+     - Startup bench, settle_us and states_settle_us: 384, 429 and 377 us for the bias branches and 3.2, 5.9 and 0.75 ms for the states at typical, slow_cold and fast_hot (clean-clone .ci/run of 1fe5040, schematic).
    * - RV7
      - The passband, linearity and noise decks ended the expander outputs in fixed voltages.
      - minor
@@ -123,57 +123,57 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - The half step of the search sank from the iyn side, so the search ended one half to one and a half steps below the balance.
      - serious
      - The half step sinks from the iyp side (the zero node of tdac) while cal is high.
-     - benches/cmp_block.sp (block run, outside signoff): the trip point during cal moves by -0.275 nA, was +0.275. Calibration bench: 0.41 nA after trim at typical without mismatch, and 0.07 to 0.75 nA over the 20 samples, 4 of them above 0.5 nA (clean-clone .ci/run of e7dccf1, schematic).
+     - benches/cmp_block.sp (block run, outside signoff): the trip point during cal moves by -0.275 nA, was +0.275. Calibration bench: 0.41 nA after trim at typical without mismatch, and 0.07 to 0.75 nA over the 20 samples, 4 of them above 0.5 nA (clean-clone .ci/run of 1fe5040, schematic).
    * - RV10
      - The expanders were unbalanced by 2 nA at rest with no mismatch at all.
      - serious
      - Every expander branch, the balance included, is a repeated unit at one bias current, and the balance units sit at vq.
-     - Calibration bench, filter_offset_na: 0.47 nA at typical without mismatch (clean-clone .ci/run of e7dccf1, schematic).
+     - Calibration bench, filter_offset_na: 0.47 nA at typical without mismatch (clean-clone .ci/run of 1fe5040, schematic).
    * - RV11
      - The gm degeneration was about 240 kOhm, a third of the value its comment gave, so the pair was barely degenerated.
      - serious
      - Four res_high_po strips in series, 1.1 MOhm from the kit's sheet resistance, gm R / 2 = 0.5.
-     - Linearity and passband benches (full scale 46.1 mV peak at typical, clean-clone .ci/run of e7dccf1, schematic).
+     - Linearity and passband benches (full scale 46.1 mV peak at typical, clean-clone .ci/run of 1fe5040, schematic).
    * - RV12
      - With en low, cmpo floated into the logic's inputs.
      - minor
      - A pfet gated by en holds cmpo at vdd.
-     - Supply bench, idd_standby_na (26.3 nA at typical, clean-clone .ci/run of e7dccf1, schematic).
+     - Supply bench, idd_standby_na (26.3 nA at typical, clean-clone .ci/run of 1fe5040, schematic).
    * - RV13
      - The whole sign-off took 76 minutes on 8 cores, against 30.
      - serious
      - Clock points and the clock itself end 4 cycles after the search, except in the supply bench; since RV21 the calibration, startup and corner system runs co-simulate the logic.
-     - The clean-clone .ci/run of e7dccf1 took 14.6 minutes on 8 cores (doc/design_notes.rst, "Sign-off time on a clean clone").
+     - The clean-clone .ci/run of 1fe5040 took 17.4 minutes on 8 cores (doc/design_notes.rst, "Sign-off time on a clean clone").
    * - RV14
      - Root a, the reference diodes, and the vq reference and gate line gave about half of the 393 uV rms of input noise at typical, and carry no signal.
      - serious
      - Root a at sixteen units (40 nA), gate line and vq reference at 40 nA on devices eight times wider.
-     - Linearity bench, noise power by group: at typical the roots and reference diodes give 28.2% and vq with the gate line 7.8% of 172.9 uV rms, most of the first now the shot noise of the 10 nA on iref (clean-clone .ci/run of e7dccf1, schematic).
+     - Linearity bench, noise power by group: at typical the roots and reference diodes give 28.2% and vq with the gate line 7.8% of 172.9 uV rms, most of the first now the shot noise of the 10 nA on iref (clean-clone .ci/run of 1fe5040, schematic).
    * - RV15
      - Under the sine at full scale state 3 reached -0.89 of its quiescent while the other states stayed within 0.26, and no bench printed the states under the packet.
      - serious
      - The linearity bench prints each state's lowest and highest modulation under the sine and the system bench under the packet. State 3 scaled by 1.5 was tried and not kept, because the noise rose with full scale and THD at half scale rose to -47.1 dB (doc/design_notes.rst).
-     - Linearity and system benches, modulation figures (clean-clone .ci/run of e7dccf1, schematic): under the sine at full scale at typical, state 3 from -0.93 to 0.94 and the others within 0.27; under the full-scale packet at typical, state 1 from -0.03 to 1.05, state 2 from -0.28 to 1.02, state 3 from -0.43 to 1.05 and state 4 from -0.73 to 0.98.
+     - Linearity and system benches, modulation figures (clean-clone .ci/run of 1fe5040, schematic): under the sine at full scale at typical, state 3 from -0.93 to 0.94 and the others within 0.27; under the full-scale packet at typical, state 1 from -0.03 to 1.05, state 2 from -0.28 to 1.02, state 3 from -0.43 to 1.05 and state 4 from -0.73 to 0.98.
    * - RV16
      - Rows 3 and 4 had a tenth of the capacitance of rows 1 and 2, and row 4's nmos mirror alone gave 14% of the noise power.
      - serious
      - Rows 3 and 4 at four times their current, capacitance and device widths.
-     - Linearity bench, dynamic_range: 45.3, 43.7 and 46.6 dB at typical, slow_cold and fast_hot, with rows 3 and 4 at 11.4% and 28.5% of the noise power at typical (clean-clone .ci/run of e7dccf1, schematic); still missed at typical and slow_cold (RV5).
+     - Linearity bench, dynamic_range: 45.3, 43.7 and 46.6 dB at typical, slow_cold and fast_hot, with rows 3 and 4 at 11.4% and 28.5% of the noise power at typical (clean-clone .ci/run of 1fe5040, schematic); still missed at typical and slow_cold (RV5).
    * - RV17
      - The two calibration runs of a sample drew different mismatch, so the offset before trim was measured on another circuit.
      - serious
      - Both runs are one deck with the logic co-simulated, and the bench fails if their filter outputs before the ramps differ by more than 0.5 nA.
-     - Calibration bench, filter_rest_trimmed_na and filter_rest_untrimmed_na on every sample: within 0.044 nA of each other over the 20 samples at typical (clean-clone .ci/run of e7dccf1, schematic).
+     - Calibration bench, filter_rest_trimmed_na and filter_rest_untrimmed_na on every sample: within 0.044 nA of each other over the 20 samples at typical (clean-clone .ci/run of 1fe5040, schematic).
    * - RV18
      - The filter's own output had a sigma of 4 to 6 nA over the samples, beyond the trim range on some, and shifted by about -1 nA when the boost ended, which the search could not see.
      - serious
      - Row 2's subtractor, mirror and term devices at 256 um2, and the boost ends 12 cycles before the search on its own logic output.
-     - Calibration bench (clean-clone .ci/run of e7dccf1, schematic): the filter's own output has a sigma of 2.27 nA over the 20 samples at typical, the boost shift is -4.76 to 0.88 nA and the drift after the last decision -0.12 to 0.15 nA; offset before trim 0.17 to 8.13 nA (1 sample above 6 nA) and after trim 0.07 to 0.75 nA (4 above 0.5 nA), both still in signoff/pending after three recorded attempts each.
+     - Calibration bench (clean-clone .ci/run of 1fe5040, schematic): the filter's own output has a sigma of 2.27 nA over the 20 samples at typical, the boost shift is -4.76 to 0.88 nA and the drift after the last decision -0.12 to 0.15 nA; offset before trim 0.17 to 8.13 nA (1 sample above 6 nA) and after trim 0.07 to 0.75 nA (4 above 0.5 nA), both still in signoff/pending after three recorded attempts each.
    * - RV19
      - The rms follower's gate gp could not rise while iout was near zero, so the bias branch irms1 left saturation for about 2.9 ms after enable.
      - serious
      - A minimum nfet from vdd, gated by the follower's drain, lifts gp while the follower starves.
-     - Startup bench, settle_us: 384, 429 and 377 us at typical, slow_cold and fast_hot (clean-clone .ci/run of e7dccf1, schematic).
+     - Startup bench, settle_us: 384, 429 and 377 us at typical, slow_cold and fast_hot (clean-clone .ci/run of 1fe5040, schematic).
    * - RV20
      - After a packet 20 dB above full scale, a packet 20 dB below lost 13 of its 24 bits.
      - serious
@@ -183,9 +183,9 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - The whole .ci/run took 229 CPU minutes, about two hours on 2 cores.
      - serious
      - The calibration logic is co-simulated in Icarus in the calibration and startup benches and in the system bench at slow_cold and fast_hot, and the linearity bench's amplitude search is shorter.
-     - The clean-clone .ci/run of e7dccf1 took 63.1 CPU minutes of user time and 14.6 minutes on 8 cores (doc/design_notes.rst, "Sign-off time on a clean clone").
+     - The clean-clone .ci/run of 1fe5040 took 72.1 CPU minutes of user time and 17.4 minutes on 8 cores (doc/design_notes.rst, "Sign-off time on a clean clone").
    * - RV22
      - THD at half scale was -44.5 dB at fast_hot, mostly second harmonic.
      - serious
      - Measured again after RV14 to RV16, with state 3 left at its scale.
-     - Linearity bench, thd_half_scale: -57.2, -55.9 and -50.3 dB at typical, slow_cold and fast_hot (clean-clone .ci/run of e7dccf1, schematic).
+     - Linearity bench, thd_half_scale: -57.2, -55.9 and -50.3 dB at typical, slow_cold and fast_hot (clean-clone .ci/run of 1fe5040, schematic).

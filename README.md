@@ -18,7 +18,7 @@ clk, en, rst_n --> cal_ctrl                                                     
 
 ## Results
 
-The table comes from the `signoff run signoff/avelog.toml` of a clean-clone .ci/run of commit e7dccf1 on 25 December 2026, and is all from the schematic (no block is drawn yet).
+The table comes from the `signoff run signoff/avelog.toml` of a clean-clone .ci/run of commit 1fe5040 on 25 December 2026, and is all from the schematic (no block is drawn yet).
 The limits are the specification's.
 Rows not yet met are listed in signoff/pending, which CI prints with their reasons and recorded attempts; the behavioural model is not built yet, so its two rows have no figure.
 
@@ -53,7 +53,7 @@ Other figures of the same run, all from the schematic:
 
 The calibration logic runs as an Icarus co-simulation of the RTL (d_cosim) in the calibration and startup benches and in the system bench at slow_cold and fast_hot.
 The supply bench and the system bench at typical step the synthesised logic as transistors, where the whole circuit is the point.
-That .ci/run took 63.1 CPU minutes of user time and 14.6 minutes on 8 cores (doc/design_notes.rst has each bench's share).
+That .ci/run took 72.1 CPU minutes of user time and 17.4 minutes on 8 cores (doc/design_notes.rst has each bench's share).
 
 The overload bench, outside the sign-off (`make characterise`), sends a packet 20 dB above full scale and then three packets 20 dB below, 10, 35 and 60 ms after its end.
 At typical (`signoff sim characterise/avelog.toml overload` in the clean clone of e7dccf1, schematic) the first weak packet lost 18 of its 24 bits and the other two decoded without error: overload_recovery_ms = 35.
@@ -61,7 +61,7 @@ The recovery is set by state 1, which slews back from 3.7 times its quiescent wh
 
 ## Supply by block
 
-The supply bench reads each block's own supply pin and the bias currents into its pins through 0 V sources in a copy of the top level, after calibration with no input (clean-clone .ci/run of e7dccf1, typical, schematic).
+The supply bench reads each block's own supply pin and the bias currents into its pins through 0 V sources in a copy of the top level, after calibration with no input (clean-clone .ci/run of 1fe5040, typical, schematic).
 Currents are in nA, and the budgets are those of the plan.
 The expanders have no device on vdd: their outputs are sunk from the input diodes of the comparator and the absolute-value cell, so their current is counted in those rows.
 
@@ -95,9 +95,9 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the calibration logic, builds its co-simulation and runs the system bench at typical, at full scale and 20 dB below, through `signoff sim` (10.5 and 11.1 minutes for the two runs, with the logic as transistors, in the clean-clone .ci/run of e7dccf1) |
+| `make` | synthesises the calibration logic, builds its co-simulation and runs the system bench at typical, at full scale and 20 dB below, through `signoff sim` (12.9 and 12.4 minutes for the two runs, with the logic as transistors, in the clean-clone .ci/run of 1fe5040) |
 | `make characterise` | the overload bench at typical (overload_recovery_ms), outside the sign-off; about 3 minutes in the `signoff sim` run on 55dd4b9 |
-| `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole and prints signoff/pending (83.0 CPU minutes of user time and 18.2 minutes on 8 cores in the clean-clone .ci/run of 4a67d31) |
+| `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole and prints signoff/pending (72.1 CPU minutes of user time and 17.4 minutes on 8 cores in the clean-clone .ci/run of 1fe5040) |
 
 ## Layout of the repository
 
