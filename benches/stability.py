@@ -11,9 +11,10 @@ START_HZ = 0.1
 STOP_HZ = 1e9
 POINTS_PER_DECADE = 30
 
-# cell, probe tag, devices whose gate is moved to the receiving side, driving node
+# cell, probe tag, devices whose gate is moved to the receiving side, driving node;
+# a device is a name, or its drain where an extracted cell renumbers its devices
 PROBES = [
-    ("ldi", "buffer", ["xms"], "ibuf"),
+    ("ldi", "buffer", [("drain", "b")], "ibuf"),
     ("lcomp", "up", ["xu2"], "iup"),
     ("lcomp", "un", ["xn2"], "iun"),
     ("lcomp", "vq", ["xq2"], "iq"),
@@ -60,20 +61,40 @@ def split_cells(text):
     return cells
 
 
+def probe_cells(cells, cell):
+    """The cell itself, or each drawn row of it (ldi1 to ldi4 for ldi)."""
+    if cell in cells:
+        return [cell]
+    rows = sorted(name for name in cells if re.fullmatch(rf"{cell}\d+", name))
+    if not rows:
+        raise BenchError(f"cell {cell} is not in the netlist")
+    return rows
+
+
+def receiving(fields, device, node):
+    """Whether an instance line is one of the probe's devices: by name, or by drain and gate."""
+    if isinstance(device, str):
+        return fields[0].lower() == device
+    return len(fields) > 3 and fields[1].lower() == device[1] and fields[2].lower() == node
+
+
 def insert_probe(block, tag, devices, node):
     """Move the receiving gates to a new node, joined to the old one by a 0 V and a 0 A source."""
     loop_node = f"{node}_{tag}"
     lines = block.splitlines()
-    moved = 0
+    found = set()
     for index, line in enumerate(lines):
         fields = line.split()
-        if fields and fields[0].lower() in devices:
-            if fields[2] != node:
-                raise BenchError(f"gate of {fields[0]} is {fields[2]}, not {node}")
-            fields[2] = loop_node
-            lines[index] = " ".join(fields)
-            moved += 1
-    if moved != len(devices):
+        if not fields or fields[0][0].lower() not in "xm":
+            continue
+        for number, device in enumerate(devices):
+            if receiving(fields, device, node):
+                if fields[2].lower() != node:
+                    raise BenchError(f"gate of {fields[0]} is {fields[2]}, not {node}")
+                fields[2] = loop_node
+                lines[index] = " ".join(fields)
+                found.add(number)
+    if len(found) != len(devices):
         raise BenchError(f"devices {devices} not all found for probe {tag}")
     lines[-1:-1] = [f"vloop_{tag} {loop_node} {node} dc 0 ac 0",
                     f"iloop_{tag} 0 {loop_node} dc 0 ac 0"]
@@ -84,9 +105,8 @@ def probed_netlist(env):
     text = re.sub(r"\n\+", " ", open(env["netlist"]).read())
     cells = split_cells(text)
     for cell, tag, devices, node in PROBES:
-        if cell not in cells:
-            raise BenchError(f"cell {cell} is not in the netlist")
-        cells[cell] = insert_probe(cells[cell], tag, devices, node)
+        for name in probe_cells(cells, cell):
+            cells[name] = insert_probe(cells[name], tag, devices, node)
     path = env["folder"] / "probed.spice"
     path.write_text("* cells with loop probes\n" + "\n\n".join(cells.values()) + "\n")
     return path
