@@ -8,7 +8,7 @@ export PDK_ROOT
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 
-.PHONY: all logic cosim system characterise test pytest signoff clean
+.PHONY: all logic cosim system characterise crossings test pytest signoff clean
 
 all: logic cosim system
 
@@ -16,9 +16,24 @@ all: logic cosim system
 system: logic cosim
 	$(SIGNOFF) sim signoff/avelog.toml system --corner typical --at level_db=0,-20
 
-# recovery from a packet 20 dB above full scale, too long for the sign-off
+# runs too long for the sign-off: recovery from a packet 20 dB above full scale,
+# a weak packet 10 ms after cal_done at fast_hot, three mismatch samples of the
+# whole circuit, and the linearity bench at both ends of the input common mode
 characterise: logic cosim
-	$(SIGNOFF) sim characterise/avelog.toml overload --corner typical
+	$(SIGNOFF) sim characterise/avelog.toml overload --corner typical --out build/signoff/overload
+	$(SIGNOFF) sim characterise/avelog.toml system --corner fast_hot --at level_db=-20 --at idle_ms=10 \
+		--out build/signoff/after_idle
+	$(SIGNOFF) sim -j $(JOBS) characterise/avelog.toml system --corner typical --at level_db=-20 --samples 3 \
+		--out build/signoff/mismatch
+	$(SIGNOFF) sim -j $(JOBS) characterise/avelog.toml linearity --corner typical,slow_cold,fast_hot \
+		--at common_mode=0.3,0.7 --out build/signoff/common_mode
+
+CROSSINGS = slow_cold_high_supply,fast_hot_low_supply,slow_passives_low,fast_passives_high
+
+# each block's shortest bench at the crossings of supply, temperature and passives
+crossings: logic cosim
+	$(SIGNOFF) sim -j $(JOBS) characterise/crossings.toml passband linearity stability startup calibration \
+		--samples 0 --corner $(CROSSINGS) --out build/signoff/crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,6 @@
 """Input-referred noise, the 1 kHz amplitude at 1% THD, and the THD 6 dB below it."""
 
+import os
 import sys
 
 import numpy as np
@@ -35,7 +36,7 @@ def noise(env, nodeset):
     spectrum = folder / "noise.txt"
     low, high = NOISE_BAND_HZ
     deck = f"""* input-referred noise
-{loaded_testbench(env, input_line="vin inp inm dc 0 ac 1")}
+{loaded_testbench(env, env["common_mode"], input_line="vin inp inm dc 0 ac 1")}
 hp outp 0 vyp 1meg
 hn outn 0 vyn 1meg
 .include {nodeset}
@@ -65,7 +66,7 @@ def tone(env, initial, amplitude, index, vectors):
     saved = " ".join(["i(vyp)", "i(vyn)"] + [vector for vector in vectors if vector.startswith("@")]
                      + [vector[2:-1] + "#branch" for vector in vectors if vector.startswith("i(vstate")])
     deck = f"""* 1 kHz tone of {amplitude * 1e3:.4g} mV peak
-{loaded_testbench(env, input_line=f"vin inp inm sin(0 {amplitude:.6e} {TONE_HZ:.6e})")}
+{loaded_testbench(env, env["common_mode"], input_line=f"vin inp inm sin(0 {amplitude:.6e} {TONE_HZ:.6e})")}
 {state_probes()}
 .include {initial}
 .options klu
@@ -110,10 +111,24 @@ def full_scale_swing(env, initial, amplitude, index):
     return swing, modulations
 
 
+def input_common_mode():
+    """0.5 V, or SIGNOFF_COMMON_MODE within the pin table's 0.3 to 0.7 V."""
+    text = os.environ.get("SIGNOFF_COMMON_MODE", "0.5")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_COMMON_MODE is not a number: {text}") from None
+    if not 0.3 <= value <= 0.7:
+        raise BenchError(f"SIGNOFF_COMMON_MODE {value} V is outside 0.3 to 0.7 V")
+    return value
+
+
 def main():
     env = environment()
+    env["common_mode"] = input_common_mode()
     folder = env["folder"]
-    nodeset = settle(env, lambda cal: loaded_testbench(env, cal=cal), "settle")
+    print(f"* input common mode {env['common_mode']} V")
+    nodeset = settle(env, lambda cal: loaded_testbench(env, env["common_mode"], cal=cal), "settle")
     initial = folder / "settled.ic"
     initial.write_text(nodeset.read_text().replace(".nodeset", ".ic"))
 

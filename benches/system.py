@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from tb import (CALIBRATION_WINDOW_S, BenchError, check_search_end, circuit_includes, clock_source,
+from tb import (CALIBRATION_WINDOW_S, SEARCH_END_S, BenchError, check_search_end, circuit_includes, clock_source,
                 environment, iref_amps, measure, run)
 from loads import state_probes
 from measure import MeasureError, manchester
@@ -18,7 +18,8 @@ from measure.excursion import window_excursions
 FULL_SCALE_V = 0.0461
 SEED = 1
 EN_RISE_S = 50e-6
-# one bit after cal_done, which rises 1.811 ms after en
+# one bit after cal_done, which rises 1.811 ms after en; SIGNOFF_IDLE_MS sets a
+# longer idle time from cal_done to the packet
 PACKET_START_S = 2.9e-3
 BIT_S = 1e-3
 EDGE_S = 20e-6
@@ -83,6 +84,19 @@ cdata data 0 5f
 """
 
 
+def packet_start():
+    idle = os.environ.get("SIGNOFF_IDLE_MS")
+    if idle is None:
+        return PACKET_START_S
+    try:
+        idle_s = float(idle) * 1e-3
+    except ValueError:
+        raise BenchError(f"SIGNOFF_IDLE_MS is not a number: {idle}") from None
+    if not idle_s > 0:
+        raise BenchError(f"SIGNOFF_IDLE_MS must be positive: {idle}")
+    return EN_RISE_S + SEARCH_END_S + idle_s
+
+
 def main():
     env = environment()
     level_db = float(os.environ.get("SIGNOFF_LEVEL_DB", "nan"))
@@ -91,7 +105,8 @@ def main():
     bits = manchester.sent_bits(SEED)
     on_volts = FULL_SCALE_V * 10 ** (level_db / 20)
     folder = env["folder"]
-    stop = PACKET_START_S + (len(bits) + 1) * BIT_S
+    start = packet_start()
+    stop = start + (len(bits) + 1) * BIT_S
     logic = "transistors" if os.environ.get("SIGNOFF_CORNER") in TRANSISTOR_CORNERS else "cosim"
     waves = folder / "system.txt"
     probes = folder / "probes.txt"
@@ -99,7 +114,8 @@ def main():
     # only switches the gate's own latch, which costs about 30 time points an
     # edge at trtol=1, most of the run. The supply bench keeps it running.
     deck = f"""* system at {level_db} dB
-{testbench(env, on_volts, bits, stop, clock_until=EN_RISE_S + CALIBRATION_WINDOW_S, logic=logic)}
+{testbench(env, on_volts, bits, stop, clock_until=EN_RISE_S + CALIBRATION_WINDOW_S, logic=logic,
+           envelope=envelope_pwl(bits, on_volts, start))}
 
 * expander copies on the states
 {state_probes("xdut.")}
@@ -125,12 +141,12 @@ wrdata {probes} {' '.join(PROBES)}
         raise BenchError("cal_done never rose after enable")
     done_at = time[rising[0] + 1] - EN_RISE_S
     check_search_end(done_at)
-    if PACKET_START_S < EN_RISE_S + done_at + BIT_S:
+    if start < EN_RISE_S + done_at + BIT_S:
         raise BenchError("the packet starts less than one bit after cal_done")
     code = sum(int(data[-1, 5 + 2 * bit] > env["vdd"] / 2) << (4 - bit) for bit in range(5))
     print(f"cal_done_ms = {done_at * 1e3:.4g}")
     print(f"trim_code = {code}")
-    figures = measure("manchester", waves, "--threshold", env["vdd"] / 2, "--start", PACKET_START_S,
+    figures = measure("manchester", waves, "--threshold", env["vdd"] / 2, "--start", start,
                       "--period", BIT_S, "--delay", DECISION_DELAY_S, "--bits", bits)
     print(f"bit_errors = {figures['bit_errors']}")
 
@@ -140,11 +156,11 @@ wrdata {probes} {' '.join(PROBES)}
         raise BenchError(f"cannot read {probes.name}: {error}") from None
     if probe.ndim != 2 or probe.shape[1] != 1 + len(PROBES):
         raise BenchError(f"{probes.name} is incomplete")
-    packet_end = PACKET_START_S + len(bits) * BIT_S
+    packet_end = start + len(bits) * BIT_S
     for number in range(1, len(PROBES) + 1):
         try:
-            sides = window_excursions(probe[:, 0], probe[:, number], (PACKET_START_S - QUIESCENT_S, PACKET_START_S),
-                                      (PACKET_START_S, packet_end))
+            sides = window_excursions(probe[:, 0], probe[:, number], (start - QUIESCENT_S, start),
+                                      (start, packet_end))
         except MeasureError as error:
             raise BenchError(f"state {number}: {error}") from None
         print(f"modulation_min_x{number} = {sides['low']:.4g}")
