@@ -474,3 +474,44 @@ The benches now name the compiled logic by its path from the run folder, where n
 A system run at slow_cold in a clone below /tmp/CapTest decoded every bit at full scale (`signoff sim`, schematic).
 The next clean-clone run (a494d59) showed that wrnodev lowercases its file name as well, unlike wrdata, so the settling runs of the passband, linearity and stability benches wrote their node voltages to a folder that did not exist.
 The settling run now names that file from the run folder, and fails at once on a name with capitals.
+
+Operating-point bench on the netlist that signoff gives
+-------------------------------------------------------
+
+The operating-point bench reads drain current, gm, gmbs and the junction currents of single devices by name, which an extracted cell renumbers.
+Its first version therefore included the schematic cells itself, and `signoff sim` refused its figures because the command never read $SIGNOFF_NETLIST.
+The bench now simulates that netlist like every other bench, finds every probed device in it and prints whether it holds the cells of cells/*.spice.
+While no cell has a layout it does, and the figures below are from the schematic.
+Once an integrator is drawn the probes of that cell are not found and the bench fails, so its rows will need the schematic run or probes named after extraction.
+Each corner takes about 51 s of CPU time (50.5, 52.2 and 51.1 s of user time at typical, slow_cold and fast_hot).
+
+Inversion read from the kit's BSIM4 cards
+-----------------------------------------
+
+The bench takes the inversion coefficient from (gm + gmbs) U_T / I_D, which is gm n U_T / I_D with n = (gm + gmbs) / gm and equals 2 / (1 + sqrt(1 + 4 IC)).
+The signal of every log-domain cell enters at its source, so the source transconductance is the one that matters, and no slope factor is needed from elsewhere.
+On the kit's cards this efficiency does not reach 1 in weak inversion (the section on the source slope of nfet_01v8), so a 16 by 16 um nfet_01v8 at 0.06 to 10 pA still reads IC 0.076, 0.077 and 0.081 at slow_cold, typical and fast_hot.
+Over a full-scale period the largest figure was 0.479, 0.459 and 0.478 at typical, slow_cold and fast_hot, each time on xf.x3.xp2, the a34 cell of row 3 (oppoint bench, `signoff sim` on d33f280, schematic).
+Its current goes as x4 over x3, so it rises as state 3 falls towards cut-off, and the records of the fast_hot run show 12.8 times its quiescent at that point.
+Row 1's terms, the least loaded group, reach 0.16 to 0.17, so no listed device meets the 0.1 of the inversion row on this form.
+Not mended: more headroom for state 3 (the section below) and wider term devices in row 3 would lower the true inversion of these cells, but the form's floor leaves little room below 0.1, and the row would be better judged on the efficiency referred to the same device deep in weak inversion.
+
+Branches below a tenth of their quiescent at full scale
+-------------------------------------------------------
+
+In the same runs the least drain current, as a fraction of the same device at rest, was 0.0055, 0.0059 and 0.0055, on xr.xch, the charge device of the rms converter, whose current goes as (iin / iout)^2 and nearly vanishes at each zero of the rectified input.
+The class-AB quad of absv follows at 0.009 to 0.016, as the branch that does not carry the input falls to Im^2 over the other.
+Both fall that far by design, so the bench also prints the least class-A branch, which was xf.x2.xp2, the a23 cell, at 0.065, 0.116 and 0.053, with the a43 cell and the c3 expander units of oex close behind.
+All three are driven by state 3, which swings to -0.93 of its quiescent at full scale, so the same state sets full scale and the least class-A current.
+Not mended: with state 3 scaled by 1.5 the linearity bench found it at -0.75 at the new full scale (the section on state 3 scaled by 1.5), which would leave these cells near a quarter of their quiescent at the noise cost recorded there, and the rms converter and absv would need a bound of their own, such as a floor against Im.
+
+Junction leakage on the nodes of rows 1 and 2
+---------------------------------------------
+
+The bench sums the magnitude of every drain and source junction current on c and b of rows 1 and 2, found by flattening the netlist, at rest, less the gmin that ngspice places across each junction.
+At fast_hot this is 15.2 pA, 1.158% of the 1.31 nA a21 term, against 0.012% at typical and 0.0003% at slow_cold (oppoint bench, `signoff sim` on d33f280, schematic).
+Of it, 13.0 pA sits on b1 and b2, mostly from the sources of the 16 um term devices at 1.73 pA each, among them the tied-off damping term of row 2, and from the seven expander units on b1.
+The follower's shunt absorbs a current drawn from b, so the leakage that integrates on the states is that of the c nodes, 2.17 pA or 0.17%.
+On every run the bench also checks one device. A 16 by 16 um nfet_01v8 at 0.4 V leaks 3.46 pA at fast_hot with its junction areas, 8.37 pA with them doubled and 0.02 pA without them, which is BSIM4's fallback of 1e-14 A a junction.
+The gmin of 1e-12 S puts a further 16.5 to 17.7 pA across the same 32 junctions at every corner, which the bench does not count but every simulation of the filter carries.
+Not mended: removing the tied-off terms and folding the 16 um terms on b1 and b2 around a shared source would take roughly 5 pA off those nodes, which still leaves the row near 0.8%, so the row as written rests on b, whose leakage does not reach the states.
