@@ -134,12 +134,12 @@ def model_check(env):
     """Junction leakage of one device as drawn, doubled and bare, and the same device's floor of IC.
 
     The floor is the inversion coefficient that the EKV form reads deep in
-    weak inversion, which the kit's BSIM4 cards do not bring to zero. Drain and source of the first three sit at CHECK_VOLTS with the gate and
-    body at 0 V, so only the junctions conduct. Without areas BSIM4 falls back
-    to a saturation current of 1e-14 A a junction, so a figure near that one
-    is no leakage of the drawn device. The sidewall under the gate edge does
-    not count, so doubling the areas and perimeters more than doubles the
-    current.
+    weak inversion, which the kit's BSIM4 cards do not bring to zero. Drain
+    and source of the first three sit at CHECK_VOLTS with the gate and body at
+    0 V, so only the junctions conduct. Without areas BSIM4 falls back to a
+    saturation current of 1e-14 A a junction, so a figure near that one is no
+    leakage of the drawn device. The sidewall under the gate edge does not
+    count, so doubling the areas and perimeters more than doubles the current.
     """
     folder = env["folder"]
     junctions = folder / "junction_check.txt"
