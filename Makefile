@@ -17,8 +17,10 @@ system: logic cosim
 	$(SIGNOFF) sim signoff/avelog.toml system --corner typical --at level_db=0,-20
 
 # runs too long for the sign-off: recovery from a packet 20 dB above full scale,
-# a weak packet 10 ms after cal_done at fast_hot, three mismatch samples of the
-# whole circuit, and the linearity bench at both ends of the input common mode
+# a weak packet 10 ms after cal_done at fast_hot (without mismatch and on the
+# samples of detection_mismatch, whose corner --corner replaces), the weak
+# packet on those samples at typical, and the linearity bench at both ends of
+# the input common mode
 characterise: logic cosim
 	$(SIGNOFF) sim characterise/avelog.toml overload --corner typical --out build/signoff/overload
 	$(SIGNOFF) sim characterise/avelog.toml system --corner fast_hot --at level_db=-20 --at idle_ms=10 \

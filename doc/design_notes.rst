@@ -519,3 +519,30 @@ The follower's shunt absorbs a current drawn from b, so the leakage that integra
 On every run the bench also checks one device. A 16 by 16 um nfet_01v8 at 0.4 V leaks 3.46 pA at fast_hot with its junction areas, 8.37 pA with them doubled and 0.02 pA without them, which is BSIM4's fallback of 1e-14 A a junction.
 The gmin of 1e-12 S puts a further 16.5 to 17.7 pA across the same 32 junctions at every corner, which the bench does not count but every simulation of the filter carries.
 Not mended: removing the tied-off terms and folding the 16 um terms on b1 and b2 around a shared source would take roughly 5 pA off those nodes, which still leaves the row near 0.8%, so the row as written rests on b, whose leakage does not reach the states.
+
+Weak packets on mismatch samples and after an idle time
+-------------------------------------------------------
+
+The system bench, run outside the sign-off (the `make characterise` runs, `signoff sim` on 9abb86e, schematic), sent the packet 20 dB below full scale on three fixed-seed mismatch samples at typical, with the logic as transistors.
+The samples ended the search at codes 15, 12 and 8 and lost 0, 8 and 0 bits; the run without mismatch ended at code 17 with no error.
+The same packet started 10 ms after cal_done at fast_hot, the case of leakage returning after the boost, decoded without error without mismatch (code 16), and on samples 1 and 3 (codes 14 and 7).
+On sample 2 (code 11) data rose at cal_done and stayed high to the end of the run.
+A probe copy of that sample's deck (schematic) held the idle hysteresis at 0.10 to 0.17 nA, so the hysteresis did not hide the packet.
+Instead the expander copies of the states kept moving after cal_done: state 1 from 8.84 nA at 1.0 ms to 10.1 nA at 20 ms, and state 2 from 8.96 to 7.2 nA.
+This is the slow settling of the 50 Hz pair from its boosted level that also costs the packet 20 dB below full scale at slow_cold (the section on the filter still settling after calibration at slow_cold), here enlarged by the sample's row 2 mismatch.
+Not mended, and both cases are in signoff/pending.
+
+Idle hysteresis on the samples with the largest trim
+----------------------------------------------------
+
+The rms path takes its copy of the filter output from its own expander units, ahead of the trim, so it carries the path offset untrimmed.
+On the samples above with the largest trim, the idle hysteresis stayed small: 0.095 nA just before the packet on sample 2 at fast_hot (code 11), against 0.110 nA without mismatch, and 0.006 nA from cal_done to the packet on sample 3 at typical (code 8), while the rms state was still charging (probe copies of the `make characterise` decks, schematic).
+Against the 5 nA peak of the weak packet at the comparator, neither sets the detection.
+The trim is not applied ahead of the split, and the item stays open in signoff/pending with these figures.
+
+Scratch reruns of a sign-off deck
+---------------------------------
+
+A scratch rerun of a deck from a `signoff sim` folder, with the same header and seed, drew another mismatch than the run it was copied from: sample 2 of the run after idle ended at code 20 in the rerun and at code 11 in `signoff sim`, with the state probes 0.3 to 3 nA apart from 0.3 ms on.
+`signoff` runs ngspice with its own start-up file (SPICE_USERINIT_DIR pointing at the run's spice folder), which sets ngbehavior=hsa among others, and the draw follows it.
+With SPICE_USERINIT_DIR set to that folder the rerun reproduced the run's state probes exactly, and every probe copy above was run that way.
