@@ -8,12 +8,12 @@ xg2 g2 g2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=6
 
 * compressor of iup
 xu1 iup ig vup vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 50 nA, deep weak inversion
-xu2 vup iup vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunt
+xu2 vup iup vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ shunt
 xcu iup vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * compressor of iun
 xn1 iun ig vun vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xn2 vun iun vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 vun iun vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcn iun vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * quiescent reference, same current density as the compressors at rest
