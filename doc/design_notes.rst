@@ -546,3 +546,17 @@ Scratch reruns of a sign-off deck
 A scratch rerun of a deck from a `signoff sim` folder, with the same header and seed, drew another mismatch than the run it was copied from: sample 2 of the run after idle ended at code 20 in the rerun and at code 11 in `signoff sim`, with the state probes 0.3 to 3 nA apart from 0.3 ms on.
 `signoff` runs ngspice with its own start-up file (SPICE_USERINIT_DIR pointing at the run's spice folder), which sets ngbehavior=hsa among others, and the draw follows it.
 With SPICE_USERINIT_DIR set to that folder the rerun reproduced the run's state probes exactly, and every probe copy above was run that way.
+
+Input pair out of saturation at 0.3 V common mode
+-------------------------------------------------
+
+The linearity bench at 0.3 V input common mode (`make characterise`, `signoff sim` on 9abb86e, schematic) found no full scale at typical and fast_hot: at typical the THD was still 1.14% at 14.4 mV peak, where the search stops, and it fell only in proportion to the amplitude, as second order does.
+At slow_cold it gave 43.52 dB, and at 0.7 V the three corners gave 45.3, 43.71 and 46.26 dB, as at 0.5 V.
+The settled nodes showed the cause: at typical the sources of the pfet_01v8_lvt pair sat at 0.691 V and its drains, the inputs of the compressors, at 0.597 V, so the pair had 94 mV of source-drain voltage, under the four thermal voltages that weak-inversion saturation needs.
+The drain level is the gate voltage of each compressor's shunt (xu2, xn2), which carried the follower current on w=1 l=4.
+The shunts are now w=8 l=1, which lowers that level by about 125 mV at typical without moving the compressors' log voltage, set by the followers on the gate line.
+After the change (`signoff sim` of the linearity bench, schematic) 0.3 V gave 45.25 dB at typical and 43.72 dB at slow_cold, and 0.5 V gave 45.24, 43.71 and 46.22 dB at typical, slow_cold and fast_hot, with THD at half scale of -53.74, -53.82 and -54.44 dB (before: -57.2, -55.9 and -50.3 dB).
+The passband at 0.5 V gave 52.73, 42.07 and 64.96 Hz and 7.10, 5.71 and 8.76 kHz, and the least phase margin at typical was 52.3 deg.
+Not mended at fast_hot: at 0.3 V it gave 38.46 dB, with full scale at 22.1 mV and THD at half scale of -46.21 dB.
+There the pair's sources sit at 0.53 V and the followers' sources at 0.316 V, and the 214 mV between them must hold the pair and the compressor's follower xu1 both in saturation, about 120 mV each at 70 C, so no shunt size serves both.
+This is the first recorded attempt on the common-mode linearity, and the item stays in signoff/pending.
