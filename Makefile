@@ -7,8 +7,9 @@ export PDK_ROOT
 
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
+MAGIC ?= magic
 
-.PHONY: all logic cosim system characterise test pytest signoff clean
+.PHONY: all logic cosim layout system characterise test pytest signoff clean
 
 all: logic cosim system
 
@@ -23,10 +24,14 @@ characterise: logic cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic cosim
-	$(SIGNOFF) run -j $(JOBS) signoff/avelog.toml
+# both configurations run, and either one failing fails the target
+signoff: logic cosim layout
+	status=0; \
+	$(SIGNOFF) run -j $(JOBS) signoff/avelog.toml || status=1; \
+	$(SIGNOFF) run -j $(JOBS) signoff/ldi.toml || status=1; \
+	exit $$status
 
-test: logic cosim pytest signoff
+test: logic cosim layout pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -49,6 +54,19 @@ build/cal_ctrl_cosim.vvp: rtl/cal_ctrl.sv benches/cal_ctrl_cosim.v
 	mkdir -p build
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s cal_ctrl_cosim -o $@ \
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v rtl/cal_ctrl.sv benches/cal_ctrl_cosim.v
+
+# the drawn integrators, from their generated schematics
+LDI_CELLS = ldi1 ldi2 ldi3 ldi4
+LDI_GDS = $(LDI_CELLS:%=build/layout/%.gds)
+
+layout: $(LDI_GDS)
+
+$(LDI_GDS) &: layout/ldi.tcl $(LDI_CELLS:%=cells/%.spice)
+	mkdir -p build/layout
+	rm -f $(LDI_GDS)
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ldi.tcl \
+		</dev/null >build/layout/magic.log 2>&1
+	@for gds in $(LDI_GDS); do test -s $$gds || { echo "$$gds not written, see build/layout/magic.log"; exit 1; }; done
 
 clean:
 	rm -rf build
