@@ -40,9 +40,10 @@ xdut vdd 0 b4 ig cq preset ibuf ipl vup vun imi vq vq ida b4 vq ldi4
 * which the released integrator then starts from; from a cold start Newton
 * does not converge at this current level.
 * The damping term a44 = 30 nA against b4 = 70 nA makes a first-order low pass
-* with a DC gain of 7.4 dB, crossing unity at sqrt(70^2 - 30^2) nA / (2 pi C Ut / kappa).
+* with a DC gain of 7.4 dB, crossing unity near sqrt(70^2 - 30^2) nA / (2 pi C U),
+* where U is Ut over the source slope of the terms and the follower's coupling.
 * Currents and Ut are both PTAT, so the crossing moves over the corners with
-* kappa and the MIM capacitance, as the filter's upper corner does. The row holds
+* those slopes and the MIM capacitance, as the filter's upper corner does. The row holds
 * it to the specification's 5.5 to 9 kHz for that corner, scaled from the 7.10 kHz
 * that the filter gives at typical to this row's 21.96 kHz there: 17.0 to 27.8 kHz
 * (schematic, signoff sim at the three corners: 17.74, 21.96 and 26.50 kHz).

@@ -474,3 +474,62 @@ The benches now name the compiled logic by its path from the run folder, where n
 A system run at slow_cold in a clone below /tmp/CapTest decoded every bit at full scale (`signoff sim`, schematic).
 The next clean-clone run (a494d59) showed that wrnodev lowercases its file name as well, unlike wrdata, so the settling runs of the passband, linearity and stability benches wrote their node voltages to a folder that did not exist.
 The settling run now names that file from the run folder, and fails at once on a name with capitals.
+
+Drawn integrators
+-----------------
+
+The four integrators are drawn in Magic by layout/ldi.tcl (`make layout`), from the subcircuits ldi1 to ldi4 that scripts/ldi_cells.py writes from cells/ldi.spice with the row parameters of cells/bpf.spice.
+Each device is the kit's generator cell with its own guard ring: a substrate tap ring on vss under every nfet and an n-well with its tap ring on vdd under every pfet, joined by a metal1 rail along each row.
+The signal and replica devices of each term group are drawn in halves in an ABBA row, with the halves of the group's diode on either side and a dummy at each end; the two mirror subtractors and the nmos mirror are ABBA rows between dummies.
+Every terminal rises in metal2 to a metal3 track of its net above its row, and the tracks of one net in different rows meet on a metal4 spine.
+The state capacitor stands beside the transistors as equal units of at most 30 um on a side, the largest the generator draws, on one metal3 bottom plane, with their top plates joined by metal4 columns.
+
+.. figure:: ldi_layout.png
+
+   ldi1 (top) to ldi4 (bottom), from the GDS that `make layout` wrote in the clean clone of 1ac69b6, pictured by scripts/ldi_picture.py (metal1 to metal4, poly, diffusion, n-well and MIM).
+
+`signoff run signoff/ldi.toml` in that clone gave zero DRC errors in the KLayout and Magic decks and an LVS match for all four cells, with areas of 89116, 108386, 46301 and 29615 um2 and extracted wiring capacitance of 1348, 1981, 1105 and 1000 fF (extracted layout).
+On c the extracted capacitance is 665, 623, 308 and 203 fF, against the schematic's estimated 20 fF, on state capacitors of 66.4, 55.8, 23.7 and 13.3 pF (the kit's 2 fF/um2 and 0.19 fF/um of perimeter).
+On sp and sn it is 100 to 176 fF against the estimated 5 fF.
+
+Generated devices placed on one another
+---------------------------------------
+
+The first script placed 69 of the 87 devices of ldi1, and Magic printed "Can't place a cell on an exact copy of itself" 43 times.
+The generator puts each new device at the box, and the box still stood on a device of the same size, so the new one was refused and the move that followed shifted the old one.
+The script now sets the box to each device's place before it calls the generator.
+
+Contact rules of the first drawn integrators
+--------------------------------------------
+
+The first DRC run (`signoff run signoff/ldi.toml --only drc,lvs`, before 1ac69b6) passed LVS and failed DRC on every cell.
+Via2 drawn as 0.32 um squares left the metal3 enclosure at 0.06 um (via2.5 asks 0.085 on two adjacent edges), so via2 is now 0.4 um.
+On the 0.15 um devices (the preset inverter) the via1 pads of source and drain came 0.12 um apart and the generator's lower gate contact had 0.067 um2 of metal1 (met1.6 asks 0.083).
+The pads now sit 0.045 um outward of the contact strips and the metal2 stubs start at their inner edges, and the lower gate contact of a device under 0.3 um long is widened to 0.4 um.
+A track with a single riser was 0.16 um2 of metal3 (met3.6 asks 0.24), so every track is now at least 1 um long.
+
+Row 4 slower on the extracted layout
+------------------------------------
+
+The first full run of signoff/ldi.toml (before 1ac69b6) gave row 4 a unity-gain frequency of 19.52, 16.11 and 23.29 kHz at typical, slow_cold and fast_hot on the extracted layout, against 21.96, 17.74 and 26.50 kHz on the schematic (`signoff sim --schematic`), so slow_cold missed the row's 17.0 kHz.
+In ngspice copies of that run's deck (outside signoff), the extracted netlist without its wiring capacitance gave 20.57 kHz at typical, and the schematic with the subtractor pfets split into halves gave the same 20.57 kHz and the same low-frequency gain, 7.21 against 7.69 dB; splitting the term devices or the nmos mirror alone moved the figure by under 0.3%.
+The halves of the subtractor are 4 um wide in rows 3 and 4, in another model bin than the schematic's 8 um device, and the binned output conductance changes the error between the mirror that drives c and the one that drives vb, whose drain voltages differ by 0.43 V, which shifts the effective damping.
+Splitting the replicas but not their diode had cost another 1.3% at typical (19.52 against 19.78 kHz, extracted layout), so the diodes are drawn in halves too.
+The shift from the subtractor halves is a property of the drawn devices and stays; it moves the filter, as the section on the filter corners below shows.
+The wiring part came from Magic's metal4 to metal3 overlap capacitance, which it counts over the whole top plate of each MIM unit although the plate lies between the two: 0.67 pF of 0.71 pF on c in ldi4.
+The top plates are now contacted by a via3 strip a tenth of their width (the generator's contact coverage), which took that capacitance to 0.16 pF.
+With the diode halves beside the replicas and the narrower contacts, the clean-clone run of 1ac69b6 gave 20.64, 17.11 and 24.57 kHz, inside the row's 17.0 to 27.8 kHz with 0.6% to spare at slow_cold (extracted layout).
+
+Filter corners on the drawn integrators
+---------------------------------------
+
+A scratch copy of the clean clone of 1ac69b6, with cells/bpf.spice instantiating ldi1 to ldi4 and signoff/avelog.toml giving them their layouts, ran the passband bench through `signoff sim` on the extracted integrators (the other blocks schematic).
+The lower corner was 50.45, 40.28 and 62.22 Hz at typical, slow_cold and fast_hot, and the upper corner 7389, 6040 and 8983 Hz, against 52.7, 42.0 and 64.9 Hz and 7.10, 5.71 and 8.77 kHz in the clean-clone .ci/run of e7dccf1 (schematic); an unchanged clone of 1ac69b6 gave 5708 Hz at slow_cold with the same command.
+Both corners move outward, as more damping on state 4 would move them, which matches row 4's lower gain from the subtractor halves; the lower corner at slow_cold and the upper corner at fast_hot are then within 0.7% and 0.2% of the specification's 40 Hz and 9 kHz.
+The filter's sizes are not changed here; the passband on the drawn integrators is judged once the filter benches use them.
+
+Sign-off time of the drawn integrators
+--------------------------------------
+
+In the clean clone of 1ac69b6, with an empty HOME and a copy of the shared folder beside it, `make layout` took 8.4 s (8.0 s of user time) and `signoff run signoff/ldi.toml` 13.7 s (31.6 s of user time), with SIGNOFF PASS: DRC 13 s, LVS and extraction 3 s each, and the row's three AC runs 3 s.
+The same DRC took 42 to 54 s in earlier runs while other work loaded the machine.
