@@ -4,10 +4,12 @@ drc off
 # rows from the bottom; {a b} is a common-centroid pair in halves, dummy a b b a dummy,
 # and {a b d} puts the halves of the pair's diode d on either side, dummy d a b b a d dummy
 set floorplan {
-    {xmf xms xmk xcl xps xpi1 xnc1 xnc2 xcc}
-    {{xp2 xp3 xp1} {xm2 xm3 xm1}}
-    {{xd2 xd3 xd1} {xnd1 xnd2}}
-    {xpi2 xpp {xsp1 xsp2} {xsn1 xsn2}}
+    {xmf xms xmk xcl xps xpi1 xnc1 xnc2 {xnd1 xnd2} xcc}
+    {{xp2 xp3 xp1}}
+    {{xm2 xm3 xm1}}
+    {{xd2 xd3 xd1}}
+    {xpi2 xpp {xsp1 xsp2}}
+    {{xsn1 xsn2}}
 }
 set internal_nets {c sp sn vb nd y presetn}
 
