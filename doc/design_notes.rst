@@ -481,16 +481,17 @@ Drawn integrators
 The four integrators are drawn in Magic by layout/ldi.tcl (`make layout`), from the subcircuits ldi1 to ldi4 that scripts/ldi_cells.py writes from cells/ldi.spice with the row parameters of cells/bpf.spice.
 Each device is the kit's generator cell with its own guard ring: a substrate tap ring on vss under every nfet and an n-well with its tap ring on vdd under every pfet, joined by a metal1 rail along each row.
 The signal and replica devices of each term group are drawn in halves in an ABBA row, with the halves of the group's diode on either side and a dummy at each end; the two mirror subtractors and the nmos mirror are ABBA rows between dummies.
+From the bottom, the six rows hold the buffer, start-up, preset and cascode devices with the nmos mirror and the compensation capacitor, the three term groups, the preset pfets with the subtractor of sp, and the subtractor of sn.
 Every terminal rises in metal2 to a metal3 track of its net above its row, and the tracks of one net in different rows meet on a metal4 spine.
 The state capacitor stands beside the transistors as equal units of at most 30 um on a side, the largest the generator draws, on one metal3 bottom plane, with their top plates joined by metal4 columns.
 
 .. figure:: ldi_layout.png
 
-   ldi1 (top) to ldi4 (bottom), from the GDS that `make layout` wrote in the clean clone of 1ac69b6, pictured by scripts/ldi_picture.py (metal1 to metal4, poly, diffusion, n-well and MIM).
+   ldi1 (top) to ldi4 (bottom), from the GDS that `make layout` wrote in the clean clone of 4e7c0fb, pictured by scripts/ldi_picture.py (metal1 to metal4, poly, diffusion, n-well and MIM).
 
-`signoff run signoff/ldi.toml` in that clone gave zero DRC errors in the KLayout and Magic decks and an LVS match for all four cells, with areas of 89116, 108386, 46301 and 29615 um2 and extracted wiring capacitance of 1348, 1981, 1105 and 1000 fF (extracted layout).
-On c the extracted capacitance is 665, 623, 308 and 203 fF, against the schematic's estimated 20 fF, on state capacitors of 66.4, 55.8, 23.7 and 13.3 pF (the kit's 2 fF/um2 and 0.19 fF/um of perimeter).
-On sp and sn it is 100 to 176 fF against the estimated 5 fF.
+`signoff run signoff/ldi.toml` in that clone gave zero DRC errors in the KLayout and Magic decks and an LVS match for all four cells, with areas of 77824, 80876, 38712 and 30207 um2 and extracted wiring capacitance of 1284, 1772, 1042 and 937 fF (extracted layout).
+On c the extracted capacitance is 652, 589, 296 and 191 fF, against the schematic's estimated 20 fF, on state capacitors of 66.4, 55.8, 23.7 and 13.3 pF (the kit's 2 fF/um2 and 0.19 fF/um of perimeter).
+On sp and sn it is 89 to 142 fF and on b 90 to 127 fF, against the estimated 5 and 15 fF.
 
 Generated devices placed on one another
 ---------------------------------------
@@ -518,7 +519,7 @@ Splitting the replicas but not their diode had cost another 1.3% at typical (19.
 The shift from the subtractor halves is a property of the drawn devices and stays; it moves the filter, as the section on the filter corners below shows.
 The wiring part came from Magic's metal4 to metal3 overlap capacitance, which it counts over the whole top plate of each MIM unit although the plate lies between the two: 0.67 pF of 0.71 pF on c in ldi4.
 The top plates are now contacted by a via3 strip a tenth of their width (the generator's contact coverage), which took that capacitance to 0.16 pF.
-With the diode halves beside the replicas and the narrower contacts, the clean-clone run of 1ac69b6 gave 20.64, 17.11 and 24.57 kHz, inside the row's 17.0 to 27.8 kHz with 0.6% to spare at slow_cold (extracted layout).
+With the diode halves beside the replicas and the narrower contacts, the clean-clone run of 1ac69b6 gave 20.64, 17.11 and 24.57 kHz, and that of 4e7c0fb, with six rows in place of four, 20.75, 17.18 and 24.72 kHz, inside the row's 17.0 to 27.8 kHz with 1.1% to spare at slow_cold (extracted layout).
 
 Filter corners on the drawn integrators
 ---------------------------------------
@@ -531,5 +532,5 @@ The filter's sizes are not changed here; the passband on the drawn integrators i
 Sign-off time of the drawn integrators
 --------------------------------------
 
-In the clean clone of 1ac69b6, with an empty HOME and a copy of the shared folder beside it, `make layout` took 8.4 s (8.0 s of user time) and `signoff run signoff/ldi.toml` 13.7 s (31.6 s of user time), with SIGNOFF PASS: DRC 13 s, LVS and extraction 3 s each, and the row's three AC runs 3 s.
+In the clean clone of 4e7c0fb, with an empty HOME and a copy of the shared folder beside it, `make layout` took 8.9 s (8.4 s of user time) and `signoff run signoff/ldi.toml` 15.6 s (28.6 s of user time), with SIGNOFF PASS: DRC 15 s, LVS and extraction 5 s each, and the row's three AC runs 6 s.
 The same DRC took 42 to 54 s in earlier runs while other work loaded the machine.
