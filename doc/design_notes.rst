@@ -524,13 +524,15 @@ With the diode halves beside the replicas and the narrower contacts, the clean-c
 Filter corners on the drawn integrators
 ---------------------------------------
 
-A scratch copy of the clean clone of 1ac69b6, with cells/bpf.spice instantiating ldi1 to ldi4 and signoff/avelog.toml giving them their layouts, ran the passband bench through `signoff sim` on the extracted integrators (the other blocks schematic).
-The lower corner was 50.45, 40.28 and 62.22 Hz at typical, slow_cold and fast_hot, and the upper corner 7389, 6040 and 8983 Hz, against 52.7, 42.0 and 64.9 Hz and 7.10, 5.71 and 8.77 kHz in the clean-clone .ci/run of e7dccf1 (schematic); an unchanged clone of 1ac69b6 gave 5708 Hz at slow_cold with the same command.
-Both corners move outward, as more damping on state 4 would move them, which matches row 4's lower gain from the subtractor halves; the lower corner at slow_cold and the upper corner at fast_hot are then within 0.7% and 0.2% of the specification's 40 Hz and 9 kHz.
-The filter's sizes are not changed here; the passband on the drawn integrators is judged once the filter benches use them.
+A scratch copy of the clean clone of 4e7c0fb, with cells/bpf.spice instantiating ldi1 to ldi4 and signoff/avelog.toml giving them their layouts, ran the passband bench through `signoff sim` on the extracted integrators (the other blocks schematic).
+The lower corner was 50.49, 40.31 and 62.27 Hz at typical, slow_cold and fast_hot, and the upper corner 7404, 6051 and 9003 Hz, against 52.7, 42.0 and 64.9 Hz and 7.10, 5.71 and 8.77 kHz in the clean-clone .ci/run of e7dccf1 (schematic); an unchanged clone of 1ac69b6 gave 5708 Hz at slow_cold with the same command.
+Both corners move outward, as more damping on state 4 would move them, which is consistent with row 4's 0.48 dB lower gain from the subtractor halves: the upper corner at fast_hot misses the specification's 9 kHz by 3 Hz, and the lower corner at slow_cold is 0.8% above its 40 Hz.
+The four-row floorplan of 1ac69b6 had given 8983 Hz at fast_hot and 40.28 Hz at slow_cold in the same scratch run, so the six rows, with less wiring on most nets, moved the upper corner by 0.2%.
+The filter's sizes are not changed here; the passband on the drawn integrators is judged once the filter benches use them, and it needs the filter retuned on the drawn subtractors first.
 
 Sign-off time of the drawn integrators
 --------------------------------------
 
 In the clean clone of 4e7c0fb, with an empty HOME and a copy of the shared folder beside it, `make layout` took 8.9 s (8.4 s of user time) and `signoff run signoff/ldi.toml` 15.6 s (28.6 s of user time), with SIGNOFF PASS: DRC 15 s, LVS and extraction 5 s each, and the row's three AC runs 6 s.
 The same DRC took 42 to 54 s in earlier runs while other work loaded the machine.
+`make test JOBS=2` in the same clone, building everything from source and running pytest and both configurations, took 34.1 minutes and 66.1 CPU minutes of user time: 166 tests passed, signoff/avelog.toml gave SIGNOFF OPEN with the misses of e7dccf1, and signoff/ldi.toml SIGNOFF PASS.
