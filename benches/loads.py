@@ -2,7 +2,7 @@
 
 from tb import BIAS_PINS, BPF_BIAS, ROOT, iref_amps
 
-LOADED_CELLS = ["bias", "gm", "calsw", "lcomp", "ldi", "oex", "absv", "rms", "cmp", "tdac"]
+LOADED_CELLS = ["bias", "gm", "calsw", "lcomp", "ldi1", "ldi2", "ldi3", "ldi4", "oex", "absv", "rms", "cmp", "tdac"]
 STATE_BUFFERS = ["xf.b1", "xf.b2", "xf.b3", "xf.b4"]
 GM_DEVICES = ["@m.xf.xgm.xp1.msky130_fd_pr__pfet_01v8_lvt[id]",
               "@m.xf.xgm.xp2.msky130_fd_pr__pfet_01v8_lvt[id]"]

@@ -9,8 +9,8 @@ import numpy as np
 from loads import LOADED_CELLS, loaded_testbench
 from tb import ROOT, BenchError, environment, run, settle
 from measure import MeasureError
-from measure.oppoint import (JUNCTION, OPERATING_POINT, device_vector, diffusions, junction_current,
-                             least_fraction, read_records, worst_inversion)
+from measure.oppoint import (JUNCTION, OPERATING_POINT, combine, device_vector, diffusions, fingers,
+                             junction_current, least_fraction, read_records, subcircuits, worst_inversion)
 
 TONE_HZ = 1e3
 
@@ -73,9 +73,12 @@ CHECK_VOLTS = 0.4
 FLOOR_VOLTS = (0.9, 0.55)
 
 
+def with_filter(text):
+    return "\n".join([text, (ROOT / "cells" / "bpf.spice").read_text()])
+
+
 def circuit(text):
     """Drains and sources of the filter, absolute value and rms cells as the testbench places them."""
-    text = "\n".join([text, (ROOT / "cells" / "bpf.spice").read_text()])
     found = []
     for cell, instance in PLACED:
         found += diffusions(text, cell, instance)
@@ -83,24 +86,23 @@ def circuit(text):
 
 
 def netlist_check(env):
-    """Models of the probed devices and the junctions on the state nets, from the netlist simulated.
+    """Fingers and model of each probed device, and the junctions on the state nets, of the netlist simulated.
 
-    Also tells whether that netlist holds the schematic cells. An extracted
-    cell renumbers its devices, so the probes are then not found and the
-    bench fails.
+    A drawn cell renumbers its devices and splits some in parallel fingers,
+    which fingers() finds from the schematic cell by their nets. Also tells
+    whether the netlist simulated is the schematic itself.
     """
-    simulated = circuit(Path(env["netlist"]).read_text())
-    models = {path: model for path, _, model, _ in simulated}
-    missing = [path for _, _, _, paths in DEVICES for path in paths if path not in models]
-    if missing:
-        raise BenchError(f"{len(missing)} probed devices, {', '.join(missing[:3])} among them, are not "
-                         f"in {env['netlist']}; device probes need the schematic cells")
-    junctions = [entry for entry in simulated if entry[3] in STATE_NETS]
+    simulated_text = with_filter(Path(env["netlist"]).read_text())
+    schematic_text = with_filter("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in LOADED_CELLS))
+    simulated, schematic = subcircuits(simulated_text), subcircuits(schematic_text)
+    top = {instance: cell for cell, instance in PLACED}
+    models = {path: model for path, _, model, _ in circuit(schematic_text)}
+    groups = {path: fingers(simulated, schematic, path, top) for _, _, _, paths in DEVICES for path in paths}
+    junctions = [entry for entry in circuit(simulated_text) if entry[3] in STATE_NETS]
     bare = [net for net in STATE_NETS if net not in {entry[3] for entry in junctions}]
     if bare:
         raise BenchError(f"no diffusion found on {', '.join(bare)}")
-    schematic = circuit("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in LOADED_CELLS))
-    return models, junctions, simulated == schematic
+    return groups, models, junctions, circuit(simulated_text) == circuit(schematic_text)
 
 
 def tone(env, initial, amplitude, devices, junction_devices):
@@ -205,8 +207,8 @@ def main():
     amplitude = FULL_SCALE_V[corner]
     folder = env["folder"]
 
-    models, junctions, schematic = netlist_check(env)
-    devices = [(path, models[path]) for _, _, _, paths in DEVICES for path in paths]
+    groups, models, junctions, schematic = netlist_check(env)
+    devices = [(part, models[path]) for path, parts in groups.items() for part in parts]
     junction_devices = sorted({(path, model) for path, _, model, _ in junctions})
 
     nodeset = settle(env, lambda cal: loaded_testbench(env, cal=cal), "settle")
@@ -214,7 +216,8 @@ def main():
     initial.write_text(nodeset.read_text().replace(".nodeset", ".ic"))
     points, junction_file = tone(env, initial, amplitude, devices, junction_devices)
 
-    time, records = read_records(points, [path for path, _ in devices], OPERATING_POINT)
+    time, parts = read_records(points, [path for path, _ in devices], OPERATING_POINT)
+    records = combine(parts, groups)
     end = time[-1]
     last = (end - 1 / TONE_HZ, end)
     before = (end - 2 / TONE_HZ, end - 1 / TONE_HZ)
@@ -242,10 +245,12 @@ def main():
 
     (drawn, twice, bare), (floor_current, floor_inversion) = model_check(env)
 
+    drawn_rows = sorted({path.split(".")[1] for path, parts in groups.items() if parts != [path]})
     if schematic:
         print("* figures from the schematic: the netlist simulated holds the cells of cells/*.spice")
     else:
-        print(f"* figures from {env['netlist']}, whose devices differ from those of cells/*.spice")
+        print(f"* figures from {env['netlist']}, with the extracted rows of xf.{', xf.'.join(drawn_rows)} "
+              f"and the schematic of the other cells")
     print(f"* 1 kHz sine of {amplitude * 1e3:.4g} mV peak differential, period {PERIODS} judged, "
           f"quiescents from {rest[0] * 1e3:.3g} to {rest[1] * 1e3:.3g} ms at rest")
     print(f"* worst inversion: {worst_device}, IC {worst:.4g}; {previous_worst:.4g} in the period before")

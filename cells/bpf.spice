@@ -7,18 +7,11 @@ xgm vdd vss gp gn itp itn iup iun gm
 xlc vdd vss iup iun vup vun vq cq iq ig ir lcomp
 
 * rows: state, buffer bias, positive term, negative term, damping
-* Rows 3 and 4 run at four times the current of the first cut, on four times
-* the capacitance and device widths, so their noise power is a quarter.
-* Their capacitors are 12% below the design's 7 kHz values: the upper corner
-* came out at 6.27 kHz at typical and 5.05 kHz at slow_cold, and this puts it
-* at 7.10 and 5.71 kHz (passband bench, signoff sim, schematic).
-x1 vdd vss b1 ig cq preset ibuf1 ip1 b2 vq vss vq vq vss vq vq ldi cap_w=181.1 cap_l=181.1
-x2 vdd vss b2 ig cq preset ibuf2 ip2 b3 vq im2 b1 vq vss vq vq ldi cap_w=166.0 cap_l=166.0
-+ term_w=16 term_l=16 sub_w=16 sub_l=16 mir_w=16 mir_l=16
-x3 vdd vss b3 ig cq preset ibuf3 ip3 b4 vq im3 b2 vq vss vq vq ldi cap_w=108.3 cap_l=108.3
-+ term_w=16 sub_w=8 mir_w=8 buf_w=8 shunt_w=1.68
-x4 vdd vss b4 ig cq preset ibuf4 ip4 vup vun im4 b3 vq id4 b4 vq ldi cap_w=80.9 cap_l=80.9
-+ term_w=16 sub_w=8 mir_w=8 buf_w=8 shunt_w=1.68
+* The rows are drawn; scripts/ldi_cells.py holds their sizes.
+x1 vdd vss b1 ig cq preset ibuf1 ip1 b2 vq vss vq vq vss vq vq ldi1
+x2 vdd vss b2 ig cq preset ibuf2 ip2 b3 vq im2 b1 vq vss vq vq ldi2
+x3 vdd vss b3 ig cq preset ibuf3 ip3 b4 vq im3 b2 vq vss vq vq ldi3
+x4 vdd vss b4 ig cq preset ibuf4 ip4 vup vun im4 b3 vq id4 b4 vq ldi4
 
 xo vdd vss vq b1 b3 iyp iyn irp irn io oex
 .ends bpf

@@ -189,7 +189,83 @@ def diffusions(text, cell, instance):
                     raise MeasureError(f"{path} has {len(mapped)} nodes, a MOS has 4")
                 drain, _, source, _ = mapped
                 found.extend([(path, "d", model, drain), (path, "s", model, source)])
+            elif not model.startswith("sky130_fd_pr__"):
+                raise MeasureError(f"{path}: no subcircuit {model}")
 
     ports = cells[cell][0]
     expand(cell, f"{instance}.", {port: port for port in ports})
     return found
+
+
+def _mos_terms(tokens):
+    positional = [token for token in tokens[1:] if "=" not in token]
+    sizes = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+    return tuple(positional[:-1]), positional[-1], sizes
+
+
+def _width(sizes, name):
+    try:
+        return float(sizes["w"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{name} has no readable width") from None
+
+
+def fingers(simulated, schematic, path, top):
+    """Devices of the simulated netlist that make up one schematic device, by path.
+
+    simulated and schematic are subcircuits() of the two texts, and top maps
+    the first instance of the path to its cell. Where the simulated cell holds
+    the device by name, that is the answer. A drawn cell renumbers its devices
+    and splits some into parallel fingers, so the device is then found by its
+    nets and model, which must name exactly one schematic device, and the
+    fingers' widths must add up to its width within 1%.
+    """
+    names = path.split(".")
+    if names[0] not in top:
+        raise MeasureError(f"{path}: no cell for instance {names[0]}")
+    cell = top[names[0]]
+    for instance in names[1:-1]:
+        if cell not in simulated:
+            raise MeasureError(f"{path}: no subcircuit {cell} in the netlist simulated")
+        lines = [tokens for tokens in simulated[cell][1] if tokens[0] == instance]
+        if len(lines) != 1:
+            raise MeasureError(f"{path}: {len(lines)} instances {instance} in {cell}")
+        cell = _mos_terms(lines[0])[1]
+    device = names[-1]
+    if cell not in simulated:
+        raise MeasureError(f"{path}: no subcircuit {cell} in the netlist simulated")
+    if any(tokens[0] == device for tokens in simulated[cell][1]):
+        return [path]
+    if cell not in schematic:
+        raise MeasureError(f"{path}: no schematic of {cell}")
+    own = [tokens for tokens in schematic[cell][1] if tokens[0] == device]
+    if len(own) != 1:
+        raise MeasureError(f"{path}: {len(own)} devices {device} in the schematic of {cell}")
+    nets, model, sizes = _mos_terms(own[0])
+    if not KIT_MOS.fullmatch(model):
+        raise MeasureError(f"{path}: {model} is not a kit MOS")
+    twins = [tokens[0] for tokens in schematic[cell][1] if tokens[0] != device
+             and tokens[0].startswith("x") and _mos_terms(tokens)[:2] == (nets, model)]
+    if twins:
+        raise MeasureError(f"{path}: {', '.join(twins)} share its nets and model")
+    found = [tokens for tokens in simulated[cell][1]
+             if tokens[0].startswith("x") and _mos_terms(tokens)[:2] == (nets, model)]
+    if not found:
+        raise MeasureError(f"{path}: no device on {' '.join(nets)} in the drawn {cell}")
+    total = sum(_width(_mos_terms(tokens)[2], tokens[0]) for tokens in found)
+    if abs(total / _width(sizes, device) - 1) > 0.01:
+        raise MeasureError(f"{path}: fingers {total:.4g} um wide against {sizes['w']} um")
+    prefix = ".".join(names[:-1])
+    return [f"{prefix}.{tokens[0]}" for tokens in found]
+
+
+def combine(records, groups):
+    """One record per schematic device: the sum of its fingers' currents and transconductances."""
+    combined = {}
+    for device, parts in groups.items():
+        missing = [part for part in parts if part not in records]
+        if missing:
+            raise MeasureError(f"{device}: no record of {', '.join(missing)}")
+        combined[device] = {quantity: sum(np.asarray(records[part][quantity], dtype=float) for part in parts)
+                            for quantity in OPERATING_POINT}
+    return combined

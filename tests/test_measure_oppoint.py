@@ -210,7 +210,7 @@ def test_diffusions_of_an_unclosed_subcircuit_fail():
 
 
 def test_state_nets_of_the_filter():
-    cells = ["bias", "gm", "calsw", "lcomp", "ldi", "oex", "bpf"]
+    cells = ["bias", "gm", "calsw", "lcomp", "ldi1", "ldi2", "ldi3", "ldi4", "oex", "bpf"]
     text = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in cells)
     on = {}
     for device, terminal, _, net in oppoint.diffusions(text, "bpf", "xf"):
@@ -219,3 +219,76 @@ def test_state_nets_of_the_filter():
     assert {("xf.x1.xp2", "s"), ("xf.x3.xm2", "s"), ("xf.x2.xp1", "s")} <= on["xf.b2"]
     assert {("xf.x2.xsp2", "d"), ("xf.x2.xnc2", "d"), ("xf.x2.xpp", "d")} <= on["xf.x2.c"]
     assert ("xf.x2.xmf", "d") not in on["xf.x2.c"]
+
+
+FILTER = """
+.subckt bpf vdd vss
+x1 vdd vss b1 row
+.ends bpf
+"""
+SCHEMATIC_ROW = """
+.subckt row vdd vss b
+xp1 sp g b vss sky130_fd_pr__nfet_01v8 w=8 l=8
+xp2 sn g b vss sky130_fd_pr__nfet_01v8 w=8 l=8
+xs1 sp sp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8
+.ends row
+"""
+DRAWN_ROW = """
+.subckt row vdd vss b
+X0 sp g b vss sky130_fd_pr__nfet_01v8 w=4 l=8
+X1 sn g b vss sky130_fd_pr__nfet_01v8 w=8 l=8
+X2 sp g b vss sky130_fd_pr__nfet_01v8 w=4 l=8
+X3 sp sp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8
+X4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=8
+.ends row
+"""
+
+
+def _cells(row):
+    return oppoint.subcircuits(FILTER + row)
+
+
+def test_fingers_of_a_schematic_device_is_itself():
+    cells = _cells(SCHEMATIC_ROW)
+    assert oppoint.fingers(cells, cells, "xf.x1.xp1", {"xf": "bpf"}) == ["xf.x1.xp1"]
+
+
+def test_fingers_of_a_drawn_device_are_found_by_nets():
+    found = oppoint.fingers(_cells(DRAWN_ROW), _cells(SCHEMATIC_ROW), "xf.x1.xp1", {"xf": "bpf"})
+    assert found == ["xf.x1.x0", "xf.x1.x2"]
+    assert oppoint.fingers(_cells(DRAWN_ROW), _cells(SCHEMATIC_ROW), "xf.x1.xp2", {"xf": "bpf"}) == ["xf.x1.x1"]
+
+
+def test_fingers_narrower_than_the_device_fail():
+    drawn = DRAWN_ROW.replace("X2 sp g b vss sky130_fd_pr__nfet_01v8 w=4 l=8\n", "")
+    with pytest.raises(MeasureError, match="wide"):
+        oppoint.fingers(_cells(drawn), _cells(SCHEMATIC_ROW), "xf.x1.xp1", {"xf": "bpf"})
+
+
+def test_fingers_of_twin_schematic_devices_fail():
+    schematic = SCHEMATIC_ROW.replace("xp2 sn g b", "xp2 sp g b")
+    with pytest.raises(MeasureError, match="share"):
+        oppoint.fingers(_cells(DRAWN_ROW), _cells(schematic), "xf.x1.xp1", {"xf": "bpf"})
+
+
+def test_diffusions_of_a_missing_cell_fail():
+    with pytest.raises(MeasureError, match="no subcircuit row"):
+        oppoint.diffusions(FILTER, "bpf", "xf")
+
+
+def test_fingers_of_an_unknown_instance_fail():
+    cells = _cells(SCHEMATIC_ROW)
+    with pytest.raises(MeasureError):
+        oppoint.fingers(cells, cells, "xf.x9.xp1", {"xf": "bpf"})
+    with pytest.raises(MeasureError):
+        oppoint.fingers(cells, cells, "xq.x1.xp1", {"xf": "bpf"})
+
+
+def test_combine_adds_the_fingers():
+    records = {"a": {"id": np.array([1e-9, 2e-9]), "gm": np.array([3e-8, 6e-8]), "gmbs": np.array([1e-8, 2e-8])},
+               "b": {"id": np.array([2e-9, 1e-9]), "gm": np.array([6e-8, 3e-8]), "gmbs": np.array([2e-8, 1e-8])}}
+    combined = oppoint.combine(records, {"dev": ["a", "b"]})
+    assert np.allclose(combined["dev"]["id"], [3e-9, 3e-9])
+    assert np.allclose(combined["dev"]["gm"], [9e-8, 9e-8])
+    with pytest.raises(MeasureError):
+        oppoint.combine(records, {"dev": ["a", "c"]})
