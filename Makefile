@@ -14,7 +14,7 @@ MAGIC ?= magic
 all: logic cosim system
 
 # whole circuit at typical, full scale and 20 dB below
-system: logic cosim
+system: logic cosim layout
 	$(SIGNOFF) sim signoff/avelog.toml system --corner typical --at level_db=0,-20
 
 # runs too long for the sign-off: recovery from a packet 20 dB above full scale,
@@ -22,7 +22,7 @@ system: logic cosim
 # samples of detection_mismatch, whose corner --corner replaces), the weak
 # packet on those samples at typical, and the linearity bench at both ends of
 # the input common mode
-characterise: logic cosim
+characterise: logic cosim layout
 	$(SIGNOFF) sim characterise/avelog.toml overload --corner typical --out build/signoff/overload
 	$(SIGNOFF) sim characterise/avelog.toml system --corner fast_hot --at level_db=-20 --at idle_ms=10 \
 		--out build/signoff/after_idle
@@ -34,7 +34,7 @@ characterise: logic cosim
 CROSSINGS = slow_cold_high_supply,fast_hot_low_supply,slow_passives_low,fast_passives_high
 
 # each block's shortest bench at the crossings of supply, temperature and passives
-crossings: logic cosim
+crossings: logic cosim layout
 	$(SIGNOFF) sim -j $(JOBS) characterise/crossings.toml passband linearity stability startup calibration \
 		--samples 0 --corner $(CROSSINGS) --out build/signoff/crossings
 
