@@ -21,7 +21,8 @@ def test_capacitor_units_keep_the_area():
     units = [line for line in text.splitlines() if line.startswith("xcs")]
     side = float(units[0].split("w=")[1].split()[0])
     area = len(units) * side ** 2
-    assert abs(area / 181.1 ** 2 - 1) < 0.005
+    row = ldi_cells.ROWS["ldi1"]
+    assert abs(area / (row["cap_w"] * row["cap_l"]) - 1) < 0.005
     assert side <= 30
 
 
