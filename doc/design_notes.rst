@@ -564,7 +564,7 @@ This is the first recorded attempt on the common-mode linearity, and the item st
 Drawn integrators
 -----------------
 
-The four integrators are drawn in Magic by layout/ldi.tcl (`make layout`), from the subcircuits ldi1 to ldi4 that scripts/ldi_cells.py writes from cells/ldi.spice with the row parameters of cells/bpf.spice.
+The four integrators are drawn in Magic by layout/ldi.tcl (`make layout`), from the subcircuits ldi1 to ldi4 that scripts/ldi_cells.py writes from cells/ldi.spice and its own table of the rows' sizes.
 Each device is the kit's generator cell with its own guard ring: a substrate tap ring on vss under every nfet and an n-well with its tap ring on vdd under every pfet, joined by a metal1 rail along each row.
 The signal and replica devices of each term group are drawn in halves in an ABBA row, with the halves of the group's diode on either side and a dummy at each end; the two mirror subtractors and the nmos mirror are ABBA rows between dummies.
 From the bottom, the six rows hold the buffer, start-up, preset and cascode devices with the nmos mirror and the compensation capacitor, the three term groups, the preset pfets with the subtractor of sp, and the subtractor of sn.
@@ -611,14 +611,17 @@ Filter corners on the drawn integrators
 ---------------------------------------
 
 A scratch copy of the clean clone of 4e7c0fb, with cells/bpf.spice instantiating ldi1 to ldi4 and signoff/avelog.toml giving them their layouts, ran the passband bench through `signoff sim` on the extracted integrators (the other blocks schematic).
-The lower corner was 50.49, 40.31 and 62.27 Hz at typical, slow_cold and fast_hot, and the upper corner 7404, 6051 and 9003 Hz, against 52.7, 42.0 and 64.9 Hz and 7.10, 5.71 and 8.77 kHz in the clean-clone .ci/run of e7dccf1 (schematic); an unchanged clone of 1ac69b6 gave 5708 Hz at slow_cold with the same command.
+The lower corner was 50.49, 40.31 and 62.27 Hz at typical, slow_cold and fast_hot, and the upper corner 7404, 6051 and 9003 Hz, against 52.7, 42.0 and 64.9 Hz and 7.10, 5.71 and 8.77 kHz in the clean-clone .ci/run of 1fe5040 (schematic); an unchanged clone of 1ac69b6 gave 5708 Hz at slow_cold with the same command.
 Both corners move outward, as more damping on state 4 would move them, which is consistent with row 4's 0.48 dB lower gain from the subtractor halves: the upper corner at fast_hot misses the specification's 9 kHz by 3 Hz, and the lower corner at slow_cold is 0.8% above its 40 Hz.
 The four-row floorplan of 1ac69b6 had given 8983 Hz at fast_hot and 40.28 Hz at slow_cold in the same scratch run, so the six rows, with less wiring on most nets, moved the upper corner by 0.2%.
-The filter's sizes are not changed here; the passband on the drawn integrators is judged once the filter benches use them, and it needs the filter retuned on the drawn subtractors first.
+The filter's sizes were not changed in that scratch run.
+
+Once the filter benches took the drawn rows (3d956fd, with the wider compressor shunts), the passband bench gave 50.5, 40.3 and 62.3 Hz and 7404, 6056 and 9014 Hz (`signoff sim`, extracted integrators), so the upper corner missed at fast_hot.
+The capacitors of rows 3 and 4 are now 5% larger in area and those of rows 1 and 2 2.3% smaller, and the same bench gave 51.78, 41.31 and 63.84 Hz and 7013, 5733 and 8522 Hz at typical, slow_cold and fast_hot (`signoff sim`, extracted integrators), 3.3% and 1.8% inside the lower limits and 4.2% and 5.3% inside the upper ones.
 
 Sign-off time of the drawn integrators
 --------------------------------------
 
 In the clean clone of 4e7c0fb, with an empty HOME and a copy of the shared folder beside it, `make layout` took 8.9 s (8.4 s of user time) and `signoff run signoff/ldi.toml` 15.6 s (28.6 s of user time), with SIGNOFF PASS: DRC 15 s, LVS and extraction 5 s each, and the row's three AC runs 6 s.
 The same DRC took 42 to 54 s in earlier runs while other work loaded the machine.
-`make test JOBS=2` in the same clone, building everything from source and running pytest and both configurations, took 34.1 minutes and 66.1 CPU minutes of user time: 166 tests passed, signoff/avelog.toml gave SIGNOFF OPEN with the misses of e7dccf1, and signoff/ldi.toml SIGNOFF PASS.
+`make test JOBS=2` in the same clone, building everything from source and running pytest and both configurations, took 34.1 minutes and 66.1 CPU minutes of user time: 166 tests passed, signoff/avelog.toml gave SIGNOFF OPEN with the misses of 1fe5040, and signoff/ldi.toml SIGNOFF PASS.
