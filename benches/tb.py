@@ -100,13 +100,14 @@ def circuit_includes(env, top=True, logic="transistors", mid_code=False):
     """Models, cells, the calibration logic and the interconnect levels.
 
     logic is "transistors" for the synthesised netlist on kit standard cells,
-    "cosim" for the Icarus co-simulation, or None. Whole-circuit transients
-    use KLU, which cuts their CPU time by more than half. Decks with .noise
-    must not use these includes, because KLU breaks it. With the logic as
-    transistors they also use trtol=1 in place of ngspice's 7, so that the
+    "cosim" for the Icarus co-simulation, or None. With the logic as
+    transistors the runs use trtol=1 in place of ngspice's 7, so that the
     truncation error holds the step short where the flip-flops switch: with
     the clock points alone, 4 of 20 mismatch samples still miscounted
     (doc/design_notes.rst). XSPICE sets trtol=1 itself under co-simulation.
+    The default sparse solver is used, not KLU, which stalled on the
+    extracted integrators with the logic as transistors (doc/design_notes.rst,
+    KLU on the drawn integrators).
     """
     if logic not in ("transistors", "cosim", None):
         raise BenchError(f"no logic of kind {logic}")
@@ -116,8 +117,9 @@ def circuit_includes(env, top=True, logic="transistors", mid_code=False):
     lines.append(ROOT / "cells" / "bpf.spice")
     if top:
         lines.append(ROOT / "cells" / "avelog.spice")
-    options = ".options klu trtol=1" if logic == "transistors" else ".options klu"
-    text = "\n".join(f".include {line}" for line in lines) + "\n" + options
+    text = "\n".join(f".include {line}" for line in lines)
+    if logic == "transistors":
+        text += "\n.options trtol=1"
     if logic == "cosim":
         text += cosim_logic(env["vdd"], env["folder"], mid_code)
     return text

@@ -625,3 +625,11 @@ Sign-off time of the drawn integrators
 In the clean clone of 4e7c0fb, with an empty HOME and a copy of the shared folder beside it, `make layout` took 8.9 s (8.4 s of user time) and `signoff run signoff/ldi.toml` 15.6 s (28.6 s of user time), with SIGNOFF PASS: DRC 15 s, LVS and extraction 5 s each, and the row's three AC runs 6 s.
 The same DRC took 42 to 54 s in earlier runs while other work loaded the machine.
 `make test JOBS=2` in the same clone, building everything from source and running pytest and both configurations, took 34.1 minutes and 66.1 CPU minutes of user time: 166 tests passed, signoff/avelog.toml gave SIGNOFF OPEN with the misses of 1fe5040, and signoff/ldi.toml SIGNOFF PASS.
+
+KLU on the drawn integrators
+----------------------------
+
+With the filter on the extracted rows, the supply bench at typical, whose logic runs as transistors, timed out after 30 minutes (`signoff sim`, 3d956fd), where the schematic had taken 14.8.
+Scratch copies of its deck, cut to 50 us and 0.3 ms and run with signoff's start-up file, pointed at the solver: 50 us took 13.5 s without the extracted coupling capacitors and 12.2 s without those on the state nodes c, but was not done after 6 minutes with all of them and KLU, while the default sparse solver ran the whole deck's 50 us in 15.8 s and 0.3 ms in 67 s, against 65 s for the schematic rows with the same solver and 50 s with KLU.
+No single capacitor or pair of nets was the cause, since removing the coupling of c to any one of ibuf, sp, cq or vss left the run as slow.
+The co-simulated system run at slow_cold took 80 s without KLU against 83 s with it, so the whole-circuit decks now use the default solver.
