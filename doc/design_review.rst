@@ -58,12 +58,12 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - Junction leakage on the row 1 and row 2 nodes is a few percent of their smallest currents at fast_hot.
      - serious
      - Small diffusion on those nodes, and the whole-path trim runs at the temperature of use.
-     - The calibration bench runs at fast_hot in the sign-off; the leakage report is not built yet.
+     - The calibration bench runs at fast_hot in the sign-off, and the oppoint bench prints the junction leakage on the nodes of rows 1 and 2 at fast_hot (leakage_row, missed at 1.16% of the a21 term with b1 and b2 counted, 0.17% on the state nodes c; `signoff sim` on d33f280, schematic).
    * - R1
      - Leakage of row 2 does not scale with the boost, so it is hidden during the search and returns within a few ms after cal_done.
      - serious
      - Hold row 2 leakage below 0.3% of its a21 current and test a -20 dB packet 10 ms after cal_done at fast_hot.
-     - Not covered yet, listed as detection_after_idle.
+     - The leakage row of the oppoint bench, and a packet 20 dB below full scale 10 ms after cal_done at fast_hot (`make characterise`, `signoff sim` on 9abb86e, schematic): no error without mismatch and on two of three mismatch samples; on the third, data stayed high from cal_done as states 1 and 2 settled from the boost. Listed as detection_after_idle.
    * - R2
      - Noise of the whole path is not in the residual budget, and ngspice transients carry no device noise.
      - serious
@@ -73,12 +73,12 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - The half-scale rms copy keeps the untrimmed path offset, which raises ihys at idle.
      - serious
      - Apply the path trim ahead of the split.
-     - Still open, listed as rms_copy_offset.
+     - Not applied. The idle hysteresis on the mismatch samples with the largest trim stayed at 0.095 nA (sample 2 at fast_hot, code 11, against 0.110 nA without mismatch; probe copies of the `make characterise` decks on 9abb86e, schematic), against the 5 nA peak of a weak packet. Listed as rms_copy_offset with these figures.
    * - R4
      - At 0.7 V input common mode and 1.62 V a standard PMOS pair has no headroom for its tail.
      - serious
      - Input pair of pfet_01v8_lvt, tails as separate bias outputs so the degeneration carries no DC.
-     - The passband bench runs at 0.3, 0.5 and 0.7 V common mode at every corner and is met at all nine. Linearity at both ends is not run yet.
+     - The passband bench runs at 0.3, 0.5 and 0.7 V common mode at every corner. The linearity bench at 0.3 and 0.7 V (`make characterise`) found the pair short of drain voltage at 0.3 V; with wider compressor shunts 0.3 V gives 45.25 and 43.72 dB at typical and slow_cold and 38.46 dB at fast_hot (schematic), listed as linearity_common_mode.
    * - RV1
      - The rms state was charged by the start-up transients and held ihys at 112 nA, twice the full-scale signal, for several ms after calibration.
      - blocking
