@@ -474,3 +474,43 @@ The benches now name the compiled logic by its path from the run folder, where n
 A system run at slow_cold in a clone below /tmp/CapTest decoded every bit at full scale (`signoff sim`, schematic).
 The next clean-clone run (a494d59) showed that wrnodev lowercases its file name as well, unlike wrdata, so the settling runs of the passband, linearity and stability benches wrote their node voltages to a folder that did not exist.
 The settling run now names that file from the run folder, and fails at once on a name with capitals.
+
+DC rejection of the bandpass
+----------------------------
+
+The dcrej bench drives inp and inm in opposite phase about 0.5 V, each through its 100 kOhm, loads the expanders as the passband bench does, and prints dc_rejection_db, the peak gain over the gain at 0.1 Hz.
+The row dc_rejection holds it to at least 40 dB at the three corners, and dc_rejection_mismatch over 8 fixed-seed mismatch samples at typical.
+The circuit of 1fe5040 gave 37.24, 37.82 and 37.00 dB at typical, slow_cold and fast_hot, and 28.3 to 41.4 dB over 4 samples at typical (`signoff sim`, schematic).
+The earlier scratch figure of 32.8 dB drove inm at a fixed voltage, so it held a common-mode part.
+
+The DC zero holds only while c3 a21 = |c1| a23, counted in the gains that the devices actually have.
+An AC probe at 0.1 Hz with 0 V sources on row 2's terms, its mirror outputs and the expander groups (scratch copy of the dcrej deck, typical, schematic) put the leak at 1.43% of the peak gain, made of:
+
+- 1.04% from the source slopes. The a23 term ran at 2.1 nA on the same 16 by 16 um devices as a21 at 1.0 nA, and d ln I / dVs of nfet_01v8 falls with the current density even at these currents (0.886 of 1/U at 0.85 nA and 0.843 at 6.2 nA on 16 by 16 um, in a dc sweep of single devices at typical), while the c3 and c1 expander units run at nearly equal densities.
+- 0.46% from row 2's mirrors, whose two outputs sit at different drain voltages.
+- 0.35% from ip2 against im2, two stacks at a higher drain voltage than one.
+- 0.28% from the balance units on iyn.
+
+The first attempt gave a23 two terms at the density of a21: row 2's unused damping slot, with its inputs swapped, carries the second half of a23 on the same bias line.
+DC rejection rose to 50.64, 48.49 and 52.14 dB at the three corners, but over 10 samples at typical it was 21.0 to 54.9 dB (`signoff sim`, schematic).
+Probes of those samples, run with the same .spiceinit as signoff (without it, a rerun draws other mismatch), showed the spread to come from three sources, each of a few percent:
+
+- the ratio of the ip2 and im2 stacks, 1 by 8 um pfets, about 3% sigma;
+- the c3 and c1 expander units, 2 by 4 um, about 1.9% sigma from a spread of 3.5% per unit (60 devices in one mismatch run at typical);
+- the source slopes again, because mismatch moves the rest points of the states. Offsets of rows 2 and 4 and of gm put b1 up to 52 mV and b3 up to 16 mV above vq on the worst sample, and the expander units (slope 0.81 of 1/U) and the terms (0.87 to 0.89) then weigh x1 against x3 differently, by about 0.27% for each mV between b1 and b3.
+
+The second attempt joins ip2 and im2, so that every term of row 2 hangs on one gate line and the ratio is set by the term devices alone.
+With the same nominal figures, the 10 samples gave 27.1 to 47.9 dB (`signoff sim`, schematic).
+Two ways of wiring it failed on the way.
+The join was first a switch in bias and the damping slot took ip2 on a second pin, which the supply bench rejects, because it reads each bias pin of a block through its own 0 V source.
+A positive term of twice the width in place of two terms gave 40.5, 36.2 and 47.4 dB at the three corners, because one 32 um device does not match two 16 um ones.
+The join is now two metal links (res_generic_m1) in bpf, from ip2 to im2 and to the damping slot's line.
+In the sign-off's deck, which draws other mismatch than the runs above, the 8 samples give 27.4 to 50.3 dB, 7 of them below 40 dB, and the three corners 50.64, 48.49 and 52.14 dB (`signoff sim`, schematic).
+The passband moved from 52.7 to 52.45 Hz and 7.10 to 7.09 kHz at typical, from 42.0 to 41.82 Hz and 5.71 to 5.70 kHz at slow_cold, and from 64.9 to 64.61 Hz and 8.77 to 8.75 kHz at fast_hot, the least phase margin is 52.8, 55.0 and 51.7 deg against 52.8, 55.2 and 52.7, and the supply current at typical is 1.519 uA against 1.508 (passband, stability and supply benches, `signoff sim`, schematic, before the bias cascodes).
+
+The third attempt matched the slopes: row 2's term devices at 1.68 by 20 um run at the density of the expander units, whose slope they then share (0.811 against 0.814 of 1/U in the same dc sweep).
+Over the 10 samples it gave 26.0 to 43.4 dB (`signoff sim`, schematic), worse, because the smaller devices mismatch by about 1.7% each, and it was not kept.
+
+DC rejection is therefore met at the three corners without mismatch and missed over the samples, with a sigma of the leak of about 2 to 3% of the peak gain, where 40 dB on every sample would need about 0.4%.
+That is a sixth of the spread left by the expander units and the slopes at offset rest points, and would take some 36 times the area of the expander units, whose gate capacitance on io already limited the larger units tried for the offset (the section on larger row 2 and expander units), together with smaller offsets in rows 2 and 4.
+A DC path that does not rest on matching, such as a servo around the filter below a few hertz, is the next step.
