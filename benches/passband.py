@@ -6,11 +6,12 @@ from loads import loaded_testbench
 from tb import BenchError, environment, measure, run, settle
 
 COMMON_MODES = (0.3, 0.5, 0.7)
+SUPPLIES = (1.62, 1.98)
 
 
-def corners(env, common_mode):
+def corners(env, common_mode, tag=None):
     folder = env["folder"]
-    tag = f"cm{int(common_mode * 1000)}"
+    tag = tag or f"cm{int(common_mode * 1000)}"
     nodeset = settle(env, lambda cal: loaded_testbench(env, common_mode, cal=cal), f"settle_{tag}")
     body = loaded_testbench(env, common_mode)
     response = folder / f"ac_{tag}.txt"
@@ -36,6 +37,17 @@ def main():
         print(f"* common mode {common_mode} V, peak gain {figures['peak_gain']} A/V")
         print(f"f_low_hz = {figures['f_low_hz']}")
         print(f"f_high_hz = {figures['f_high_hz']}")
+
+    # both ends of the supply range at the corner's process and temperature
+    ends = {}
+    for supply in SUPPLIES:
+        ends[supply] = corners(dict(env, vdd=supply), 0.5, f"vdd{int(round(supply * 1000))}")
+        print(f"* supply {supply} V: f_low {ends[supply]['f_low_hz']} Hz, "
+              f"f_high {ends[supply]['f_high_hz']} Hz")
+    low, high = ends[SUPPLIES[0]], ends[SUPPLIES[1]]
+    for name in ("f_low", "f_high"):
+        change = 100 * (float(high[f"{name}_hz"]) / float(low[f"{name}_hz"]) - 1)
+        print(f"{name}_supply_change_pct = {change:.4g}")
 
 
 if __name__ == "__main__":

@@ -483,7 +483,7 @@ The row dc_rejection holds it to at least 40 dB at the three corners, and dc_rej
 The circuit of 1fe5040 gave 37.24, 37.82 and 37.00 dB at typical, slow_cold and fast_hot, and 28.3 to 41.4 dB over 4 samples at typical (`signoff sim`, schematic).
 The earlier scratch figure of 32.8 dB drove inm at a fixed voltage, so it held a common-mode part.
 
-The DC zero holds only while c3 a21 = |c1| a23, counted in the gains that the devices actually have.
+The DC zero holds only while c3 a21 = -c1 a23, counted in the gains that the devices actually have.
 An AC probe at 0.1 Hz with 0 V sources on row 2's terms, its mirror outputs and the expander groups (scratch copy of the dcrej deck, typical, schematic) put the leak at 1.43% of the peak gain, made of:
 
 - 1.04% from the source slopes. The a23 term ran at 2.1 nA on the same 16 by 16 um devices as a21 at 1.0 nA, and d ln I / dVs of nfet_01v8 falls with the current density even at these currents (0.886 of 1/U at 0.85 nA and 0.843 at 6.2 nA on 16 by 16 um, in a dc sweep of single devices at typical), while the c3 and c1 expander units run at nearly equal densities.
@@ -514,3 +514,136 @@ Over the 10 samples it gave 26.0 to 43.4 dB (`signoff sim`, schematic), worse, b
 DC rejection is therefore met at the three corners without mismatch and missed over the samples, with a sigma of the leak of about 2 to 3% of the peak gain, where 40 dB on every sample would need about 0.4%.
 That is a sixth of the spread left by the expander units and the slopes at offset rest points, and would take some 36 times the area of the expander units, whose gate capacitance on io already limited the larger units tried for the offset (the section on larger row 2 and expander units), together with smaller offsets in rows 2 and 4.
 A DC path that does not rest on matching, such as a servo around the filter below a few hertz, is the next step.
+
+Cascoded bias
+-------------
+
+The passband bench also runs the corner's process and temperature at 1.62 and 1.98 V, from decks that differ only in the supply, and prints the change of each corner between them (f_low_supply_change_pct and f_high_supply_change_pct).
+With the plain mirrors (commit 10d4972, `signoff sim`, schematic) the lower corner rose by 12.15, 13.75 and 10.53% at the process and temperature of typical, slow_cold and fast_hot, and the upper one by 10.63, 11.98 and 9.03%.
+In a scratch op of the bias alone at slow_cold, its outputs rose by 3.7 to 4.5% over that range, and by 0.3 to 0.8% once the roots' drains were held, so most of the bias's share came from the nfet roots, whose drains followed vdd through pa, pb and pg.
+The rest of the change is the filter's own, mostly the drain voltages of the term devices and subtractor mirrors, which sit a diode below vdd.
+
+Every root now has an nfet cascode whose gate ncas sits on a weak diode stack (six devices of 1 by 20 um at 2.5 nA), and every output of pa and pg hangs from its mirror through a pfet cascode whose gate pc hangs one weak pfet stack below vdd.
+At slow_cold and 1.62 V the roots keep 0.13 to 0.14 V of drain and the output mirrors 0.23 to 0.27 V, and every output cascode keeps at least 0.17 V except that of ir, whose pin sits at 1.37 V on the rest-level follower of lcomp, where the cascode runs at 0.02 V and the current is set by its mirror (settling nodes of the passband bench, schematic).
+The stacks of rows 1 and 2 have no output cascode, because their 3 to 10 long devices in series moved by only 0.3 to 0.4% once the root was held, and a cascode gate set for the resting current leaves them little room under the boost.
+
+Three failures were met on the way, each in `signoff sim` runs (schematic):
+
+- With the roots cascoded, every corner fell by about 7%, since the plain roots had run high with drains of 0.7 to 1.1 V against the 0.45 V of the reference diodes, and slow_cold missed both windows (39.4 Hz and 5.36 kHz).
+  The capacitors of rows 1 and 2 are now 2.8% and those of rows 3 and 4 3.9% smaller in side, from the model's corners, which puts both corners near the middle of their windows again.
+- With cascodes on the stacks of rows 1 and 2, the start-up bench gave 1821 us at typical and 6010 us at slow_cold, because it takes the root of a branch from the device that drives the pin, and with a cascode there it judged ip1, ip2 and im2 through the tail of the boost against their resting values.
+  Those stacks now drive their pins directly, as above.
+- The cascode gates started from the far side: ncas from ground and pc from vdd, each moved by its 2.5 nA across some pF of cascode gates.
+  At slow_cold the outputs of pa were starved for about 1.5 ms and the start-up took 6007 us.
+  While en is low, ncas is now held at vdd and pc at ground, so that the cascodes conduct fully from the start and their gates fall back to the operating point with the weak stacks, and the start-up at slow_cold fell to 437.8 us.
+- Held that way, the weak stacks conducted hard from the holding devices, and the supply bench gave 1312 nA with en low against 26.26 nA with the plain mirrors.
+  Each weak stack now has a switch that opens while en is low.
+
+The figures before and after, from `signoff sim` runs (schematic), are the plain mirrors of commit 10d4972 against the cascoded bias with the resized capacitors.
+The supply changes are those of the passband bench between 1.62 and 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical, before
+     - typical, after
+     - slow_cold, before
+     - slow_cold, after
+     - fast_hot, before
+     - fast_hot, after
+   * - lower corner (Hz)
+     - 52.45
+     - 51.69
+     - 41.82
+     - 41.75
+     - 64.61
+     - 63.09
+   * - upper corner (kHz)
+     - 7.088
+     - 7.080
+     - 5.701
+     - 5.785
+     - 8.748
+     - 8.662
+   * - lower corner supply change (%)
+     - 12.15
+     - 8.92
+     - 13.75
+     - 10.17
+     - 10.53
+     - 7.65
+   * - upper corner supply change (%)
+     - 10.63
+     - 6.76
+     - 11.98
+     - 7.63
+     - 9.03
+     - 5.76
+   * - dynamic range (dB)
+     - 45.28
+     - 45.27
+     - 43.60
+     - 43.43
+     -
+     -
+   * - THD at half scale (dB)
+     - -57.57
+     - -60.37
+     - -54.69
+     - -57.74
+     -
+     -
+   * - comparator peak (nA)
+     - 46.81
+     - 44.19
+     - 36.32
+     - 34.02
+     -
+     -
+   * - least phase margin (deg)
+     - 52.8
+     - 52.7
+     - 55.0
+     - 54.7
+     - 51.7
+     - 52.6
+   * - start-up (us)
+     - 384.8
+     - 390.0
+     - 429.6
+     - 437.8
+     -
+     - 381.2
+   * - states settled (us)
+     - 3829
+     - 3778
+     - 6070
+     - 5978
+     -
+     - 1008
+   * - supply current (uA)
+     - 1.519
+     - 1.407
+     -
+     -
+     -
+     -
+   * - supply current, en low (nA)
+     - 26.26
+     - 22.83
+     -
+     -
+     -
+     -
+   * - DC rejection (dB)
+     - 50.64
+     - 50.59
+     - 48.49
+     - 48.48
+     - 52.14
+     - 52.02
+
+Over the 8 mismatch samples at typical the DC rejection is 26.7 to 49.2 dB with the cascoded bias, 6 of them below 40 dB, a draw of its own because the deck has changed.
+The bias and the comparator peak at full scale run about 6% lower, since the plain roots ran high, and dynamic range at slow_cold lost 0.17 dB.
+The system and calibration benches were not rerun with the cascoded bias.
