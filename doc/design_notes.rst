@@ -527,9 +527,9 @@ Every root now has an nfet cascode whose gate ncas sits on a weak diode stack (s
 At slow_cold and 1.62 V the roots keep 0.13 to 0.14 V of drain and the output mirrors 0.23 to 0.27 V, and every output cascode keeps at least 0.17 V except that of ir, whose pin sits at 1.37 V on the rest-level follower of lcomp, where the cascode runs at 0.02 V and the current is set by its mirror (settling nodes of the passband bench, schematic).
 The stacks of rows 1 and 2 have no output cascode, because their 3 to 10 long devices in series moved by only 0.3 to 0.4% once the root was held, and a cascode gate set for the resting current leaves them little room under the boost.
 
-Three failures were met on the way, each in `signoff sim` runs (schematic):
+Four failures were met on the way, each in `signoff sim` runs (schematic):
 
-- With the roots cascoded, every corner fell by about 7%, since the plain roots had run high with drains of 0.7 to 1.1 V against the 0.45 V of the reference diodes, and slow_cold missed both windows (39.4 Hz and 5.36 kHz).
+- With the roots cascoded, every corner fell by about 7%, since the plain roots had run high with drains of 0.6 to 1.2 V against the 0.35 to 0.45 V of the reference diodes (settling nodes of the passband bench over the corners and supplies), and slow_cold missed both windows (39.4 Hz and 5.36 kHz).
   The capacitors of rows 1 and 2 are now 2.8% and those of rows 3 and 4 3.9% smaller in side, from the model's corners, which puts both corners near the middle of their windows again.
 - With cascodes on the stacks of rows 1 and 2, the start-up bench gave 1821 us at typical and 6010 us at slow_cold, because it takes the root of a branch from the device that drives the pin, and with a cascode there it judged ip1, ip2 and im2 through the tail of the boost against their resting values.
   Those stacks now drive their pins directly, as above.
