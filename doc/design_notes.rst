@@ -519,27 +519,28 @@ Cascoded bias
 -------------
 
 The passband bench also runs the corner's process and temperature at 1.62 and 1.98 V, from decks that differ only in the supply, and prints the change of each corner between them (f_low_supply_change_pct and f_high_supply_change_pct).
-With the plain mirrors (commit 10d4972, `signoff sim`, schematic) the lower corner rose by 12.15, 13.75 and 10.53% at the process and temperature of typical, slow_cold and fast_hot, and the upper one by 10.63, 11.98 and 9.03%.
+With the plain mirrors, which the circuit still has (commit 10d4972, `signoff sim`, schematic), the lower corner rose by 12.15, 13.75 and 10.53% at the process and temperature of typical, slow_cold and fast_hot, and the upper one by 10.63, 11.98 and 9.03%.
 In a scratch op of the bias alone at slow_cold, its outputs rose by 3.7 to 4.5% over that range, and by 0.3 to 0.8% once the roots' drains were held, so most of the bias's share came from the nfet roots, whose drains followed vdd through pa, pb and pg.
 The rest of the change is the filter's own, mostly the drain voltages of the term devices and subtractor mirrors, which sit a diode below vdd.
 
-Every root now has an nfet cascode whose gate ncas sits on a weak diode stack (six devices of 1 by 20 um at 2.5 nA), and every output of pa and pg hangs from its mirror through a pfet cascode whose gate pc hangs one weak pfet stack below vdd.
-At slow_cold and 1.62 V the roots keep 0.13 to 0.14 V of drain and the output mirrors 0.23 to 0.27 V, and every output cascode keeps at least 0.17 V except that of ir, whose pin sits at 1.37 V on the rest-level follower of lcomp, where the cascode runs at 0.02 V and the current is set by its mirror (settling nodes of the passband bench, schematic).
-The stacks of rows 1 and 2 have no output cascode, because their 3 to 10 long devices in series moved by only 0.3 to 0.4% once the root was held, and a cascode gate set for the resting current leaves them little room under the boost.
+A cascoded bias was built and measured, and then taken out again (the end of this section).
+In it every root had an nfet cascode whose gate ncas sat on a weak diode stack (six devices of 1 by 20 um at 2.5 nA), and every output of pa and pg hung from its mirror through a pfet cascode whose gate pc hung one weak pfet stack below vdd.
+At slow_cold and 1.62 V the roots kept 0.13 to 0.14 V of drain and the output mirrors 0.23 to 0.27 V, and every output cascode kept at least 0.17 V except that of ir, whose pin sits at 1.37 V on the rest-level follower of lcomp, where the cascode ran at 0.02 V and the current was set by its mirror (settling nodes of the passband bench, schematic).
+The stacks of rows 1 and 2 had no output cascode, because their 3 to 10 long devices in series moved by only 0.3 to 0.4% once the root was held, and a cascode gate set for the resting current leaves them little room under the boost.
 
 Four failures were met on the way, each in `signoff sim` runs (schematic):
 
 - With the roots cascoded, every corner fell by about 7%, since the plain roots had run high with drains of 0.6 to 1.2 V against the 0.35 to 0.45 V of the reference diodes (settling nodes of the passband bench over the corners and supplies), and slow_cold missed both windows (39.4 Hz and 5.36 kHz).
-  The capacitors of rows 1 and 2 are now 2.8% and those of rows 3 and 4 3.9% smaller in side, from the model's corners, which puts both corners near the middle of their windows again.
+  The capacitors of rows 1 and 2 were made 2.8% and those of rows 3 and 4 3.9% smaller in side, from the model's corners, which put both corners near the middle of their windows again.
 - With cascodes on the stacks of rows 1 and 2, the start-up bench gave 1821 us at typical and 6010 us at slow_cold, because it takes the root of a branch from the device that drives the pin, and with a cascode there it judged ip1, ip2 and im2 through the tail of the boost against their resting values.
-  Those stacks now drive their pins directly, as above.
+  Those stacks then drove their pins directly, as above.
 - The cascode gates started from the far side: ncas from ground and pc from vdd, each moved by its 2.5 nA across some pF of cascode gates.
   At slow_cold the outputs of pa were starved for about 1.5 ms and the start-up took 6007 us.
-  While en is low, ncas is now held at vdd and pc at ground, so that the cascodes conduct fully from the start and their gates fall back to the operating point with the weak stacks, and the start-up at slow_cold fell to 437.8 us.
+  While en was low, ncas was then held at vdd and pc at ground, so that the cascodes conduct fully from the start and their gates fall back to the operating point with the weak stacks, and the start-up at slow_cold fell to 437.8 us.
 - Held that way, the weak stacks conducted hard from the holding devices, and the supply bench gave 1312 nA with en low against 26.26 nA with the plain mirrors.
-  Each weak stack now has a switch that opens while en is low.
+  Each weak stack then got a switch that opened while en was low.
 
-The figures before and after, from `signoff sim` runs (schematic), are the plain mirrors of commit 10d4972 against the cascoded bias with the resized capacitors.
+The figures before and after, from `signoff sim` runs (schematic), are the plain mirrors of commit 10d4972 against the cascoded bias with the resized capacitors (commit ef29e72).
 The supply changes are those of the passband bench between 1.62 and 1.98 V.
 
 .. list-table::
@@ -644,6 +645,11 @@ The supply changes are those of the passband bench between 1.62 and 1.98 V.
      - 52.14
      - 52.02
 
-Over the 8 mismatch samples at typical the DC rejection is 26.7 to 49.2 dB with the cascoded bias, 6 of them below 40 dB, a draw of its own because the deck has changed.
-The bias and the comparator peak at full scale run about 6% lower, since the plain roots ran high, and dynamic range at slow_cold lost 0.17 dB.
-The system and calibration benches were not rerun with the cascoded bias.
+Over the 8 mismatch samples at typical the DC rejection was 26.7 to 49.2 dB with the cascoded bias, 6 of them below 40 dB, a draw of its own because the deck had changed.
+The bias and the comparator peak at full scale ran about 6% lower, since the plain roots ran high, and dynamic range at slow_cold lost 0.17 dB.
+The system bench stalled on the cascoded bias.
+At fast_hot and full scale, the run of commit 10d4972 decoded every bit with trim code 16 in under five minutes, while that of ef29e72 had not finished after 30 CPU minutes.
+Scratch copies of the same deck, cut short, took 6.6 s for the first 0.6 ms on 10d4972 and did not reach 40 us, with en still low, within 60 s on ef29e72, with or without the devices that hold the cascode gates and the switches of the weak stacks.
+The system bench starts every node at 0 V with vdd already up (uic), unlike the start-up bench, whose supply ramps and which ran in about 23 s.
+The cause was not found within the time of this work, so the cascoded bias was taken out and the circuit keeps the plain mirrors, whose corners the passband bench now reports over the supply range.
+The calibration bench was not run on the cascoded bias.
