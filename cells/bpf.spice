@@ -18,7 +18,7 @@ x1 vdd vss b1 ig cq preset ibuf1 ip1 b2 vq vss vq vq vss vq vq ldi cap_w=181.1 c
 * by identical devices at one current density. On one term at twice the
 * density, the source slope of a23 was 1.7% below that of a21, and the
 * separate stacks of ip2 and im2 put about 3% sigma on the ratio; the zero of
-* the output leaked both at DC. The metal links carry no current of note.
+* the output leaked both at DC. The metal links drop nothing of note.
 x2 vdd vss b2 ig cq preset ibuf2 ip2 b3 vq im2 b1 vq ip2a vq b3 ldi cap_w=166.0 cap_l=166.0
 + term_w=16 term_l=16 sub_w=16 sub_l=16 mir_w=16 mir_l=16
 rl2a ip2 ip2a sky130_fd_pr__res_generic_m1 w=0.14 l=0.28

@@ -507,6 +507,7 @@ A positive term of twice the width in place of two terms gave 40.5, 36.2 and 47.
 The join is now two metal links (res_generic_m1) in bpf, from ip2 to im2 and to the damping slot's line.
 In the sign-off's deck, which draws other mismatch than the runs above, the 8 samples give 27.4 to 50.3 dB, 7 of them below 40 dB, and the three corners 50.64, 48.49 and 52.14 dB (`signoff sim`, schematic).
 The passband moved from 52.7 to 52.45 Hz and 7.10 to 7.09 kHz at typical, from 42.0 to 41.82 Hz and 5.71 to 5.70 kHz at slow_cold, and from 64.9 to 64.61 Hz and 8.77 to 8.75 kHz at fast_hot, the least phase margin is 52.8, 55.0 and 51.7 deg against 52.8, 55.2 and 52.7, and the supply current at typical is 1.519 uA against 1.508 (passband, stability and supply benches, `signoff sim`, schematic, before the bias cascodes).
+The system bench decoded every bit at fast_hot at full scale and 20 dB below (trim code 16), at slow_cold at full scale (code 19) and at typical 20 dB below (code 17) (`signoff sim`, schematic); typical at full scale, slow_cold 20 dB below and the calibration bench were not rerun.
 
 The third attempt matched the slopes: row 2's term devices at 1.68 by 20 um run at the density of the expander units, whose slope they then share (0.811 against 0.814 of 1/U in the same dc sweep).
 Over the 10 samples it gave 26.0 to 43.4 dB (`signoff sim`, schematic), worse, because the smaller devices mismatch by about 1.7% each, and it was not kept.
