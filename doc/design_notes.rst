@@ -633,3 +633,183 @@ With the filter on the extracted rows, the supply bench at typical, whose logic 
 Scratch copies of its deck, cut to 50 us and 0.3 ms and run with signoff's start-up file, pointed at the solver: 50 us took 13.5 s without the extracted coupling capacitors and 12.2 s without those on the state nodes c, but was not done after 6 minutes with all of them and KLU, while the default sparse solver ran the whole deck's 50 us in 15.8 s and 0.3 ms in 67 s, against 65 s for the schematic rows with the same solver and 50 s with KLU.
 No single capacitor or pair of nets was the cause, since removing the coupling of c to any one of ibuf, sp, cq or vss left the run as slow.
 The co-simulated system run at slow_cold took 80 s without KLU against 83 s with it, so the whole-circuit decks now use the default solver.
+
+DC rejection of the bandpass
+----------------------------
+
+The dcrej bench drives inp and inm in opposite phase about 0.5 V, each through its 100 kOhm, loads the expanders as the passband bench does, and prints dc_rejection_db, the peak gain over the gain at 0.1 Hz.
+The row dc_rejection holds it to at least 40 dB at the three corners, and dc_rejection_mismatch over 8 fixed-seed mismatch samples at typical.
+The circuit of 1fe5040 gave 37.24, 37.82 and 37.00 dB at typical, slow_cold and fast_hot, and 28.3 to 41.4 dB over 4 samples at typical (`signoff sim`, schematic).
+The earlier scratch figure of 32.8 dB drove inm at a fixed voltage, so it held a common-mode part.
+
+The DC zero holds only while c3 a21 = -c1 a23, counted in the gains that the devices actually have.
+An AC probe at 0.1 Hz with 0 V sources on row 2's terms, its mirror outputs and the expander groups (scratch copy of the dcrej deck, typical, schematic) put the leak at 1.43% of the peak gain, made of:
+
+- 1.04% from the source slopes. The a23 term ran at 2.1 nA on the same 16 by 16 um devices as a21 at 1.0 nA, and d ln I / dVs of nfet_01v8 falls with the current density even at these currents (0.886 of 1/U at 0.85 nA and 0.843 at 6.2 nA on 16 by 16 um, in a dc sweep of single devices at typical), while the c3 and c1 expander units run at nearly equal densities.
+- 0.46% from row 2's mirrors, whose two outputs sit at different drain voltages.
+- 0.35% from ip2 against im2, two stacks at a higher drain voltage than one.
+- 0.28% from the balance units on iyn.
+
+The first attempt gave a23 two terms at the density of a21: row 2's unused damping slot, with its inputs swapped, carries the second half of a23 on the same bias line.
+DC rejection rose to 50.64, 48.49 and 52.14 dB at the three corners, but over 10 samples at typical it was 21.0 to 54.9 dB (`signoff sim`, schematic).
+Probes of those samples, run with the same .spiceinit as signoff (without it, a rerun draws other mismatch), showed the spread to come from three sources, each of a few percent:
+
+- the ratio of the ip2 and im2 stacks, 1 by 8 um pfets, about 3% sigma;
+- the c3 and c1 expander units, 2 by 4 um, about 1.9% sigma from a spread of 3.5% per unit (60 devices in one mismatch run at typical);
+- the source slopes again, because mismatch moves the rest points of the states. Offsets of rows 2 and 4 and of gm put b1 up to 52 mV and b3 up to 16 mV above vq on the worst sample, and the expander units (slope 0.81 of 1/U) and the terms (0.87 to 0.89) then weigh x1 against x3 differently, by about 0.27% for each mV between b1 and b3.
+
+The second attempt joins ip2 and im2, so that every term of row 2 hangs on one gate line and the ratio is set by the term devices alone.
+With the same nominal figures, the 10 samples gave 27.1 to 47.9 dB (`signoff sim`, schematic).
+Two ways of wiring it failed on the way.
+The join was first a switch in bias and the damping slot took ip2 on a second pin, which the supply bench rejects, because it reads each bias pin of a block through its own 0 V source.
+A positive term of twice the width in place of two terms gave 40.5, 36.2 and 47.4 dB at the three corners, because one 32 um device does not match two 16 um ones.
+The join is now two metal links (res_generic_m1) in bpf, from ip2 to im2 and to the damping slot's line.
+In the sign-off's deck, which draws other mismatch than the runs above, the 8 samples give 27.4 to 50.3 dB, 7 of them below 40 dB, and the three corners 50.64, 48.49 and 52.14 dB (`signoff sim`, schematic).
+The passband moved from 52.7 to 52.45 Hz and 7.10 to 7.09 kHz at typical, from 42.0 to 41.82 Hz and 5.71 to 5.70 kHz at slow_cold, and from 64.9 to 64.61 Hz and 8.77 to 8.75 kHz at fast_hot, the least phase margin is 52.8, 55.0 and 51.7 deg against 52.8, 55.2 and 52.7, and the supply current at typical is 1.519 uA against 1.508 (passband, stability and supply benches, `signoff sim`, schematic, before the bias cascodes).
+The system bench decoded every bit at fast_hot at full scale and 20 dB below (trim code 16), at slow_cold at full scale (code 19) and at typical 20 dB below (code 17) (`signoff sim`, schematic); typical at full scale, slow_cold 20 dB below and the calibration bench were not rerun.
+
+The third attempt matched the slopes: row 2's term devices at 1.68 by 20 um run at the density of the expander units, whose slope they then share (0.811 against 0.814 of 1/U in the same dc sweep).
+Over the 10 samples it gave 26.0 to 43.4 dB (`signoff sim`, schematic), worse, because the smaller devices mismatch by about 1.7% each, and it was not kept.
+
+DC rejection is therefore met at the three corners without mismatch and missed over the samples, with a sigma of the leak of about 2 to 3% of the peak gain, where 40 dB on every sample would need about 0.4%.
+That is a sixth of the spread left by the expander units and the slopes at offset rest points, and would take some 36 times the area of the expander units, whose gate capacitance on io already limited the larger units tried for the offset (the section on larger row 2 and expander units), together with smaller offsets in rows 2 and 4.
+A DC path that does not rest on matching, such as a servo around the filter below a few hertz, is the next step.
+
+Cascoded bias
+-------------
+
+The passband bench also runs the corner's process and temperature at 1.62 and 1.98 V, from decks that differ only in the supply, and prints the change of each corner between them (f_low_supply_change_pct and f_high_supply_change_pct).
+With the plain mirrors, which the circuit still has (commit 10d4972, `signoff sim`, schematic), the lower corner rose by 12.15, 13.75 and 10.53% at the process and temperature of typical, slow_cold and fast_hot, and the upper one by 10.63, 11.98 and 9.03%.
+In a scratch op of the bias alone at slow_cold, its outputs rose by 3.7 to 4.5% over that range, and by 0.3 to 0.8% once the roots' drains were held, so most of the bias's share came from the nfet roots, whose drains followed vdd through pa, pb and pg.
+The rest of the change is the filter's own, mostly the drain voltages of the term devices and subtractor mirrors, which sit a diode below vdd.
+
+A cascoded bias was built and measured, and then taken out again (the end of this section).
+In it every root had an nfet cascode whose gate ncas sat on a weak diode stack (six devices of 1 by 20 um at 2.5 nA), and every output of pa and pg hung from its mirror through a pfet cascode whose gate pc hung one weak pfet stack below vdd.
+At slow_cold and 1.62 V the roots kept 0.13 to 0.14 V of drain and the output mirrors 0.23 to 0.27 V, and every output cascode kept at least 0.17 V except that of ir, whose pin sits at 1.37 V on the rest-level follower of lcomp, where the cascode ran at 0.02 V and the current was set by its mirror (settling nodes of the passband bench, schematic).
+The stacks of rows 1 and 2 had no output cascode, because their 3 to 10 long devices in series moved by only 0.3 to 0.4% once the root was held, and a cascode gate set for the resting current leaves them little room under the boost.
+
+Four failures were met on the way, each in `signoff sim` runs (schematic):
+
+- With the roots cascoded, every corner fell by about 7%, since the plain roots had run high with drains of 0.6 to 1.2 V against the 0.35 to 0.45 V of the reference diodes (settling nodes of the passband bench over the corners and supplies), and slow_cold missed both windows (39.4 Hz and 5.36 kHz).
+  The capacitors of rows 1 and 2 were made 2.8% and those of rows 3 and 4 3.9% smaller in side, from the model's corners, which put both corners near the middle of their windows again.
+- With cascodes on the stacks of rows 1 and 2, the start-up bench gave 1821 us at typical and 6010 us at slow_cold, because it takes the root of a branch from the device that drives the pin, and with a cascode there it judged ip1, ip2 and im2 through the tail of the boost against their resting values.
+  Those stacks then drove their pins directly, as above.
+- The cascode gates started from the far side: ncas from ground and pc from vdd, each moved by its 2.5 nA across some pF of cascode gates.
+  At slow_cold the outputs of pa were starved for about 1.5 ms and the start-up took 6007 us.
+  While en was low, ncas was then held at vdd and pc at ground, so that the cascodes conduct fully from the start and their gates fall back to the operating point with the weak stacks, and the start-up at slow_cold fell to 437.8 us.
+- Held that way, the weak stacks conducted hard from the holding devices, and the supply bench gave 1312 nA with en low against 26.26 nA with the plain mirrors.
+  Each weak stack then got a switch that opened while en was low.
+
+The figures before and after, from `signoff sim` runs (schematic), are the plain mirrors of commit 10d4972 against the cascoded bias with the resized capacitors (commit ef29e72).
+The supply changes are those of the passband bench between 1.62 and 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical, before
+     - typical, after
+     - slow_cold, before
+     - slow_cold, after
+     - fast_hot, before
+     - fast_hot, after
+   * - lower corner (Hz)
+     - 52.45
+     - 51.69
+     - 41.82
+     - 41.75
+     - 64.61
+     - 63.09
+   * - upper corner (kHz)
+     - 7.088
+     - 7.080
+     - 5.701
+     - 5.785
+     - 8.748
+     - 8.662
+   * - lower corner supply change (%)
+     - 12.15
+     - 8.92
+     - 13.75
+     - 10.17
+     - 10.53
+     - 7.65
+   * - upper corner supply change (%)
+     - 10.63
+     - 6.76
+     - 11.98
+     - 7.63
+     - 9.03
+     - 5.76
+   * - dynamic range (dB)
+     - 45.28
+     - 45.27
+     - 43.60
+     - 43.43
+     -
+     -
+   * - THD at half scale (dB)
+     - -57.57
+     - -60.37
+     - -54.69
+     - -57.74
+     -
+     -
+   * - comparator peak (nA)
+     - 46.81
+     - 44.19
+     - 36.32
+     - 34.02
+     -
+     -
+   * - least phase margin (deg)
+     - 52.8
+     - 52.7
+     - 55.0
+     - 54.7
+     - 51.7
+     - 52.6
+   * - start-up (us)
+     - 384.8
+     - 390.0
+     - 429.6
+     - 437.8
+     -
+     - 381.2
+   * - states settled (us)
+     - 3829
+     - 3778
+     - 6070
+     - 5978
+     -
+     - 1008
+   * - supply current (uA)
+     - 1.519
+     - 1.407
+     -
+     -
+     -
+     -
+   * - supply current, en low (nA)
+     - 26.26
+     - 22.83
+     -
+     -
+     -
+     -
+   * - DC rejection (dB)
+     - 50.64
+     - 50.59
+     - 48.49
+     - 48.48
+     - 52.14
+     - 52.02
+
+Over the 8 mismatch samples at typical the DC rejection was 26.7 to 49.2 dB with the cascoded bias, 6 of them below 40 dB, a draw of its own because the deck had changed.
+The bias and the comparator peak at full scale ran about 6% lower, since the plain roots ran high, and dynamic range at slow_cold lost 0.17 dB.
+The system bench stalled on the cascoded bias.
+At fast_hot and full scale, the run of commit 10d4972 decoded every bit with trim code 16 in under five minutes, while that of ef29e72 had not finished after 30 CPU minutes.
+Scratch copies of the same deck, cut short, took 6.6 s for the first 0.6 ms on 10d4972 and did not reach 40 us, with en still low, within 60 s on ef29e72, with or without the devices that hold the cascode gates and the switches of the weak stacks.
+The system bench starts every node at 0 V with vdd already up (uic), unlike the start-up bench, whose supply ramps and which ran in about 23 s.
+The cause was not found within the time of this work, so the cascoded bias was taken out and the circuit keeps the plain mirrors, whose corners the passband bench now reports over the supply range.
+The calibration bench was not run on the cascoded bias.
