@@ -44,9 +44,11 @@ xdut vdd 0 b4 ig cq preset ibuf ipl vup vun imi vq vq ida b4 vq ldi4
 * where U is Ut over the source slope of the terms and the follower's coupling.
 * Currents and Ut are both PTAT, so the crossing moves over the corners with
 * those slopes and the MIM capacitance, as the filter's upper corner does. The row holds
-* it to the specification's 5.5 to 9 kHz for that corner, scaled from the 7.10 kHz
-* that the filter gives at typical to this row's 21.96 kHz there: 17.0 to 27.8 kHz
-* (schematic, signoff sim at the three corners: 17.74, 21.96 and 26.50 kHz).
+* it to the specification's 5.5 to 9 kHz for that corner, scaled from the 7007 Hz
+* that the filter gives at typical on the drawn rows to this row's 19643 Hz there:
+* 15.4 to 25.2 kHz (extracted layout, signoff sim and signoff run, after row 4's
+* capacitor grew by 5% to centre the filter; the same rule on the first drawn
+* capacitor gave 17.0 to 27.8 kHz).
 .control
 set num_threads=1
 op

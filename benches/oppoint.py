@@ -39,8 +39,9 @@ GMIN_S = 1e-12
 DEVICES = [
     ("row 1 terms", True, "the a12 cell: diode, cell and replica; the other two terms of row 1 are tied off",
      ["xf.x1.xp1", "xf.x1.xp2", "xf.x1.xp3"]),
-    ("row 2 terms", True, "the a23 and a21 cells; the damping term of row 2 is tied off",
-     ["xf.x2.xp1", "xf.x2.xp2", "xf.x2.xp3", "xf.x2.xm1", "xf.x2.xm2", "xf.x2.xm3"]),
+    ("row 2 terms", True, "the a21 cell and a23 on two cells, the second in the damping slot",
+     ["xf.x2.xp1", "xf.x2.xp2", "xf.x2.xp3", "xf.x2.xm1", "xf.x2.xm2", "xf.x2.xm3",
+      "xf.x2.xd1", "xf.x2.xd2", "xf.x2.xd3"]),
     ("row 3 terms", True, "the a34 and a32 cells; the damping term of row 3 is tied off",
      ["xf.x3.xp1", "xf.x3.xp2", "xf.x3.xp3", "xf.x3.xm1", "xf.x3.xm2", "xf.x3.xm3"]),
     ("row 4 terms", True, "the input cell b4, the a43 cell and the damping a44",

@@ -813,3 +813,10 @@ Scratch copies of the same deck, cut short, took 6.6 s for the first 0.6 ms on 1
 The system bench starts every node at 0 V with vdd already up (uic), unlike the start-up bench, whose supply ramps and which ran in about 23 s.
 The cause was not found within the time of this work, so the cascoded bias was taken out and the circuit keeps the plain mirrors, whose corners the passband bench now reports over the supply range.
 The calibration bench was not run on the cascoded bias.
+
+Cascoded bias without KLU
+-------------------------
+
+The system bench's stall on the cascoded bias (the section on its failures above) came with KLU, which also stalled on the drawn rows (the section on KLU on the drawn integrators).
+With the default solver, the drawn rows and the bias of ef29e72 with its capacitors scaled alike, the system run at fast_hot and full scale decoded without error (code 14), and the passband bench gave 51.02 Hz and 7006 Hz at typical and 62.43 Hz and 8436 Hz at fast_hot, with a change from 1.62 to 1.98 V of 8.8% and 4.2% at typical and 7.7% and 3.6% at fast_hot, against 12.1% and 8.0% and 10.5% and 6.8% with the plain bias (`signoff sim`, extracted rows, scratch worktree of 369f7ca).
+At slow_cold the settling run at 1.98 V had not finished after 8 minutes and was stopped, so the cascoded bias stays out and the item stays in signoff/pending.
