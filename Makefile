@@ -20,8 +20,8 @@ system: logic cosim layout
 # runs too long for the sign-off: recovery from a packet 20 dB above full scale,
 # a weak packet 10 ms after cal_done at fast_hot (without mismatch and on the
 # samples of detection_mismatch, whose corner --corner replaces), the weak
-# packet on those samples at typical, and the linearity bench at both ends of
-# the input common mode
+# packet on those samples at typical, the linearity bench at both ends of the
+# input common mode, and the passband's change from 1.62 to 1.98 V
 characterise: logic cosim layout
 	$(SIGNOFF) sim characterise/avelog.toml overload --corner typical --out build/signoff/overload
 	$(SIGNOFF) sim characterise/avelog.toml system --corner fast_hot --at level_db=-20 --at idle_ms=10 \
@@ -30,6 +30,8 @@ characterise: logic cosim layout
 		--out build/signoff/mismatch
 	$(SIGNOFF) sim -j $(JOBS) characterise/avelog.toml linearity --corner typical,slow_cold,fast_hot \
 		--at common_mode=0.3,0.7 --out build/signoff/common_mode
+	$(SIGNOFF) sim -j $(JOBS) characterise/avelog.toml passband_supply --corner typical,slow_cold,fast_hot \
+		--out build/signoff/supply_change
 
 CROSSINGS = slow_cold_high_supply,fast_hot_low_supply,slow_passives_low,fast_passives_high
 

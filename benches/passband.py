@@ -1,5 +1,6 @@
 """Passband of gm, filter and output expanders into their loads, at the three input common modes of the pin table."""
 
+import os
 import sys
 
 from loads import loaded_testbench
@@ -38,7 +39,10 @@ def main():
         print(f"f_low_hz = {figures['f_low_hz']}")
         print(f"f_high_hz = {figures['f_high_hz']}")
 
-    # both ends of the supply range at the corner's process and temperature
+    # both ends of the supply range at the corner's process and temperature,
+    # outside the sign-off (make characterise) for its CPU time
+    if os.environ.get("SIGNOFF_SUPPLY_CHANGE") != "1":
+        return
     ends = {}
     for supply in SUPPLIES:
         ends[supply] = corners(dict(env, vdd=supply), 0.5, f"vdd{int(round(supply * 1000))}")

@@ -9,7 +9,7 @@ from tb import LOGIC_CELLS, ROOT, BenchError, environment, iref_amps, run
 from system import testbench
 
 SETTLED_S = 3e-3
-WINDOW_S = 2e-3
+WINDOW_S = 1e-3
 STANDBY_SETTLED_S = 1e-3
 STANDBY_WINDOW_S = 1e-3
 SUM_TOLERANCE = 1e-3

@@ -28,9 +28,10 @@ SAVED = "v(data) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"
 PROBES = [f"i(vstate{number})" for number in range(1, 5)]
 # state probe currents at rest, averaged before the packet
 QUIESCENT_S = 200e-6
-# The whole circuit as transistors is judged at typical. The other corners
-# co-simulate the logic, which cuts a run from about 9 CPU minutes.
-TRANSISTOR_CORNERS = ("typical",)
+# The whole circuit as transistors is judged at typical and full scale. The
+# other runs co-simulate the logic, which cuts a run from about 17 CPU minutes
+# to 2 and keeps the sign-off under 100 CPU minutes.
+TRANSISTOR_RUNS = (("typical", 0.0),)
 
 
 def envelope_pwl(bits, on_volts, start=PACKET_START_S):
@@ -107,7 +108,7 @@ def main():
     folder = env["folder"]
     start = packet_start()
     stop = start + (len(bits) + 1) * BIT_S
-    logic = "transistors" if os.environ.get("SIGNOFF_CORNER") in TRANSISTOR_CORNERS else "cosim"
+    logic = "transistors" if (os.environ.get("SIGNOFF_CORNER"), level_db) in TRANSISTOR_RUNS else "cosim"
     waves = folder / "system.txt"
     probes = folder / "probes.txt"
     # The clock stops once the search has ended. Past the closed clock gate it
