@@ -465,6 +465,13 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
 - 1fe5040, the same tree as 4a67d31 with its records, as one commit on main: 72.1 CPU minutes, 17.4 minutes, SIGNOFF OPEN with the same figures as e7dccf1, 166 tests passed; benches of three other worktrees ran beside it for part of the time.
   Shares: system 30.0 minutes (6 runs, of which the two at typical took 12.9 and 12.4), calibration 19.4 (23), supply 14.8 (1), linearity 9.8 (3), passband 3.5 (3), stability 2.9 (3), flow 1.6 (1), startup 1.6 (3), logic under 0.1.
 
+- 35e22e7, the filter on the drawn rows and the default solver: 86.8 CPU minutes, 21.1 minutes, SIGNOFF FAIL, because detection was met at every corner under its pending row, and row 4's unity-gain frequency at slow_cold fell below its first bounds after its capacitor grew; 221 tests passed.
+- 9b00057, the DC rejection repair merged and row 4's bounds re-derived: 119.0 CPU minutes, 24.7 minutes, SIGNOFF OPEN and SIGNOFF PASS for signoff/ldi.toml, 233 tests passed.
+  Shares: system 41.8 minutes (the two runs at typical with the logic as transistors 17.0 and 17.1), calibration 19.2, supply 18.9, passband 12.0 (the supply change at each corner), linearity 11.4, dcrej 4.5, oppoint 2.9, stability 2.7, startup 1.9, flow 1.3.
+- 34e31e7, the system run at typical 20 dB below full scale co-simulated, the passband's supply change moved to `make characterise` and the supply window cut to 1 ms: 116.8 CPU minutes, 31.3 minutes, SIGNOFF OPEN and SIGNOFF PASS, 233 tests passed, with `make crossings JOBS=2` running beside it for about 25 of those minutes.
+  Shares: system 36.3 minutes (24.0 for the run at typical and full scale), calibration 29.6, supply 24.5, linearity 16.2, dcrej 8.2, passband 6.7, oppoint 4.8, stability 3.9, startup 2.7, flow 2.2, every run about half as long again as in the run of 9b00057 with the same decks, from the runs beside it.
+  From the shares of 9b00057 less the two changes, an undisturbed run of 34e31e7 would take about 92 CPU minutes; that is an estimate, not a measurement, and the 100 CPU minutes and 20 minutes on 8 cores are not shown for this tree.
+
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 
 On a machine with 2 cores the run of e7dccf1 would take somewhat over 32 minutes and that of 4a67d31 about 42, since the supply run and the two system runs at typical, about 11 to 13 minutes each, can run side by side with the rest.
