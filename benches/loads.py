@@ -1,6 +1,6 @@
 """Filter testbench whose expander outputs drive the comparator, trim DAC and rms path of the detector."""
 
-from tb import BIAS_PINS, BPF_BIAS, ROOT, iref_amps
+from tb import BIAS_PINS, BPF_BIAS, ROOT, iref_amps, run, settle
 
 LOADED_CELLS = ["bias", "gm", "calsw", "lcomp", "ldi1", "ldi2", "ldi3", "ldi4", "oex", "absv", "rms", "cmp", "tdac"]
 STATE_BUFFERS = ["xf.b1", "xf.b2", "xf.b3", "xf.b4"]
@@ -8,12 +8,14 @@ GM_DEVICES = ["@m.xf.xgm.xp1.msky130_fd_pr__pfet_01v8_lvt[id]",
               "@m.xf.xgm.xp2.msky130_fd_pr__pfet_01v8_lvt[id]"]
 
 
-def loaded_testbench(env, common_mode=0.5, input_line="vin inp inm dc 0 ac 1m", cal="0"):
+def loaded_testbench(env, common_mode=0.5, input_line="vin inp inm dc 0 ac 1m", cal="0", inm_ac=""):
     """Bias, calibration switch and filter, inputs through 100 kOhm, outputs into their next stages.
 
     i(vyp), i(vyn), i(vrp) and i(vrn) are the currents that the expanders sink.
+    inm_ac is an ac part of the source that holds inm at the common mode.
     """
     vdd = env["vdd"]
+    common = f"vcm inm 0 dc {common_mode} {inm_ac}".rstrip()
     return f"""
 .include {env['header']}
 .include {env['netlist']}
@@ -22,7 +24,7 @@ vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
 ven en 0 {vdd}
 vcal cal 0 {cal}
-vcm inm 0 {common_mode}
+{common}
 {input_line}
 rp inp gp 100k
 rn inm gn 100k
@@ -52,6 +54,30 @@ xc iyp iyn ihys eq cmpo icmp en vdd 0 cmp
 xt iyp iyn trim4 trim3 trim2 trim1 trim0 cal itdac 0 tdac
 ccmpo cmpo 0 2f
 """
+
+
+def loaded_response(env, make_body, tag, sweep):
+    """Settle a loaded testbench, then write the magnitude of iyp - iyn per mV of input over an ac sweep.
+
+    make_body(cal) gives the testbench; the settling run takes it with the
+    calibration boost first, as settle() does.
+    """
+    folder = env["folder"]
+    nodeset = settle(env, make_body, f"settle_{tag}")
+    response = folder / f"ac_{tag}.txt"
+    deck = f"""* {tag}
+{make_body("0")}
+.include {nodeset}
+.control
+set num_threads=1
+{sweep}
+let y = mag(i(vyp) - i(vyn)) / 1m
+wrdata {response} y
+.endc
+.end
+"""
+    run(deck, f"ac_{tag}", folder)
+    return response
 
 
 def state_probes(prefix=""):

@@ -3,31 +3,17 @@
 import os
 import sys
 
-from loads import loaded_testbench
-from tb import BenchError, environment, measure, run, settle
+from loads import loaded_response, loaded_testbench
+from tb import BenchError, environment, measure
 
 COMMON_MODES = (0.3, 0.5, 0.7)
 SUPPLIES = (1.62, 1.98)
 
 
 def corners(env, common_mode, tag=None):
-    folder = env["folder"]
     tag = tag or f"cm{int(common_mode * 1000)}"
-    nodeset = settle(env, lambda cal: loaded_testbench(env, common_mode, cal=cal), f"settle_{tag}")
-    body = loaded_testbench(env, common_mode)
-    response = folder / f"ac_{tag}.txt"
-    deck = f"""* passband at {common_mode} V common mode
-{body}
-.include {nodeset}
-.control
-set num_threads=1
-ac dec 40 5 200k
-let y = mag(i(vyp) - i(vyn)) / 1m
-wrdata {response} y
-.endc
-.end
-"""
-    run(deck, f"ac_{tag}", folder)
+    response = loaded_response(env, lambda cal: loaded_testbench(env, common_mode, cal=cal), tag,
+                               "ac dec 40 5 200k")
     return measure("corners", response)
 
 
