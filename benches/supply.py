@@ -1,18 +1,25 @@
 """Average supply current of the whole detector after calibration, by block, and in standby."""
 
+import os
 import re
 import sys
 
 import numpy as np
 
-from tb import LOGIC_CELLS, ROOT, BenchError, environment, iref_amps, run
-from system import testbench
+from tb import (CALIBRATION_WINDOW_S, KIT_CELLS, LOGIC_CELLS, LOGIC_LOAD_F, LOGIC_OUTPUTS, LOGIC_PINS, ROOT,
+                BenchError, clock_source, environment, iref_amps, run)
+from system import EN_RISE_S, testbench
 
 SETTLED_S = 3e-3
 WINDOW_S = 1e-3
 STANDBY_SETTLED_S = 1e-3
 STANDBY_WINDOW_S = 1e-3
 SUM_TOLERANCE = 1e-3
+# The whole circuit runs with the logic co-simulated, and the logic's own
+# current comes from the synthesised netlist alone on the same clock, enable
+# and reset, with cmpo held low. With the logic as transistors in the whole
+# circuit the two runs took about 25 CPU minutes.
+LOGIC_BLOCK = "logic"
 # hysteresis current, read in the comparator's input diode
 IHYS = "@m.xdut.xc.xnh.msky130_fd_pr__nfet_01v8[id]"
 
@@ -210,6 +217,39 @@ def block_table(currents, idd, iref):
     return figures
 
 
+def logic_current(env, stop, settled, enabled, name):
+    """Average supply current of the synthesised logic alone from settled to stop, in A."""
+    vdd = env["vdd"]
+    enable = f"pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + 20e-9} {vdd})" if enabled else "0"
+    pins = {"vdd": "vdd", "vss": "0", "clk": "clk", "rst_n": "rst_n", "en": "en", "cmpo": "cmpo"}
+    nodes = " ".join(pins.get(pin, pin) for pin in LOGIC_PINS)
+    loads = "\n".join(f"c{pin} {pin} 0 {LOGIC_LOAD_F:.3g}" for pin in LOGIC_OUTPUTS)
+    deck = f"""* calibration logic alone, en {'raised' if enabled else 'low'}
+.include {env['header']}
+.include {os.path.expandvars(KIT_CELLS)}
+.include {LOGIC_CELLS}
+.options trtol=1
+vlogic vdd 0 {vdd}
+{clock_source(vdd, stop, EN_RISE_S + CALIBRATION_WINDOW_S if enabled else 0)}
+rclk clks clk 1k
+ven ens 0 {enable}
+ren ens en 1k
+vrst rsts 0 {vdd}
+rrst rsts rst_n 1k
+vcmpo cmpo 0 0
+xl {nodes} cal_ctrl
+{loads}
+.control
+set num_threads=1
+save i(vlogic)
+tran 2u {stop:.6e} uic
+meas tran idd_avg avg i(vlogic) from={settled:.6e} to={stop:.6e}
+.endc
+.end
+"""
+    return -measures(run(deck, name, env["folder"]), ["idd_avg"])["idd_avg"]
+
+
 def main():
     env = environment()
     folder = env["folder"]
@@ -219,7 +259,7 @@ def main():
 
     waves = folder / "supply.txt"
     stop = SETTLED_S + WINDOW_S
-    body = split_testbench(testbench(env, 0.0, "", stop), folder)
+    body = split_testbench(testbench(env, 0.0, "", stop, logic="cosim"), folder)
     deck = f"""* supply current by block, no input
 {body}
 .control
@@ -240,12 +280,16 @@ wrdata {waves} v(cal_done)
     values = measures(log, ["idd_avg", "ihys_avg", *vectors])
     currents = {("supply", block): values[f"s_{block}"] for block in supply}
     currents.update({("bias", key): values[f"b_{key[0]}_{key[1]}"] for key in bias})
-    idd = -values["idd_avg"]
+    if abs(currents[("supply", LOGIC_BLOCK)]) > 1e-12:
+        raise BenchError(f"the co-simulated logic draws {currents[('supply', LOGIC_BLOCK)]:.4g} A")
+    logic = logic_current(env, stop, SETTLED_S, True, "logic")
+    currents[("supply", LOGIC_BLOCK)] = logic
+    idd = -values["idd_avg"] + logic
     table = block_table(currents, idd, iref_amps(env["temp"]))
 
     standby_stop = STANDBY_SETTLED_S + STANDBY_WINDOW_S
     deck = f"""* supply current with en held low
-{standby_testbench(split_testbench(testbench(env, 0.0, "", standby_stop), folder))}
+{standby_testbench(split_testbench(testbench(env, 0.0, "", standby_stop, logic="cosim"), folder))}
 .control
 set num_threads=1
 save i(vdd)
@@ -254,13 +298,14 @@ meas tran idd_avg avg i(vdd) from={STANDBY_SETTLED_S:.6e} to={standby_stop:.6e}
 .endc
 .end
 """
-    standby = measures(run(deck, "standby", folder), ["idd_avg"])
+    standby = -measures(run(deck, "standby", folder), ["idd_avg"])["idd_avg"]
+    standby += logic_current(env, standby_stop, STANDBY_SETTLED_S, False, "logic_standby")
 
     print(f"ihys_idle_na = {values['ihys_avg'] * 1e9:.4g}")
     print(f"idd_ua = {idd * 1e6:.4g}")
     for name, value in table.items():
         print(f"{name} = {value:.4g}")
-    print(f"idd_standby_na = {-standby['idd_avg'] * 1e9:.4g}")
+    print(f"idd_standby_na = {standby * 1e9:.4g}")
 
 
 if __name__ == "__main__":

@@ -28,10 +28,10 @@ SAVED = "v(data) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)"
 PROBES = [f"i(vstate{number})" for number in range(1, 5)]
 # state probe currents at rest, averaged before the packet
 QUIESCENT_S = 200e-6
-# The whole circuit as transistors is judged at typical and full scale. The
-# other runs co-simulate the logic, which cuts a run from about 17 CPU minutes
-# to 2 and keeps the sign-off under 100 CPU minutes.
-TRANSISTOR_RUNS = (("typical", 0.0),)
+# Every run co-simulates the logic, which cuts the run at typical from about
+# 25 CPU minutes with the logic as transistors to 2.5; the supply bench keeps
+# the logic as transistors, whose current it counts.
+LOGIC = "cosim"
 
 
 def envelope_pwl(bits, on_volts, start=PACKET_START_S):
@@ -108,14 +108,13 @@ def main():
     folder = env["folder"]
     start = packet_start()
     stop = start + (len(bits) + 1) * BIT_S
-    logic = "transistors" if (os.environ.get("SIGNOFF_CORNER"), level_db) in TRANSISTOR_RUNS else "cosim"
     waves = folder / "system.txt"
     probes = folder / "probes.txt"
     # The clock stops once the search has ended. Past the closed clock gate it
     # only switches the gate's own latch, which costs about 30 time points an
     # edge at trtol=1, most of the run. The supply bench keeps it running.
     deck = f"""* system at {level_db} dB
-{testbench(env, on_volts, bits, stop, clock_until=EN_RISE_S + CALIBRATION_WINDOW_S, logic=logic,
+{testbench(env, on_volts, bits, stop, clock_until=EN_RISE_S + CALIBRATION_WINDOW_S, logic=LOGIC,
            envelope=envelope_pwl(bits, on_volts, start))}
 
 * expander copies on the states

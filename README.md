@@ -55,8 +55,8 @@ Other figures of the same run:
 - The system bench ends the search at trim code 16, 17 and 14 at typical, slow_cold and fast_hot.
 - The startup bench times every bias branch against values from an 8 ms run; the integrator states settle 0.69, 4.1 and 2.1 ms after enable at typical, slow_cold and fast_hot, and their recovery is judged by the system bench.
 
-The calibration logic runs as an Icarus co-simulation of the RTL (d_cosim) in the calibration and startup benches and in the system runs other than typical at full scale.
-The supply bench and the system bench at typical and full scale step the synthesised logic as transistors, where the whole circuit is the point.
+The calibration logic runs as an Icarus co-simulation of the RTL (d_cosim) in the calibration, startup and system benches and in the supply bench's whole-circuit runs.
+The supply bench takes the logic's own current from the synthesised netlist alone, as kit transistors, on the same clock, enable and reset.
 That .ci/run took 116.8 CPU minutes of user time and 31.3 minutes on 8 cores, with `make crossings JOBS=2` running beside it for most of that time (doc/design_notes.rst has each bench's share).
 
 ## Drawn integrators
@@ -117,7 +117,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the calibration logic, builds its co-simulation, draws the integrators and runs the system bench at typical, at full scale and 20 dB below, through `signoff sim` (24.0 and 2.5 minutes for the two runs, the first with the logic as transistors, in the clean-clone .ci/run of 34e31e7) |
+| `make` | synthesises the calibration logic, builds its co-simulation, draws the integrators and runs the system bench at typical, at full scale and 20 dB below, through `signoff sim` (about 2.5 minutes a run with the logic co-simulated) |
 | `make layout` | draws ldi1 to ldi4 in Magic into build/layout |
 | `make characterise` | the runs outside the sign-off listed above, among them the overload bench (overload_recovery_ms) |
 | `make crossings` | each block's shortest bench at the crossings of doc/crossings.rst |
