@@ -472,6 +472,11 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
   Shares: system 36.3 minutes (24.0 for the run at typical and full scale), calibration 29.6, supply 24.5, linearity 16.2, dcrej 8.2, passband 6.7, oppoint 4.8, stability 3.9, startup 2.7, flow 2.2, every run about half as long again as in the run of 9b00057 with the same decks, from the runs beside it.
   From the shares of 9b00057 less the two changes, an undisturbed run of 34e31e7 would take about 92 CPU minutes; that is an estimate, not a measurement, and the 100 CPU minutes and 20 minutes on 8 cores are not shown for this tree.
 
+- 9d491ac, the tree of 34e31e7 with its records, with nothing beside it: 135.2 CPU minutes, 31.1 minutes, SIGNOFF OPEN and SIGNOFF PASS, 233 tests passed.
+  Shares: system 36.7 minutes (24.9 for the run at typical and full scale, with the logic as transistors), calibration 30.3, supply 24.5, linearity 13.8, dcrej 6.9, passband 5.8, oppoint 4.4, stability 4.4, startup 2.7, flow 1.7.
+  Every bench took about half as long again as in the run of 9b00057 with the same decks, so the estimate of about 92 CPU minutes above did not hold on this machine that day.
+  Since then every whole-circuit run co-simulates the logic, and the supply bench takes the logic's own current from the synthesised netlist alone, as kit transistors, on the same clock, enable and reset with cmpo held low: at typical (`signoff sim`, d81b745) that gave 1.551 uA and 2.31 nA for the logic, as before, and 24.2 nA with en low against 23.6, in 9.7 CPU minutes against 24.5.
+
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 
 On a machine with 2 cores the run of e7dccf1 would take somewhat over 32 minutes and that of 4a67d31 about 42, since the supply run and the two system runs at typical, about 11 to 13 minutes each, can run side by side with the rest.

@@ -182,8 +182,8 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
    * - RV21
      - The whole .ci/run took 229 CPU minutes, about two hours on 2 cores.
      - serious
-     - The calibration logic is co-simulated in Icarus in the calibration and startup benches and in the system bench at slow_cold and fast_hot, and the linearity bench's amplitude search is shorter.
-     - The clean-clone .ci/run of 1fe5040 took 72.1 CPU minutes of user time and 17.4 minutes on 8 cores (doc/design_notes.rst, "Sign-off time on a clean clone").
+     - The calibration logic is co-simulated in Icarus in every whole-circuit run, the supply bench takes the logic's own current from the synthesised netlist alone, and the linearity bench's amplitude search is shorter.
+     - The clean-clone .ci/run of 1fe5040 took 72.1 CPU minutes of user time and 17.4 minutes on 8 cores; with the drawn integrators and the logic as transistors in the supply bench and the system run at typical, that of 9d491ac took 135.2 CPU minutes, and the figure of d81b745, without them, is in doc/design_notes.rst, "Sign-off time on a clean clone".
    * - RV22
      - THD at half scale was -44.5 dB at fast_hot, mostly second harmonic.
      - serious
