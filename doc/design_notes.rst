@@ -476,6 +476,9 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
   Shares: system 36.7 minutes (24.9 for the run at typical and full scale, with the logic as transistors), calibration 30.3, supply 24.5, linearity 13.8, dcrej 6.9, passband 5.8, oppoint 4.4, stability 4.4, startup 2.7, flow 1.7.
   Every bench took about half as long again as in the run of 9b00057 with the same decks, so the estimate of about 92 CPU minutes above did not hold on this machine that day.
   Since then every whole-circuit run co-simulates the logic, and the supply bench takes the logic's own current from the synthesised netlist alone, as kit transistors, on the same clock, enable and reset with cmpo held low: at typical (`signoff sim`, d81b745) that gave 1.551 uA and 2.31 nA for the logic, as before, and 24.2 nA with en low against 23.6, in 9.7 CPU minutes against 24.5.
+- 2a10fe1, the circuits of 9d491ac with the logic co-simulated in every whole-circuit run and its supply current from the netlist alone, with nothing beside it: 77.7 CPU minutes of user time (1.7 of system time), 13.1 minutes, SIGNOFF OPEN and SIGNOFF PASS, 233 tests passed, every figure of the table as in the run of 34e31e7.
+  Shares: calibration 23.7 minutes, linearity 12.0, system 10.8 (1.6 to 1.9 for each of its six runs), supply 9.1, passband 5.7, dcrej 5.2, oppoint 3.3, stability 3.1, startup 2.1, flow 1.5.
+  On 2 cores this is about 39 minutes, within the 120 of CI.
 
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 

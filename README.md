@@ -18,7 +18,7 @@ clk, en, rst_n --> cal_ctrl                                                     
 
 ## Results
 
-The table comes from the `signoff run` of signoff/avelog.toml and signoff/ldi.toml in a clean-clone .ci/run of commit 34e31e7 on 25 December 2026.
+The table comes from the `signoff run` of signoff/avelog.toml and signoff/ldi.toml in a clean-clone .ci/run of commit 2a10fe1 on 25 December 2026.
 The four integrators are simulated from their extracted layout and every other block from its schematic.
 The limits are the specification's; the last four rows are the project's own.
 Rows not yet met are listed in signoff/pending, which CI prints with their reasons and recorded attempts; the behavioural model is not built yet, so its two rows have no figure.
@@ -57,7 +57,7 @@ Other figures of the same run:
 
 The calibration logic runs as an Icarus co-simulation of the RTL (d_cosim) in the calibration, startup and system benches and in the supply bench's whole-circuit runs.
 The supply bench takes the logic's own current from the synthesised netlist alone, as kit transistors, on the same clock, enable and reset.
-That .ci/run took 116.8 CPU minutes of user time and 31.3 minutes on 8 cores, with `make crossings JOBS=2` running beside it for most of that time (doc/design_notes.rst has each bench's share).
+That .ci/run took 77.7 CPU minutes of user time and 13.1 minutes on 8 cores, with nothing beside it (doc/design_notes.rst has each bench's share).
 
 ## Drawn integrators
 
@@ -79,11 +79,11 @@ Their figures, including the misses, are in doc/design_notes.rst and signoff/pen
 | absv_compensation_node | tests/faults/absv_compensation_node.patch | stability |
 | layout_state_via | tests/faults/layout_state_via.patch | lvs of signoff/ldi.toml |
 
-Each run caught its fault in the clean-clone .ci/run of 34e31e7.
+Each run caught its fault in the clean-clone .ci/run of 2a10fe1.
 
 ## Supply by block
 
-The supply bench reads each block's own supply pin and the bias currents into its pins through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of 34e31e7, typical, extracted integrators and schematic elsewhere).
+The supply bench reads each block's own supply pin and the bias currents into its pins through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of 2a10fe1, typical, extracted integrators and schematic elsewhere).
 Currents are in nA, and the budgets are those of the plan.
 The expanders have no device on vdd: their outputs are sunk from the input diodes of the comparator and the absolute-value cell, so their current is counted in those rows.
 
@@ -104,7 +104,7 @@ The expanders have no device on vdd: their outputs are sunk from the input diode
 | total (idd_ua) | | | 1551 | 1480 |
 
 The integrators and the compressors are over the plan's budget, because rows 3 and 4 run at four times their first current and the references at 40 nA for noise; the total is 71 nA over the plan's 1480 nA and 0.45 uA under the specification's 2 uA.
-With en low the detector draws 23.6 nA (idd_standby_na), most of it in the logic, whose clock keeps running, and the 10 nA of iref.
+With en low the detector draws 24.2 nA (idd_standby_na), most of it in the logic, whose clock keeps running, and the 10 nA of iref; the logic's share is taken from its synthesised netlist alone.
 The idle hysteresis is 0.099 nA (ihys_idle_na).
 
 ## Tools
@@ -121,7 +121,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `make layout` | draws ldi1 to ldi4 in Magic into build/layout |
 | `make characterise` | the runs outside the sign-off listed above, among them the overload bench (overload_recovery_ms) |
 | `make crossings` | each block's shortest bench at the crossings of doc/crossings.rst |
-| `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole on both configurations and prints signoff/pending (116.8 CPU minutes of user time and 31.3 minutes on 8 cores in the clean-clone .ci/run of 34e31e7, with other runs beside it) |
+| `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole on both configurations and prints signoff/pending (77.7 CPU minutes of user time and 13.1 minutes on 8 cores in the clean-clone .ci/run of 2a10fe1) |
 
 ## Layout of the repository
 
