@@ -1,19 +1,18 @@
-rms converter block: absv and rms from the half-scale output copy to ihys
+rms converter block: absv and rms from the 0.4-scale output copy to ihys
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .include ../cells/absv.spice
 .include ../cells/rms.spice
 
-.param vsup=1.8 amp=25n
+.param amp=20n
 .param tstep=1m tcal=13m
 
 * supplies, one per block
-vda vdda 0 {vsup}
-vdr vddr 0 {vsup}
+vda vdda 0 {vdd}
+vdr vddr 0 {vdd}
 
-* half-scale copy, sunk from the absv pins
-iip irp 0 sin(30n {amp/2} 1k {tstep} 0)
-iin irn 0 sin(30n {-amp/2} 1k {tstep} 0)
+* 0.4-scale copy at rest, 20 na a side, sunk from the absv pins
+iip irp 0 sin(20n {amp/2} 1k {tstep} 0)
+iin irn 0 sin(20n {-amp/2} 1k {tstep} 0)
 
 * ptat bias, sourced into the bias pins
 ba1 vdda aib i=2.5n*(temper+273.15)/300.15
@@ -24,7 +23,7 @@ br3 vddr rib3 i=2.5n*(temper+273.15)/300.15
 br4 vddr rib4 i=2.5n*(temper+273.15)/300.15
 
 * state cleared for 1.5 ms, as until calibration is done, at standard-cell levels
-vdone done 0 pwl(0 {vsup} {tcal} {vsup} {tcal+20n} 0 {tcal+1.5m} 0 {tcal+1.5m+20n} {vsup})
+vdone done 0 pwl(0 {vdd} {tcal} {vdd} {tcal+20n} 0 {tcal+1.5m} 0 {tcal+1.5m+20n} {vdd})
 
 xabs vdda 0 irp irn y1 y2 aib aib2 absv
 xrms vddr 0 y1 y2 done ihys rib rib2 rib3 rib4 rms
@@ -41,8 +40,8 @@ let k = 0.15
 
 * floor from the zero-input stretch before the step
 * the settled window ends before the clear, and the recovery is read after it
-* absv supply excludes the 60 na of irp and irn that pass through its input diodes
-alterparam amp=25n
+* absv supply excludes the 40 na of irp and irn that pass through its input diodes
+alterparam amp=20n
 reset
 tran 5u 15m 0 5u
 let irms = i(vsense)/k
@@ -58,13 +57,13 @@ meas tran tcross when irms=target rise=1 from=1m
 meas tran before avg irms from=12m to=13m
 meas tran after avg irms from=14.6m to=15m
 meas tran ihys_cal max i(vsense) from=13.1m to=14.4m
-let sine_rms = 25e-9/sqrt(2)
+let sine_rms = 20e-9/sqrt(2)
 let irms_fs_na = level*1e9
 let ratio_fs = level/sine_rms
 let ratio_net_fs = sqrt(level^2 - floor^2)/sine_rms
 let ripple_fs_pct = 100*swing/level
 let settle_fs_ms = (tcross - 1e-3)*1e3
-let idd_absv_fs_na = (ia - 60e-9)*1e9
+let idd_absv_fs_na = (ia - 40e-9)*1e9
 let idd_rms_fs_na = ir*1e9
 let ihys_cal_fs_na = ihys_cal*1e9
 let hold_step_fs_pct = 100*(after/before - 1)
@@ -72,7 +71,7 @@ let floor_na = floor*1e9
 print floor_na
 print irms_fs_na ratio_fs ratio_net_fs ripple_fs_pct settle_fs_ms idd_absv_fs_na idd_rms_fs_na ihys_cal_fs_na hold_step_fs_pct
 
-alterparam amp=2.5n
+alterparam amp=2n
 reset
 tran 5u 15m 0 5u
 let irms = i(vsense)/k
@@ -88,19 +87,19 @@ meas tran tcross when irms=target rise=1 from=1m
 meas tran before avg irms from=12m to=13m
 meas tran after avg irms from=14.6m to=15m
 meas tran ihys_cal max i(vsense) from=13.1m to=14.4m
-let sine_rms = 2.5e-9/sqrt(2)
+let sine_rms = 2e-9/sqrt(2)
 let irms_m20_na = level*1e9
 let ratio_m20 = level/sine_rms
 let ratio_net_m20 = sqrt(level^2 - floor^2)/sine_rms
 let ripple_m20_pct = 100*swing/level
 let settle_m20_ms = (tcross - 1e-3)*1e3
-let idd_absv_m20_na = (ia - 60e-9)*1e9
+let idd_absv_m20_na = (ia - 40e-9)*1e9
 let idd_rms_m20_na = ir*1e9
 let ihys_cal_m20_na = ihys_cal*1e9
 let hold_step_m20_pct = 100*(after/before - 1)
 print irms_m20_na ratio_m20 ratio_net_m20 ripple_m20_pct settle_m20_ms idd_absv_m20_na idd_rms_m20_na ihys_cal_m20_na hold_step_m20_pct
 
-alterparam amp=0.25n
+alterparam amp=0.2n
 reset
 tran 5u 15m 0 5u
 let irms = i(vsense)/k
@@ -116,13 +115,13 @@ meas tran tcross when irms=target rise=1 from=1m
 meas tran before avg irms from=12m to=13m
 meas tran after avg irms from=14.6m to=15m
 meas tran ihys_cal max i(vsense) from=13.1m to=14.4m
-let sine_rms = 0.25e-9/sqrt(2)
+let sine_rms = 0.2e-9/sqrt(2)
 let irms_m40_na = level*1e9
 let ratio_m40 = level/sine_rms
 let ratio_net_m40 = sqrt(level^2 - floor^2)/sine_rms
 let ripple_m40_pct = 100*swing/level
 let settle_m40_ms = (tcross - 1e-3)*1e3
-let idd_absv_m40_na = (ia - 60e-9)*1e9
+let idd_absv_m40_na = (ia - 40e-9)*1e9
 let idd_rms_m40_na = ir*1e9
 let ihys_cal_m40_na = ihys_cal*1e9
 let hold_step_m40_pct = 100*(after/before - 1)

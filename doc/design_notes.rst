@@ -835,3 +835,10 @@ Cascoded bias without KLU
 The system bench's stall on the cascoded bias (the section on its failures above) came with KLU, which also stalled on the drawn rows (the section on KLU on the drawn integrators).
 With the default solver, the drawn rows and the bias of ef29e72 with its capacitors scaled alike, the system run at fast_hot and full scale decoded without error (code 14), and the passband bench gave 51.02 Hz and 7006 Hz at typical and 62.43 Hz and 8436 Hz at fast_hot, with a change from 1.62 to 1.98 V of 8.8% and 4.2% at typical and 7.7% and 3.6% at fast_hot, against 12.1% and 8.0% and 10.5% and 6.8% with the plain bias (`signoff sim`, extracted rows, scratch worktree of 369f7ca).
 At slow_cold the settling run at 1.98 V had not finished after 8 minutes and was stopped, so the cascoded bias stays out and the item stays in signoff/pending.
+
+Rms bench on an old copy scale
+------------------------------
+
+The rms block bench still drove absv with 30 nA of rest current a side and a 25 nA full scale, the levels of the half-scale copy of the first cut, while oex now gives the rms path a 0.4-scale copy of 20 nA a side and 20 nA peak at full scale.
+It now runs at those levels as the rms bench of the sign-off, with the floor at zero input and the output over the input's rms at full scale and 20 dB below as rows (`signoff sim` on 13257ce, schematic).
+The floor is 0.564, 0.581 and 0.637 nA at typical, slow_cold and fast_hot, against 0.615 nA at typical on the old levels, and the ratios are 1.03, 0.92 and 1.13 at full scale and 1.08, 1.00 and 1.20 at 20 dB below.

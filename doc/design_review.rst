@@ -18,7 +18,7 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - A class-A copy of the output makes the rms loop return the quiescent current, so ihys hardly moves between idle and -20 dB and the comparator never toggles.
      - blocking
      - Class-AB absolute value (absv) ahead of the squarer-divider.
-     - benches/rms_block.sp (block run, outside signoff). The detection row at -20 dB once the system bench is met.
+     - The rms bench in the sign-off (benches/rms_block.sp, absv and rms alone): rows rms_full_scale and rms_weak hold the output within 20% of the input's rms at full scale and 20 dB below at every corner (`signoff sim` on 13257ce with the bench's levels brought to the 0.4-scale copy, schematic: 0.92 to 1.13 and 1.00 to 1.20). The detection rows at -20 dB.
    * - DR2
      - The 50 Hz pole pair still holds tens of nA at the comparator when cal_done rises.
      - blocking
@@ -38,7 +38,7 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - The first preamble bit at -20 dB is lost to offsets beyond -0.6 nA.
      - serious
      - Net slicer offset budgeted at 0.35 nA, hysteresis fraction 0.15.
-     - System bench at -20 dB. The forced-code runs are not built yet.
+     - System bench at -20 dB. The forced-code runs are not built yet, listed as forced_code.
    * - DR6
      - A calibration bench without the output stage passes offsets that the trimmed path still carries.
      - serious
@@ -48,7 +48,7 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - The expanders did not fit their budget, and the rms floor fell below the smallest current.
      - serious
      - One balanced expander pair with a fixed balancing current and a half-scale copy.
-     - Supply bench (0.754 uA at typical in `signoff run`, schematic, met). The rms floor at fast_hot is not run yet.
+     - Supply bench (1.551 uA at typical, clean-clone .ci/run of 2a10fe1, met), and row rms_floor of the rms bench, at least 0.2 nA at every corner (0.564, 0.581 and 0.637 nA at typical, slow_cold and fast_hot, `signoff sim` on 13257ce with the bench's levels brought to the 0.4-scale copy, schematic).
    * - DR8
      - The system run was too long for the CI budget.
      - serious
