@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module cal_ctrl_cosim (
-  input  wire [4:0] in,
+  input  wire [6:0] in,
   output wire [9:0] out
 );
 
@@ -14,12 +14,15 @@ module cal_ctrl_cosim (
   wire       cal_done;
   wire       data;
   wire       mid;
+  wire       up;
+  wire       down;
+  wire [4:0] stepped;
 
   cal_ctrl control (
-    .clk      (in[4]),
-    .rst_n    (in[3]),
-    .en       (in[2]),
-    .cmpo     (in[1]),
+    .clk      (in[6]),
+    .rst_n    (in[5]),
+    .en       (in[4]),
+    .cmpo     (in[3]),
     .cal      (cal),
     .boost    (boost),
     .eq       (eq),
@@ -29,7 +32,13 @@ module cal_ctrl_cosim (
   );
 
   // held at the mid code, the trim outputs give the untrimmed threshold with the search's own timing
-  assign mid = in[0];
-  assign out = {cal, boost, eq, mid ? MID_CODE : trim, cal_done, data};
+  assign mid = in[2];
+
+  // one step either side of the found code once done, held at the ends of the range
+  assign up = in[1];
+  assign down = in[0];
+  assign stepped = (up && trim != 5'd31) ? trim + 5'd1 : (down && trim != 5'd0) ? trim - 5'd1 : trim;
+
+  assign out = {cal, boost, eq, mid ? MID_CODE : cal_done ? stepped : trim, cal_done, data};
 
 endmodule

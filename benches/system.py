@@ -54,14 +54,14 @@ def envelope_pwl(bits, on_volts, start=PACKET_START_S):
 
 
 def testbench(env, on_volts, bits, stop, common_mode=0.5, clock_until=math.inf, logic="transistors",
-              envelope=None):
+              envelope=None, code_step=0):
     """The detector with its clock, enable and input; envelope, a PWL point list, replaces the one packet."""
     vdd = env["vdd"]
     if envelope is None:
         envelope = envelope_pwl(bits, on_volts)
     fine_until = EN_RISE_S + CALIBRATION_WINDOW_S if logic == "transistors" else 0
     return f"""
-{circuit_includes(env, logic=logic)}
+{circuit_includes(env, logic=logic, code_step=code_step)}
 vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
 
@@ -98,11 +98,24 @@ def packet_start():
     return EN_RISE_S + SEARCH_END_S + idle_s
 
 
+def code_step():
+    """SIGNOFF_CODE_STEP moves the trim one step from the found code at cal_done."""
+    text = os.environ.get("SIGNOFF_CODE_STEP", "0")
+    try:
+        step = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_CODE_STEP is not a number: {text}") from None
+    if step not in (-1, 0, 1):
+        raise BenchError(f"SIGNOFF_CODE_STEP must be -1, 0 or 1: {text}")
+    return int(step)
+
+
 def main():
     env = environment()
     level_db = float(os.environ.get("SIGNOFF_LEVEL_DB", "nan"))
     if not np.isfinite(level_db):
         raise BenchError("SIGNOFF_LEVEL_DB is not set")
+    step = code_step()
     bits = manchester.sent_bits(SEED)
     on_volts = FULL_SCALE_V * 10 ** (level_db / 20)
     folder = env["folder"]
@@ -115,7 +128,7 @@ def main():
     # edge at trtol=1, most of the run. The supply bench keeps it running.
     deck = f"""* system at {level_db} dB
 {testbench(env, on_volts, bits, stop, clock_until=EN_RISE_S + CALIBRATION_WINDOW_S, logic=LOGIC,
-           envelope=envelope_pwl(bits, on_volts, start))}
+           envelope=envelope_pwl(bits, on_volts, start), code_step=step)}
 
 * expander copies on the states
 {state_probes("xdut.")}
@@ -144,6 +157,9 @@ wrdata {probes} {' '.join(PROBES)}
     if start < EN_RISE_S + done_at + BIT_S:
         raise BenchError("the packet starts less than one bit after cal_done")
     code = sum(int(data[-1, 5 + 2 * bit] > env["vdd"] / 2) << (4 - bit) for bit in range(5))
+    if step and code in (0, 31):
+        raise BenchError(f"the code forced one step from the found code is {code}, an end of the range, "
+                         "so the step may have been held there")
     print(f"cal_done_ms = {done_at * 1e3:.4g}")
     print(f"trim_code = {code}")
     figures = measure("manchester", waves, "--threshold", env["vdd"] / 2, "--start", start,

@@ -63,11 +63,12 @@ def iref_amps(temp):
     return 10e-9 * (temp + 273.15) / 300.15
 
 
-def cosim_logic(vdd, folder, mid_code=False):
+def cosim_logic(vdd, folder, mid_code=False, code_step=0):
     """The calibration logic as an Icarus co-simulation of the RTL, a subcircuit with the pins of cal_ctrl.
 
     With mid_code the trim outputs hold the mid code while the search runs
-    with its own timing. ngspice lowercases the model line, sim_args too, so
+    with its own timing, and code_step (-1, 0 or 1) moves the trim outputs
+    one step from the found code once cal_done is high. ngspice lowercases the model line, sim_args too, so
     the compiled logic is named from folder, where ngspice runs (see run),
     by a path that holds no capital letter; an absolute path under a folder
     with capitals left the co-simulator without its file and the run hung.
@@ -78,13 +79,17 @@ def cosim_logic(vdd, folder, mid_code=False):
     if compiled != compiled.lower():
         raise BenchError(f"{compiled}, the compiled logic seen from {folder}, has capitals, "
                          "which ngspice would lowercase")
-    digital_in = " ".join(f"{pin}_d" for pin in (*LOGIC_INPUTS, "mid"))
+    if code_step not in (-1, 0, 1):
+        raise BenchError(f"code step {code_step} is not -1, 0 or 1")
+    digital_in = " ".join(f"{pin}_d" for pin in (*LOGIC_INPUTS, "mid", "up", "down"))
     digital_out = " ".join(f"{pin}_d" for pin in LOGIC_OUTPUTS)
     return f"""
 .subckt cal_ctrl {' '.join(LOGIC_PINS)}
 vmid mid vss {vdd if mid_code else 0}
+vup up vss {vdd if code_step > 0 else 0}
+vdown down vss {vdd if code_step < 0 else 0}
 ccmpo cmpo vss {LOGIC_LOAD_F:.3g}
-ain [{' '.join(LOGIC_INPUTS)} mid] [{digital_in}] logic_in
+ain [{' '.join(LOGIC_INPUTS)} mid up down] [{digital_in}] logic_in
 alogic [{digital_in}] [{digital_out}] logic_core
 aout [{digital_out}] [{' '.join(LOGIC_OUTPUTS)}] logic_out
 .model logic_in adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g}
@@ -96,7 +101,7 @@ aout [{digital_out}] [{' '.join(LOGIC_OUTPUTS)}] logic_out
 """
 
 
-def circuit_includes(env, top=True, logic="transistors", mid_code=False):
+def circuit_includes(env, top=True, logic="transistors", mid_code=False, code_step=0):
     """Models, cells, the calibration logic and the interconnect levels.
 
     logic is "transistors" for the synthesised netlist on kit standard cells,
@@ -121,7 +126,7 @@ def circuit_includes(env, top=True, logic="transistors", mid_code=False):
     if logic == "transistors":
         text += "\n.options trtol=1"
     if logic == "cosim":
-        text += cosim_logic(env["vdd"], env["folder"], mid_code)
+        text += cosim_logic(env["vdd"], env["folder"], mid_code, code_step)
     return text
 
 

@@ -842,3 +842,10 @@ Rms bench on an old copy scale
 The rms block bench still drove absv with 30 nA of rest current a side and a 25 nA full scale, the levels of the half-scale copy of the first cut, while oex now gives the rms path a 0.4-scale copy of 20 nA a side and 20 nA peak at full scale.
 It now runs at those levels as the rms bench of the sign-off, with the floor at zero input and the output over the input's rms at full scale and 20 dB below as rows (`signoff sim` on 13257ce, schematic).
 The floor is 0.564, 0.581 and 0.637 nA at typical, slow_cold and fast_hot, against 0.615 nA at typical on the old levels, and the ratios are 1.03, 0.92 and 1.13 at full scale and 1.08, 1.00 and 1.20 at 20 dB below.
+
+Co-simulated inputs counted from the first
+------------------------------------------
+
+The first run of the forced-code case never raised cal_done, because d_cosim fills a vector input from its most significant bit: the first of the bridged inputs lands on the top bit.
+Widening the co-simulation wrapper's input by the two step controls therefore moved clk, rst_n, en and cmpo onto other bits of the vector, and the logic saw its mid-code control as its clock.
+The wrapper now takes its seven inputs as clk to down from bit 6 to bit 0, and the packet 20 dB below full scale then decoded without error at codes 15 and 17, one step either side of the found 16 (`signoff sim` of the system bench at typical, schematic).

@@ -38,7 +38,7 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - The first preamble bit at -20 dB is lost to offsets beyond -0.6 nA.
      - serious
      - Net slicer offset budgeted at 0.35 nA, hysteresis fraction 0.15.
-     - System bench at -20 dB. The forced-code runs are not built yet, listed as forced_code.
+     - System bench at -20 dB, and row detection_forced_code: the packet 20 dB below full scale with the trim forced one step either side of the found code (codes 15 and 17 against 16) decodes without error at typical (`signoff sim` on ed3a1bc with the forcing bench, schematic). The model case after silence is not built yet, listed as forced_code.
    * - DR6
      - A calibration bench without the output stage passes offsets that the trimmed path still carries.
      - serious
