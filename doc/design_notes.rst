@@ -230,7 +230,7 @@ Half step on the wrong side
 
 The search keeps a bit while iyp wins, so it ends at the last code below the balance, and the half step must move the comparison point the other way.
 It sank from the code node, on iyn, and moved the trip point during cal by +0.275 nA (benches/cmp_block.sp, block run at typical, outside signoff); it now sinks from the zero node, on iyp, and moves it by -0.275 nA.
-The calibration bench at typical (`signoff sim`, schematic) still ended at code 15, with 0.69 nA after trim and 1.225 nA at the mid code, because the filter was still moving during the search (the section above).
+The calibration bench at typical (`signoff sim`, schematic) still ended at code 15, with 0.69 nA after trim and 1.225 nA at the mid code, because the filter was still moving during the search (the section on the search decided on a filter still moving).
 
 Preset that did not hold at slow_cold
 -------------------------------------
@@ -302,12 +302,12 @@ Mid-code ramp missing its trips
 
 The clean-clone .ci/run after the preset repair (schematic) decoded every bit at the three corners, and its `signoff run` took 40 minutes on 8 cores (2385 s for the spec check), against 76 before.
 In the same run the calibration bench found the mid-code trips on only 9 of its 20 samples.
-Its ramp of +-4 nA was centred where the search's code predicted the untrimmed trip, but the search decides on the boosted filter (the section above), and on samples that ended at codes 3, 24 or 30 the true trips lay 5 to 10 nA from the prediction.
+Its ramp of +-4 nA was centred where the search's code predicted the untrimmed trip, but the search decides on the boosted filter (the section on the search trimming the boosted filter), and on samples that ended at codes 3, 24 or 30 the true trips lay 5 to 10 nA from the prediction.
 Scratch reruns of that run's mid-code decks with a wider ramp also showed up to 4 nA of hysteresis at the mid code.
 The mid-code ramp now spans +-16 nA about zero, and the centre of its two trips still cancels the hysteresis and the comparator's delay.
 In the clean-clone .ci/run with the new ramp (49 minutes on 8 cores, 2899 s for the spec check, schematic) the mid-code run found both trips on all 20 samples, with 0.37 to 11.6 nA and a hysteresis of 2.4 to 3.1 nA.
 A scratch rerun of sample 11's mid-code deck from the run before, outside signoff and under another HOME, gave 4.4 nA where the clean-clone run gave 11.45 nA.
-The two runs of a sample drew different mismatch, so the distance between the predicted and the true trips, and this rerun, compare two draws (the section below).
+The two runs of a sample drew different mismatch, so the distance between the predicted and the true trips, and this rerun, compare two draws (the section on two draws in one calibration sample).
 
 Two draws in one calibration sample
 -----------------------------------
@@ -479,6 +479,66 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
 - 2a10fe1, the circuits of 9d491ac with the logic co-simulated in every whole-circuit run and its supply current from the netlist alone, with nothing beside it: 77.7 CPU minutes of user time (1.7 of system time), 13.1 minutes, SIGNOFF OPEN and SIGNOFF PASS, 233 tests passed, every figure of the table as in the run of 34e31e7.
   Shares: calibration 23.7 minutes, linearity 12.0, system 10.8 (1.6 to 1.9 for each of its six runs), supply 9.1, passband 5.7, dcrej 5.2, oppoint 3.3, stability 3.1, startup 2.1, flow 1.5.
   On 2 cores this is about 39 minutes, within the 120 of CI.
+  Each bench's minutes at each corner in that run (wall time of its run folders, one ngspice thread each):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - typical
+       - slow_cold
+       - fast_hot
+       - mismatch samples at typical
+     * - calibration
+       - 1.09
+       - 1.07
+       - 1.10
+       - 20.39 (20 runs)
+     * - linearity
+       - 3.99
+       - 4.06
+       - 3.65
+       -
+     * - system (two levels)
+       - 3.69
+       - 3.64
+       - 3.29
+       -
+     * - supply
+       - 9.12
+       -
+       -
+       -
+     * - passband
+       - 2.12
+       - 1.65
+       - 1.62
+       -
+     * - dcrej
+       - 0.52
+       - 0.48
+       - 0.50
+       - 3.71 (8 runs)
+     * - oppoint
+       - 1.10
+       - 1.13
+       - 1.07
+       -
+     * - stability
+       - 1.07
+       - 0.94
+       - 1.08
+       -
+     * - startup
+       - 0.66
+       - 0.75
+       - 0.68
+       -
+     * - flow (its own corners)
+       - 1.49
+       -
+       -
+       -
 
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 
@@ -513,7 +573,7 @@ On the kit's cards this efficiency does not reach 1 in weak inversion (the secti
 Over a full-scale period the largest figure was 0.479, 0.459 and 0.478 at typical, slow_cold and fast_hot, each time on xf.x3.xp2, the a34 cell of row 3 (oppoint bench, `signoff sim` on d33f280, schematic).
 Its current goes as x4 over x3, so it rises as state 3 falls towards cut-off, and the records of the fast_hot run show 12.8 times its quiescent at that point.
 Row 1's terms, the least loaded group, reach 0.16 to 0.17, so no listed device meets the 0.1 of the inversion row on this form.
-Not mended: more headroom for state 3 (the section below) and wider term devices in row 3 would lower the true inversion of these cells, but the form's floor leaves little room below 0.1, and the row would be better judged on the efficiency referred to the same device deep in weak inversion.
+Not mended: more headroom for state 3 (the section on state 3 scaled by 1.5) and wider term devices in row 3 would lower the true inversion of these cells, but the form's floor leaves little room below 0.1, and the row would be better judged on the efficiency referred to the same device deep in weak inversion.
 
 Branches below a tenth of their quiescent at full scale
 -------------------------------------------------------
