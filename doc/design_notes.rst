@@ -607,6 +607,11 @@ Instead the expander copies of the states kept moving after cal_done: state 1 fr
 This is the slow settling of the 50 Hz pair from its boosted level that also costs the packet 20 dB below full scale at slow_cold (the section on the filter still settling after calibration at slow_cold), here enlarged by the sample's row 2 mismatch.
 Not mended, and both cases are in signoff/pending.
 
+The same runs on 0469ab1, with the drawn integrators and the logic co-simulated (`make characterise`, extracted rows), draw other samples, since the deck has changed.
+At typical the samples ended at codes 12, 20 and 11 and lost 0, 18 and 0 bits: on sample 2 data fell low at the seventh bit and stayed there.
+After 10 ms at fast_hot the run without mismatch (code 14) decoded every bit, but the samples (codes 11, 18 and 10) lost 2 bits each, the first two preamble bits on samples 1 and 3 and bits 11 and 12 on sample 2, and the run without mismatch with its code forced one step down lost the first two as well.
+Data idled high before the packet in every run but that of sample 2, so the offset left 10 ms after the search is positive at fast_hot, and it adds to the packet's DC that the 50 Hz section passes at the first bits.
+
 Idle hysteresis on the samples with the largest trim
 ----------------------------------------------------
 
