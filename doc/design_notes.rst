@@ -611,6 +611,9 @@ The same runs on 0469ab1, with the drawn integrators and the logic co-simulated 
 At typical the samples ended at codes 12, 20 and 11 and lost 0, 18 and 0 bits: on sample 2 data fell low at the seventh bit and stayed there.
 After 10 ms at fast_hot the run without mismatch (code 14) decoded every bit, but the samples (codes 11, 18 and 10) lost 2 bits each, the first two preamble bits on samples 1 and 3 and bits 11 and 12 on sample 2, and the run without mismatch with its code forced one step down lost the first two as well.
 Data idled high before the packet in every run but that of sample 2, so the offset left 10 ms after the search is positive at fast_hot, and it adds to the packet's DC that the 50 Hz section passes at the first bits.
+The state probes of the run without mismatch (one expander unit on each state) show where it comes from: from cal_done to the packet, state 3 rose from 6.88 to 7.02 nA and state 1 from 6.99 to 7.06 nA while state 2 fell from 7.36 to 7.00 nA, so the comparator's inputs, ten units of state 3 against five of state 1, moved by about +1.1 nA, two steps of the trim.
+The 50 Hz section is still relaxing from its boosted equilibrium when the search decides, with a time constant of several ms that the 2 ms of calibration cannot wait out, and its natural response reaches the output although its DC does not.
+The cause is the one found at slow_cold (the section on the filter still settling after calibration at slow_cold), an equilibrium of rows 1 and 2 that moves with the boost.
 
 Idle hysteresis on the samples with the largest trim
 ----------------------------------------------------
