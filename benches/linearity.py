@@ -1,12 +1,11 @@
 """Input-referred noise, the 1 kHz amplitude at 1% THD, and the THD 6 dB below it."""
 
-import os
 import sys
 
 import numpy as np
 
 from loads import GM_DEVICES, loaded_testbench, state_probes
-from tb import BenchError, environment, run, settle
+from tb import BenchError, environment, run, setting, settle
 from measure import MeasureError
 from measure.contributors import contributors
 from measure.dynrange import amplitude_at_thd, dynamic_range
@@ -113,11 +112,7 @@ def full_scale_swing(env, initial, amplitude, index):
 
 def input_common_mode():
     """0.5 V, or SIGNOFF_COMMON_MODE within the pin table's 0.3 to 0.7 V."""
-    text = os.environ.get("SIGNOFF_COMMON_MODE", "0.5")
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_COMMON_MODE is not a number: {text}") from None
+    value = setting("SIGNOFF_COMMON_MODE", 0.5)
     if not 0.3 <= value <= 0.7:
         raise BenchError(f"SIGNOFF_COMMON_MODE {value} V is outside 0.3 to 0.7 V")
     return value

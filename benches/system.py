@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from tb import (CALIBRATION_WINDOW_S, SEARCH_END_S, BenchError, check_search_end, circuit_includes, clock_source,
-                environment, iref_amps, measure, run)
+                environment, iref_amps, measure, run, setting)
 from loads import state_probes
 from measure import MeasureError, manchester
 from measure.excursion import window_excursions
@@ -86,35 +86,25 @@ cdata data 0 5f
 
 
 def packet_start():
-    idle = os.environ.get("SIGNOFF_IDLE_MS")
-    if idle is None:
+    if os.environ.get("SIGNOFF_IDLE_MS") is None:
         return PACKET_START_S
-    try:
-        idle_s = float(idle) * 1e-3
-    except ValueError:
-        raise BenchError(f"SIGNOFF_IDLE_MS is not a number: {idle}") from None
-    if not idle_s > 0:
-        raise BenchError(f"SIGNOFF_IDLE_MS must be positive: {idle}")
-    return EN_RISE_S + SEARCH_END_S + idle_s
+    idle_ms = setting("SIGNOFF_IDLE_MS")
+    if not idle_ms > 0:
+        raise BenchError(f"SIGNOFF_IDLE_MS must be positive: {idle_ms}")
+    return EN_RISE_S + SEARCH_END_S + idle_ms * 1e-3
 
 
 def code_step():
     """SIGNOFF_CODE_STEP moves the trim one step from the found code at cal_done."""
-    text = os.environ.get("SIGNOFF_CODE_STEP", "0")
-    try:
-        step = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_CODE_STEP is not a number: {text}") from None
+    step = setting("SIGNOFF_CODE_STEP", 0.0)
     if step not in (-1, 0, 1):
-        raise BenchError(f"SIGNOFF_CODE_STEP must be -1, 0 or 1: {text}")
+        raise BenchError(f"SIGNOFF_CODE_STEP must be -1, 0 or 1: {step}")
     return int(step)
 
 
 def main():
     env = environment()
-    level_db = float(os.environ.get("SIGNOFF_LEVEL_DB", "nan"))
-    if not np.isfinite(level_db):
-        raise BenchError("SIGNOFF_LEVEL_DB is not set")
+    level_db = setting("SIGNOFF_LEVEL_DB")
     step = code_step()
     bits = manchester.sent_bits(SEED)
     on_volts = FULL_SCALE_V * 10 ** (level_db / 20)

@@ -59,6 +59,19 @@ def environment():
         raise BenchError(f"{missing} is not set; run through signoff") from None
 
 
+def setting(name, default=None):
+    """The number in environment variable name, or default where it is unset."""
+    text = os.environ.get(name)
+    if text is None:
+        if default is None:
+            raise BenchError(f"{name} is not set")
+        return default
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {text}") from None
+
+
 def iref_amps(temp):
     return 10e-9 * (temp + 273.15) / 300.15
 
