@@ -573,6 +573,15 @@ Not mended at fast_hot: at 0.3 V it gave 38.46 dB, with full scale at 22.1 mV an
 There the pair's sources sit at 0.53 V and the followers' sources at 0.316 V, and the 214 mV between them must hold the pair and the compressor's follower xu1 both in saturation, about 120 mV each at 70 C, so no shunt size serves both.
 This is the first recorded attempt on the common-mode linearity, and the item stays in signoff/pending.
 
+The second attempt puts the pair's wells on vdd instead of on its sources, so that the body effect lifts the sources above the compressors, and shortens the four degeneration strips from 275 to 250 um, 1.0 MOhm.
+With its well on vdd a source sees gm + gmbs, 1.12 uS against a gm of 0.95 uS in an operating point of one device at 50 nA, 0.5 V and typical (scratch ngspice deck outside signoff, schematic), and the shorter strips keep the pair's transconductance: the passband bench's peak gain at 0.5 V and typical went from 1.0416 to 1.0379 uA/V.
+In the linearity bench at 0.3 V and fast_hot the settled sources rose from 0.530 to 0.775 V, with the drains still at 0.414 V and the followers' sources at 0.316 V, so the pair now has 361 mV of source-drain voltage and the follower xu1 keeps 97 mV; at typical, where 0.3 V already gave the figures of 0.5 V, xu1 has 88 mV.
+The dynamic range there went from 37.48 to 46.77 dB, full scale from 20.41 to 53.08 mV peak, noise from 192.9 to 172.2 uV rms, and THD at half scale from -46.21 to -53.44 dB.
+These figures and those below come from `signoff sim` of each bench before and after the change on the same netlists, schematic with the extracted integrators; on the integrators' schematics the same case had given 38.46 dB.
+At typical the change keeps what worked: at 0.5 V the dynamic range went from 45.3 to 45.29 dB and the THD at half scale from -53.17 to -52.99 dB, 0.3 V gives 45.28 dB and -52.77 dB, 0.7 V gives 45.31 dB and -52.9 dB, the passband stays at 51.84 Hz and 7007.4 to 7007.5 Hz, and the least phase margin stays at 50.9 deg, on the vq reference.
+At 0.7 V and slow_cold, where the tails have least room below 1.62 V, the same scratch operating point puts the source at 1.291 V against 1.210 V with its own well, 0.33 V below the supply (schematic); the linearity bench has not been run at slow_cold since the change.
+This is the second recorded attempt on the common-mode linearity, and it meets the dynamic range row at 0.3 V and fast_hot.
+
 Drawn integrators
 -----------------
 
