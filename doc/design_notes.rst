@@ -256,7 +256,7 @@ Degeneration resistor a third of its value
 ------------------------------------------
 
 The gm degeneration was one res_high_po strip of 0.35 by 240 um, about 240 kOhm at the kit's 325 ohm per square, against the 700 kOhm its comment gave, so gm R / 2 was about 0.11.
-It is now four 275 um strips in series, 1.1 MOhm, the 1/gm of one input device at 50 nA (0.91 uS at typical).
+It became four 275 um strips in series, 1.1 MOhm, the 1/gm of one input device at 50 nA (0.91 uS at typical); they are 250 um since the pair's wells moved to vdd (the section on the input pair at 0.3 V common mode).
 In the linearity bench at typical (`signoff sim`, schematic) full scale rose from 40.0 to 57.0 mV peak and the peak gain fell from 1.21 to 0.88 uA/V, while dynamic range stayed at 40.0 dB.
 The bench's peak modulations show why: at full scale row 3's state reaches about 0.88 of its quiescent while the gm outputs reach 0.33, so full scale is set by row 3, and the noise of the bias root and of the compressors' gate line, referred to the input through the lower gm, rose with it.
 

@@ -78,7 +78,7 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - At 0.7 V input common mode and 1.62 V a standard PMOS pair has no headroom for its tail.
      - serious
      - Input pair of pfet_01v8_lvt, tails as separate bias outputs so the degeneration carries no DC.
-     - The passband bench runs at 0.3, 0.5 and 0.7 V common mode at every corner. The linearity bench at 0.3 and 0.7 V (`make characterise`) found the pair short of drain voltage at 0.3 V; with wider compressor shunts 0.3 V gives 45.25 and 43.72 dB at typical and slow_cold and 38.46 dB at fast_hot (schematic), listed as linearity_common_mode.
+     - The passband bench runs at 0.3, 0.5 and 0.7 V common mode at every corner. The linearity bench at 0.3 and 0.7 V (`make characterise`) found the pair short of drain voltage at 0.3 V; with wider compressor shunts and the pair's wells on vdd, 0.3 V gives 46.77 dB at fast_hot (`signoff sim` on 5c7ce96, schematic with the extracted integrators), against 38.46 dB with the shunts alone. The figures of both ends at every corner are in doc/design_notes.rst.
    * - RV1
      - The rms state was charged by the start-up transients and held ihys at 112 nA, twice the full-scale signal, for several ms after calibration.
      - blocking
@@ -132,7 +132,7 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
    * - RV11
      - The gm degeneration was about 240 kOhm, a third of the value its comment gave, so the pair was barely degenerated.
      - serious
-     - Four res_high_po strips in series, 1.1 MOhm from the kit's sheet resistance, gm R / 2 = 0.5.
+     - Four res_high_po strips in series from the kit's sheet resistance, 1.1 MOhm and gm R / 2 = 0.5 at first; 1.0 MOhm since the pair's wells moved to vdd, where each source sees gm + gmbs.
      - Linearity and passband benches (full scale 46.1 mV peak at typical, clean-clone .ci/run of 1fe5040, schematic).
    * - RV12
      - With en low, cmpo floated into the logic's inputs.
