@@ -26,6 +26,12 @@ SPAN_NA = 4.0
 UNTRIMMED_SPAN_NA = 16.0
 # the filter's own output is averaged over this time before the ramp
 REST_S = 100e-6
+# The rms copy and ihys are averaged over the last IDLE_WINDOW_S of an idle time
+# after the ramp. The rms state charges from where calibration left it and
+# reaches its floor only about 1.5 ms after done, so ihys before the ramp is
+# some twenty times below its idle value.
+IDLE_S = 4e-3
+IDLE_WINDOW_S = 0.5e-3
 # the last bit is decided on the comparator output of two clock cycles before done
 DECISION_CYCLES = 2
 # The two runs of a sample are one deck but for the trim hold and the ramp
@@ -40,10 +46,11 @@ WAVES = [*(f"v(xf.{state})" for state in STATES), "v(xf.vq)", "i(vfyp)", "i(vfyn
 
 
 def ramp(start, centre_na, span_na):
-    """Times and currents (nA) of the test current, zero until start."""
+    """Times and currents (nA) of the test current, zero until start and held after the ramp."""
     low, high = centre_na - span_na, centre_na + span_na
-    times = [0.0, start, start + LEAD_S, start + LEAD_S + RAMP_S, start + LEAD_S + 2 * RAMP_S]
-    currents = [0.0, 0.0, low, high, low]
+    end = start + LEAD_S + 2 * RAMP_S
+    times = [0.0, start, start + LEAD_S, start + LEAD_S + RAMP_S, end, end + IDLE_S]
+    currents = [0.0, 0.0, low, high, low, low]
     return np.array(times), np.array(currents)
 
 
@@ -78,17 +85,23 @@ rn cm inn 100k
 * top level as in avelog
 xsw vdd 0 inp inn cal cal_done preset calsw
 xb vdd 0 iref en boost {BIAS_PINS} bias
-xf vdd 0 inp inn fyp fyn irp irn preset {BPF_BIAS} bpf
+xf vdd 0 inp inn fyp fyn rp rn preset {BPF_BIAS} bpf
 xa vdd 0 irp irn ia1 ia2 iabs1 iabs2 absv
-xr vdd 0 ia1 ia2 cal_done ihys irms1 irms2 irms3 irms4 rms
+xr vdd 0 ia1 ia2 cal_done rhys irms1 irms2 irms3 irms4 rms
 xc iyp iyn ihys equalize cmpo icmp en vdd 0 cmp
-xt iyp iyn {' '.join(TRIM)} cal itdac 0 tdac
+xt iyp iyn rp rn {' '.join(TRIM)} cal itdac vdd 0 tdac
 
 * The filter's own output currents are read through zero-volt sources at the
 * comparator pins, because the pin nodes also carry the trim, hysteresis and
 * test currents.
 vfyp iyp fyp 0
 vfyn iyn fyn 0
+
+* rms copy into absv and hysteresis into the comparator
+* The copy's trim sinks on the filter side, so i(vrp) - i(vrn) is what absv receives.
+vrp irp rp 0
+vrn irn rn 0
+vhys rhys ihys 0
 
 * test current drawn from iyp
 itest iyp 0 pwl({points})
@@ -121,7 +134,7 @@ def deck(env, title, times, currents, mid_code=False, waves=None):
     low, peak, end = times[2], times[3], times[4]
     bits = "\n".join(f"meas tran level_{bit} find v({bit}) at={RAMP_START_S:.9g}" for bit in TRIM)
     saved = ["v(en)", "v(cal)", "v(boost)", "v(cal_done)", "v(cmpo)", *(f"v({bit})" for bit in TRIM),
-             "i(vfyp)", "i(vfyn)"]
+             "i(vfyp)", "i(vfyn)", "i(vrp)", "i(vrn)", "i(vhys)"]
     write = ""
     if waves is not None:
         saved = list(dict.fromkeys(saved + WAVES))
@@ -138,6 +151,9 @@ meas tran boost_end_at when v(boost)={threshold} fall=1 from={EN_RISE_S:.9g}
 meas tran done_at when v(cal_done)={threshold} rise=1 from={EN_RISE_S:.9g}
 meas tran filter_p avg i(vfyp) from={RAMP_START_S - REST_S:.9g} to={RAMP_START_S:.9g}
 meas tran filter_n avg i(vfyn) from={RAMP_START_S - REST_S:.9g} to={RAMP_START_S:.9g}
+meas tran copy_p avg i(vrp) from={times[-1] - IDLE_WINDOW_S:.9g} to={times[-1]:.9g}
+meas tran copy_n avg i(vrn) from={times[-1] - IDLE_WINDOW_S:.9g} to={times[-1]:.9g}
+meas tran hysteresis_idle avg i(vhys) from={times[-1] - IDLE_WINDOW_S:.9g} to={times[-1]:.9g}
 {bits}
 meas tran up_at when v(cmpo)={threshold} rise=1 from={low:.9g} to={peak:.9g}
 meas tran down_at when v(cmpo)={threshold} fall=1 from={peak:.9g} to={end:.9g}
@@ -191,7 +207,7 @@ def settling(time, column, boost_end_at, done_at):
 def search(env, log):
     """Enable, cal and done times and the trim code at the ramp start, from a run's log."""
     values = figures(log, ["en_at", "cal_at", "boost_end_at", "done_at", "filter_p", "filter_n",
-                           *(f"level_{bit}" for bit in TRIM)])
+                           "copy_p", "copy_n", "hysteresis_idle", *(f"level_{bit}" for bit in TRIM)])
     if values["done_at"] >= RAMP_START_S:
         raise BenchError("cal_done rose after the ramp had started")
     code = 0
@@ -259,6 +275,14 @@ def main():
     print(f"filter_rest_trimmed_na = {rest1:.4g}")
     print(f"filter_rest_untrimmed_na = {rest2:.4g}")
     shared_draw(rest1, rest2)
+    copy1 = (values["copy_p"] - values["copy_n"]) * 1e9
+    copy2 = (values2["copy_p"] - values2["copy_n"]) * 1e9
+    idle = f"{(times[-1] - IDLE_WINDOW_S) * 1e3:.3g} to {times[-1] * 1e3:.3g} ms"
+    print(f"* rms copy irp - irn into absv from {idle}: {copy1:.4g} nA in run 1, {copy2:.4g} nA in run 2")
+    print(f"rms_copy_offset_na = {copy1:.4g}")
+    print(f"rms_copy_offset_untrimmed_na = {copy2:.4g}")
+    print(f"ihys_idle_na = {values['hysteresis_idle'] * 1e9:.4g}")
+    print(f"ihys_idle_untrimmed_na = {values2['hysteresis_idle'] * 1e9:.4g}")
     offset("after", after, SPAN_NA)
     offset("before", trips(log2, times2, currents2), UNTRIMMED_SPAN_NA)
     print(f"filter_offset_na = {abs(rest2):.4g}")
