@@ -89,7 +89,7 @@ xf vdd 0 inp inn fyp fyn rp rn preset {BPF_BIAS} bpf
 xa vdd 0 irp irn ia1 ia2 iabs1 iabs2 absv
 xr vdd 0 ia1 ia2 cal_done rhys irms1 irms2 irms3 irms4 rms
 xc iyp iyn ihys equalize cmpo icmp en vdd 0 cmp
-xt iyp iyn rp rn {' '.join(TRIM)} cal itdac vdd 0 tdac
+xt iyp iyn {' '.join(TRIM)} cal itdac 0 tdac
 
 * The filter's own output currents are read through zero-volt sources at the
 * comparator pins, because the pin nodes also carry the trim, hysteresis and
@@ -98,7 +98,6 @@ vfyp iyp fyp 0
 vfyn iyn fyn 0
 
 * rms copy into absv and hysteresis into the comparator
-* The copy's trim sinks on the filter side, so i(vrp) - i(vrn) is what absv receives.
 vrp irp rp 0
 vrn irn rn 0
 vhys rhys ihys 0
@@ -275,14 +274,10 @@ def main():
     print(f"filter_rest_trimmed_na = {rest1:.4g}")
     print(f"filter_rest_untrimmed_na = {rest2:.4g}")
     shared_draw(rest1, rest2)
-    copy1 = (values["copy_p"] - values["copy_n"]) * 1e9
-    copy2 = (values2["copy_p"] - values2["copy_n"]) * 1e9
     idle = f"{(times[-1] - IDLE_WINDOW_S) * 1e3:.3g} to {times[-1] * 1e3:.3g} ms"
-    print(f"* rms copy irp - irn into absv from {idle}: {copy1:.4g} nA in run 1, {copy2:.4g} nA in run 2")
-    print(f"rms_copy_offset_na = {copy1:.4g}")
-    print(f"rms_copy_offset_untrimmed_na = {copy2:.4g}")
+    print(f"* rms copy irp - irn into absv and ihys from {idle} in run 1")
+    print(f"rms_copy_offset_na = {(values['copy_p'] - values['copy_n']) * 1e9:.4g}")
     print(f"ihys_idle_na = {values['hysteresis_idle'] * 1e9:.4g}")
-    print(f"ihys_idle_untrimmed_na = {values2['hysteresis_idle'] * 1e9:.4g}")
     offset("after", after, SPAN_NA)
     offset("before", trips(log2, times2, currents2), UNTRIMMED_SPAN_NA)
     print(f"filter_offset_na = {abs(rest2):.4g}")

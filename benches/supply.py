@@ -24,11 +24,12 @@ LOGIC_BLOCK = "logic"
 IHYS = "@m.xdut.xc.xnh.msky130_fd_pr__nfet_01v8[id]"
 
 # blocks with their own vdd pin, by instance
-TOP_SUPPLIES = {"xsw": "calsw", "xb": "bias", "xa": "absv", "xr": "rms", "xc": "cmp", "xt": "tdac",
-                "xl": "logic"}
+TOP_SUPPLIES = {"xsw": "calsw", "xb": "bias", "xa": "absv", "xr": "rms", "xc": "cmp", "xl": "logic"}
 FILTER_SUPPLIES = {"xgm": "gm", "xlc": "lcomp", "x1": "ldi1", "x2": "ldi2", "x3": "ldi3", "x4": "ldi4",
                    "xo": "oex"}
 FILTER_BLOCKS = tuple(FILTER_SUPPLIES.values())
+# The trim dac has no vdd pin. Its current arrives through the bias output itdac.
+NO_SUPPLY = {"xt": "tdac"}
 BIAS = "xb"
 FILTER = "xf"
 BIAS_INPUTS = ("vdd", "vss", "iref", "en", "cal")
@@ -143,7 +144,7 @@ def split_circuit(folder):
     _, nodes, _, bias_ports, _ = instance(bias_nodes[0], ports)
     fed = {node for node, port in zip(nodes, bias_ports) if port not in BIAS_INPUTS}
     top, top_supplies, top_bias, kept = split_supplies(
-        top_text, "avelog", TOP_SUPPLIES, ports, fed, feeders=(BIAS,), keep=(FILTER,))
+        top_text, "avelog", TOP_SUPPLIES, ports, fed, NO_SUPPLY, feeders=(BIAS,), keep=(FILTER,))
 
     filter_nodes, filter_ports = kept[FILTER]
     filter_fed = {port for node, port in zip(filter_nodes, filter_ports) if node in fed}

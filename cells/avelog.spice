@@ -14,7 +14,7 @@ xr vdd vss ia1 ia2 cal_done ihys irms1 irms2 irms3 irms4 rms
 
 * slicer and trim
 xc iyp iyn ihys eq cmpo icmp en vdd vss cmp
-xt iyp iyn irp irn trim4 trim3 trim2 trim1 trim0 cal itdac vdd vss tdac
+xt iyp iyn trim4 trim3 trim2 trim1 trim0 cal itdac vss tdac
 
 * calibration logic
 xl vdd vss clk rst_n en cmpo cal boost eq trim4 trim3 trim2 trim1 trim0 cal_done data cal_ctrl
