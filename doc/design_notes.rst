@@ -552,6 +552,30 @@ On the samples above with the largest trim, the idle hysteresis stayed small: 0.
 Against the 5 nA peak of the weak packet at the comparator, neither sets the detection.
 The trim is not applied ahead of the split, and the item stays open in signoff/pending with these figures.
 
+Shared trim on the rms copy
+---------------------------
+
+The calibration bench reads the rms copy into absv (irp - irn) and ihys through 0 V sources, averaged from 6.72 to 7.22 ms, 4 ms after the end of its ramp.
+The rms state charges from where calibration left it and reaches its floor about 1.5 ms after done, so ihys before the ramp, 0.3 ms after done, was 0.006 nA at typical without mismatch (copies of the bench with ihys and the rms state in their waves, `signoff sim`, extracted integrators, other blocks schematic).
+In the later window the copy's offset is -0.12 nA and ihys 0.107 nA without mismatch, and over 19 samples at typical the copy's offset is -1.32 to 1.58 nA and ihys 0.074 to 0.498 nA, with 0.397 and 0.274 nA on samples 17 and 19, whose codes 3 and 4 are the largest trim (`signoff sim` on 33fa984, extracted integrators, other blocks schematic).
+
+To apply the search's code to the copy as well, tdac sank a copy of its output at 0.4 scale from irp and irn on 36f5a5e.
+A zero of 16 units sank from irp and binary code units from irn behind switches on the same trim bits, on a reference of five units that two units of ref fed through a pfet pair, so each copy unit carried 0.2 nA.
+The comparator pair, the search and its half step were unchanged, and the copy took no half step, because ihys is off until done.
+A trim of the expanders' balance current would give the same ratio by construction, but the balance units would need a gate line and a diode of their own, which no longer cancel against the c1 and c3 units at rest, and the DAC would need units of 0.1 nA at that diode.
+
+Over 19 samples at typical (`signoff sim` on 36f5a5e, extracted integrators, other blocks schematic) the searches ended at the codes of the kept circuit, with 7.45 nA before trim on sample 17 at code 3.
+The copy's offset at the mid code, -1.30 to 1.57 nA, followed the comparator's trim at only -0.07 nA per nA, not at the -0.4 that the ratio of the expanders gives.
+The shared code raised the copy's rms offset from 0.76 to 1.36 nA, and the idle ihys was 0.072 to 0.537 nA (mean 0.194) against 0.072 to 0.542 nA (mean 0.199) in the same runs at the mid code, lower on 9 of the 17 samples whose code moved.
+On the samples with the largest trim it fell from 0.406 to 0.087 nA on sample 17 (code 3) and from 0.286 to 0.210 nA on sample 19 (code 4), and rose from 0.244 to 0.537 nA on sample 9 (code 5).
+The code cancels what the comparator sees during the search, which besides the states that both pairs share holds the comparator pair's own expander units and input mirrors and the drift of the states after the search, while the copy has its own four units against four.
+Nor does ihys follow the copy's offset alone. It was 0.087 nA with 1.31 nA of copy offset on sample 17 and 0.537 nA with 2.04 nA on sample 9, which points to an offset of absv's input mirrors of the same order behind the copy.
+With the copy's trim the system bench at typical decoded every bit at full scale and 20 dB below (code 16), and the supply at typical was 1.564 uA against 1.551 uA without it, 10.3 nA more in absv's input diodes and 2.1 nA in the copy's reference (`signoff sim` on 36f5a5e and on 33fa984, extracted integrators, other blocks schematic).
+
+The copy's trim was taken out again on 33fa984.
+A trim that nulls the copy needs a search of its own on the rms path, behind absv's input mirrors.
+The logic runs one search, and five more steps of six cycles would end calibration about 0.9 ms later, beyond the specification's 2 ms.
+
 Scratch reruns of a sign-off deck
 ---------------------------------
 
