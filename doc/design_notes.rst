@@ -558,6 +558,7 @@ Shared trim on the rms copy
 The calibration bench reads the rms copy into absv (irp - irn) and ihys through 0 V sources, averaged from 6.72 to 7.22 ms, 4 ms after the end of its ramp.
 The rms state charges from where calibration left it and reaches its floor about 1.5 ms after done, so ihys before the ramp, 0.3 ms after done, was 0.006 nA at typical without mismatch (copies of the bench with ihys and the rms state in their waves, `signoff sim`, extracted integrators, other blocks schematic).
 In the later window the copy's offset is -0.12 nA and ihys 0.107 nA without mismatch, and over 19 samples at typical the copy's offset is -1.32 to 1.58 nA and ihys 0.074 to 0.498 nA, with 0.397 and 0.274 nA on samples 17 and 19, whose codes 3 and 4 are the largest trim (`signoff sim` on 33fa984, extracted integrators, other blocks schematic).
+Without mismatch at slow_cold and fast_hot the copy's offset is 0.05 and -0.17 nA and ihys 0.095 and 0.118 nA (`signoff sim` on 33fa984, extracted integrators, other blocks schematic).
 
 To apply the search's code to the copy as well, tdac sank a copy of its output at 0.4 scale from irp and irn on 36f5a5e.
 A zero of 16 units sank from irp and binary code units from irn behind switches on the same trim bits, on a reference of five units that two units of ref fed through a pfet pair, so each copy unit carried 0.2 nA.
