@@ -73,7 +73,7 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - The half-scale rms copy keeps the untrimmed path offset, which raises ihys at idle.
      - serious
      - Apply the path trim ahead of the split.
-     - Not applied. The idle hysteresis on the mismatch samples with the largest trim stayed at 0.095 nA (sample 2 at fast_hot, code 11, against 0.110 nA without mismatch; probe copies of the `make characterise` decks on 9abb86e, schematic), against the 5 nA peak of a weak packet. Listed as rms_copy_offset with these figures.
+     - Not applied. A 0.4-scale copy of the trim on the rms copy was built and measured (36f5a5e), but the copy's offset follows the comparator's code at only -0.07 nA per nA, so it raised the copy's rms offset over 19 samples from 0.76 to 1.36 nA and left the idle hysteresis as it was; it was not kept. The calibration bench prints the copy's offset and the idle ihys of every sample: 0.074 to 0.498 nA over 19 samples at typical, 0.397 and 0.274 nA on the two with the largest trim, and 0.107 nA without mismatch (`signoff sim` on 33fa984, extracted integrators, other blocks schematic), against the 5 nA peak of a weak packet. Listed as rms_copy_offset.
    * - R4
      - At 0.7 V input common mode and 1.62 V a standard PMOS pair has no headroom for its tail.
      - serious
