@@ -832,3 +832,71 @@ Cascoded bias without KLU
 The system bench's stall on the cascoded bias (the section on its failures above) came with KLU, which also stalled on the drawn rows (the section on KLU on the drawn integrators).
 With the default solver, the drawn rows and the bias of ef29e72 with its capacitors scaled alike, the system run at fast_hot and full scale decoded without error (code 14), and the passband bench gave 51.02 Hz and 7006 Hz at typical and 62.43 Hz and 8436 Hz at fast_hot, with a change from 1.62 to 1.98 V of 8.8% and 4.2% at typical and 7.7% and 3.6% at fast_hot, against 12.1% and 8.0% and 10.5% and 6.8% with the plain bias (`signoff sim`, extracted rows, scratch worktree of 369f7ca).
 At slow_cold the settling run at 1.98 V had not finished after 8 minutes and was stopped, so the cascoded bias stays out and the item stays in signoff/pending.
+
+Cascoded bias on the drawn rows
+-------------------------------
+
+The settling run at slow_cold and 1.98 V that kept the cascoded bias out (the section on the cascoded bias without KLU) was run alone from the run folder of the passband bench, with signoff's start-up file, on the bias of commit ef29e72 and the drawn rows of 2a10fe1.
+Its first millisecond took 39.7 s for 794 time points, where each settling run at 1.62 V takes about 4200 points for its whole 20 ms.
+From about 0.3 ms on, rows 3 and 4 swung in a cycle of about 120 us, state 3 between 0.23 and 1.67 V, state 4 between 0.52 and 1.95 V and the buffer lines ibuf3 and ibuf4 by about 1 V, while the bias's own nodes pa, ncas and pc stood still.
+The median step was 0.73 us against the 5 us limit, so the 20 ms would take some 16,000 points and over ten minutes.
+Started from the nodes settled at 1.62 V with the boost off, the same deck at 1.98 V broke into bursts of the same swing every 250 us.
+With only the cascodes of the four buffer lines ibuf1 to ibuf4 taken out, the first millisecond took 338 points at a median step of 5 us, and the whole settling run 4150 points and 50 s, with the states at rest.
+The stability bench at typical gives the buffer loops of rows 3 and 4 the same phase margin with and without those cascodes (64.0 and 52.6 deg against 63.9 and 52.7), so the cycle is a large-signal one of the upper section, and its mechanism was not followed further.
+
+With the buffer lines plain, the first settling run of the passband bench at fast_hot had not finished after 4.5 minutes and was stopped.
+The first millisecond at 0.3 V common mode took 1457 points and 51.9 s: the rest-level line ir swung between 0.17 and 1.42 V with a period of 2.4 us, and cq between 0.50 and 0.83 V, while the states stood still.
+The cascode on ir raises the impedance at the gates of the complementary follower that drives cq, and at typical it had already cut the phase margin of the rest-level loop from 65.6 to 59.6 deg.
+Without it the same settling run took 4149 points and 32.6 s, and the margin at typical is 65.7 deg.
+
+The buffer lines and ir now hang from their mirrors directly, since their currents set the level shift of each buffer and the rest level of the states and not the corners; every other output of pa and pg keeps its cascode.
+On the drawn rows, whose capacitors were sized for the plain mirrors, the cascoded bias put the corners at slow_cold at 38.92 Hz and 5345 Hz, below both windows, since it runs about 6% below the plain mirrors (the section on the cascoded bias).
+Rather than smaller capacitors in the drawn rows, the four units of the reference diode are now 8.6 um long against the roots' 8 um, which raises every branch by 7.5%.
+
+The figures below are `signoff sim` runs of 2a10fe1 with the plain bias and of the same tree with this bias, one run for each figure and bias, on the extracted rows with the other blocks as schematics, at typical unless the figure names a corner.
+The supply changes are those of the passband bench with SIGNOFF_SUPPLY_CHANGE=1, from 1.62 to 1.98 V at the corner's process and temperature, and slow_cold_high_supply is the corner of `make crossings` at ss, 0 C and 1.98 V.
+The calibration bench ran without mismatch (--samples 0); the sign-off's 20 samples and three corners are 23 such runs, at the 68 to 75 s of CPU time that one took here about 26 to 29 CPU minutes on either bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - plain bias
+     - cascoded bias
+   * - lower corner at typical, slow_cold and fast_hot (Hz)
+     - 51.84, 41.34, 63.96
+     - 51.18, 41.30, 62.70
+   * - upper corner at typical, slow_cold and fast_hot (Hz)
+     - 7007, 5729, 8515
+     - 6837, 5686, 8231
+   * - lower corner's supply change at typical, slow_cold and fast_hot (%)
+     - 12.14, 13.43, 10.50
+     - 8.85, 9.875, 7.644
+   * - upper corner's supply change at typical, slow_cold and fast_hot (%)
+     - 7.975, 9.294, 6.793
+     - 4.066, 4.955, 3.399
+   * - least phase margin at typical, fast_hot and slow_cold_high_supply (deg)
+     - 50.9, 49.1, 52.1
+     - 51.6, 49.8, 51.7
+   * - start-up, bias and states (us)
+     - 384.8, 685.9
+     - 384.8, 687.9
+   * - supply current, running and en low
+     - 1.551 uA, 24.2 nA
+     - 1.529 uA, 24.64 nA
+   * - bit errors and trim code, full scale and 20 dB below
+     - 0 and 16, 0 and 16
+     - 0 and 16, 0 and 16
+   * - calibration time, trim code, offset before and after trim, without mismatch
+     - 1.812 ms, 16, 0.893 nA, 0.674 nA
+     - 1.812 ms, 16, 0.881 nA, 0.661 nA
+   * - dynamic range, THD 6 dB below full scale, comparator peak
+     - 45.3 dB, -53.17 dB, 48.72 nA
+     - 45.15 dB, -52.48 dB, 48.01 nA
+   * - CPU time of the runs at typical above (user minutes)
+     - 33.1
+     - 31.2
+
+The runs at typical took 33.1 and 31.2 CPU minutes in all, with other work on the machine beside both, and their decks need the same number of time points within 2% (the settling, system, supply and start-up runs), so the cascoded bias costs the sign-off no time.
+Over the three corners the supply change falls by 2.9 to 3.6 points for the lower corner and 3.4 to 4.3 points for the upper one; what remains is the filter's own (the section on the cascoded bias).
+The upper corner at typical sits 2.4% lower than with the plain mirrors and the one at fast_hot 3.3% lower, all within their windows.
