@@ -887,16 +887,22 @@ The calibration bench ran without mismatch (--samples 0); the sign-off's 20 samp
    * - bit errors and trim code, full scale and 20 dB below
      - 0 and 16, 0 and 16
      - 0 and 16, 0 and 16
+   * - bit errors and trim code at full scale, fast_hot and slow_cold
+     - not run
+     - 0 and 14, 0 and 17
+   * - DC rejection without mismatch (dB)
+     - 46.09
+     - 46.08
    * - calibration time, trim code, offset before and after trim, without mismatch
      - 1.812 ms, 16, 0.893 nA, 0.674 nA
      - 1.812 ms, 16, 0.881 nA, 0.661 nA
    * - dynamic range, THD 6 dB below full scale, comparator peak
      - 45.3 dB, -53.17 dB, 48.72 nA
      - 45.15 dB, -52.48 dB, 48.01 nA
-   * - CPU time of the runs at typical above (user minutes)
+   * - CPU time of passband at typical and slow_cold, stability, start-up, supply, both system runs at typical, linearity and calibration (user minutes)
      - 33.1
      - 31.2
 
-The runs at typical took 33.1 and 31.2 CPU minutes in all, with other work on the machine beside both, and their decks need the same number of time points within 2% (the settling, system, supply and start-up runs), so the cascoded bias costs the sign-off no time.
+Those runs took 33.1 and 31.2 CPU minutes in all, with other work on the machine beside both, and their decks need the same number of time points within 2% (the settling, system, supply and start-up runs), so the cascoded bias costs the sign-off no time.
 Over the three corners the supply change falls by 2.9 to 3.6 points for the lower corner and 3.4 to 4.3 points for the upper one; what remains is the filter's own (the section on the cascoded bias).
 The upper corner at typical sits 2.4% lower than with the plain mirrors and the one at fast_hot 3.3% lower, all within their windows.
