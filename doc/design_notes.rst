@@ -128,7 +128,7 @@ DC leak from unequal bias stacks
 The lower skirt of the passband flattened at -12 dB below the peak with a purely differential input.
 In an AC run at typical (scratch deck outside signoff, schematic) the expander currents came out 89 nA for c3 x3 and 49 nA for c1 x1 against 70 and 32 nA drawn, because io1 was built from stacks of five bias units and io3 from stacks of two, and the deeper stacks run about 20% high.
 The DC zero depends on c1 a23 = -c3 a21, so that error leaked straight through.
-The state scaling now raises q1 until a23 = 2 a21, which makes c3 = 2 |c1| too, and both ratios are built from identical devices: a23 from two stacks of three bias units against one for a21, and every expander from one 5 nA unit, ten for c3 x3 and five each for c1 x1 and the balance, whose source sits at vq so that it matches the c1 units at rest.
+The state scaling now raises q1 until a23 = 2 a21, which makes c3 = 2 abs(c1) too, and both ratios are built from identical devices: a23 from two stacks of three bias units against one for a21, and every expander from one 5 nA unit, ten for c3 x3 and five each for c1 x1 and the balance, whose source sits at vq so that it matches the c1 units at rest.
 The same run then gave 32.8 dB of DC rejection.
 With the leak gone the lower corner read 67.8 Hz in the same scratch run, against 51.8 Hz in the passband bench before the repair (`signoff run`, schematic), since the leak had been flattening the skirt, so the capacitors of rows 1 and 2 were enlarged by 1.33 (passband bench at typical, `signoff sim`, schematic: 50.6 Hz and 6.97 kHz).
 
@@ -559,7 +559,7 @@ Operating-point bench on the netlist that signoff gives
 
 The operating-point bench reads drain current, gm, gmbs and the junction currents of single devices by name, which an extracted cell renumbers.
 Its first version therefore included the schematic cells itself, and `signoff sim` refused its figures because the command never read $SIGNOFF_NETLIST.
-The bench now simulates that netlist like every other bench, finds every probed device in it and prints whether it holds the cells of cells/*.spice.
+The bench now simulates that netlist like every other bench, finds every probed device in it and prints whether it holds the cells of ``cells/*.spice``.
 While no cell has a layout it does, and the figures below are from the schematic.
 Once an integrator is drawn the probes of that cell are not found and the bench fails, so its rows will need the schematic run or probes named after extraction.
 Each corner takes about 51 s of CPU time (50.5, 52.2 and 51.1 s of user time at typical, slow_cold and fast_hot).
@@ -938,7 +938,7 @@ Cascoded bias without KLU
 
 The system bench's stall on the cascoded bias (the section on its failures above) came with KLU, which also stalled on the drawn rows (the section on KLU on the drawn integrators).
 With the default solver, the drawn rows and the bias of ef29e72 with its capacitors scaled alike, the system run at fast_hot and full scale decoded without error (code 14), and the passband bench gave 51.02 Hz and 7006 Hz at typical and 62.43 Hz and 8436 Hz at fast_hot, with a change from 1.62 to 1.98 V of 8.8% and 4.2% at typical and 7.7% and 3.6% at fast_hot, against 12.1% and 8.0% and 10.5% and 6.8% with the plain bias (`signoff sim`, extracted rows, scratch worktree of 369f7ca).
-At slow_cold the settling run at 1.98 V had not finished after 8 minutes and was stopped, so the cascoded bias stays out and the item stays in signoff/pending.
+At slow_cold the settling run at 1.98 V had not finished after 8 minutes and was stopped, so the cascoded bias stayed out then; the section on the cascoded bias on the drawn rows finds the cause and puts it in.
 
 Rms bench on an old copy scale
 ------------------------------

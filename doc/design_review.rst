@@ -97,7 +97,7 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
    * - RV4
      - The response flattened 12 dB below the peak at DC, from unequal bias stacks in the ratios c1 a23 and c3 a21.
      - serious
-     - a23 = 2 a21 and c3 = 2 |c1| from identical devices.
+     - a23 = 2 a21 and c3 = 2 abs(c1) from identical devices.
      - The passband bench's AC data of the clean-clone .ci/run of 3dfdd1e, read outside signoff, lies 47.0, 51.0 and 42.4 dB below the peak at 5 Hz at typical, slow_cold and fast_hot (schematic). The dcrej bench prints dc_rejection_db with a purely differential input: with a23 on two cells at the density of a21 and every term of row 2 on one gate line, 50.64, 48.49 and 52.14 dB at typical, slow_cold and fast_hot (schematic) and 46.09 dB at typical on the drawn rows (`signoff sim`, extracted integrators); over 8 mismatch samples 27.4 to 50.3 dB (schematic), listed as dc_rejection_mismatch.
    * - RV5
      - Dynamic range was 6 to 8 dB short of 46 dB, and it was not known which stage limits full scale or noise.
