@@ -19,47 +19,58 @@ RAMP_START_S = 2.2e-3
 LEAD_S = 20e-6
 RAMP_S = 0.5e-3
 SPAN_NA = 4.0
-# The mid-code ramp spans +-16 nA about zero. The search decides on the boosted
-# filter, whose offset differed from the running one by up to about 10 nA on
-# mismatch samples, so its code does not predict the untrimmed trip, and the
-# hysteresis there reached 4 nA.
+# After the trimmed ramp the trim outputs are held at the mid code, and a
+# second ramp finds the untrimmed trip on the same draw. It spans +-16 nA
+# about zero, since the offset at the mid code reached about 10 nA on mismatch
+# samples and its hysteresis 4 nA.
 UNTRIMMED_SPAN_NA = 16.0
-# the filter's own output is averaged over this time before the ramp
+MID_AT_S = 50e-6
+MID_GAP_S = 0.25e-3
+# the filter's own output is averaged over this time before each ramp
 REST_S = 100e-6
-# The rms copy and ihys are averaged over the last IDLE_WINDOW_S of an idle time
-# after the ramp. The rms state charges from where calibration left it and
-# reaches its floor only about 1.5 ms after done, so ihys before the ramp is
-# some twenty times below its idle value.
-IDLE_S = 4e-3
+# The rms copy and ihys are averaged over the last IDLE_WINDOW_S of the run.
+# The rms state charges from where calibration left it and reaches its floor
+# only about 1.5 ms after done, so ihys at the first ramp is some twenty times
+# below its idle value.
+STOP_S = 7.22e-3
 IDLE_WINDOW_S = 0.5e-3
 # the last bit is decided on the comparator output of two clock cycles before done
 DECISION_CYCLES = 2
-# The two runs of a sample are one deck but for the trim hold and the ramp
-# span, so they draw the same mismatch. Their filter outputs before the ramps
-# must then agree, within what the other trim code does to the pin voltages.
-SHARED_DRAW_NA = 0.5
-DONE_AGREEMENT_S = 1e-6
 
 TRIM = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 STATES = ["b1", "b2", "b3", "b4"]
 WAVES = [*(f"v(xf.{state})" for state in STATES), "v(xf.vq)", "i(vfyp)", "i(vfyn)"]
 
 
-def ramp(start, centre_na, span_na):
-    """Times and currents (nA) of the test current, zero until start and held after the ramp."""
-    low, high = centre_na - span_na, centre_na + span_na
-    end = start + LEAD_S + 2 * RAMP_S
-    times = [0.0, start, start + LEAD_S, start + LEAD_S + RAMP_S, end, end + IDLE_S]
-    currents = [0.0, 0.0, low, high, low, low]
-    return np.array(times), np.array(currents)
+def ramp(start, span_na):
+    """Times (s) and currents (nA) of one ramp about zero: its lead, top and end."""
+    return ([start + LEAD_S, start + LEAD_S + RAMP_S, start + LEAD_S + 2 * RAMP_S],
+            [-span_na, span_na, -span_na])
 
 
-def testbench(env, times, currents, mid_code=False):
-    """The detector's blocks with the logic co-simulated, its trim outputs held at the mid code if asked."""
+def ramps():
+    """The test current: zero until the trimmed ramp, then the untrimmed ramp, held to the end.
+
+    Returns the times and currents and, for each ramp, its start, top and end.
+    """
+    trimmed_times, trimmed_currents = ramp(RAMP_START_S, SPAN_NA)
+    mid_at = trimmed_times[-1] + MID_AT_S
+    untrimmed_start = trimmed_times[-1] + MID_GAP_S
+    untrimmed_times, untrimmed_currents = ramp(untrimmed_start, UNTRIMMED_SPAN_NA)
+    times = [0.0, RAMP_START_S, *trimmed_times, untrimmed_start, *untrimmed_times, STOP_S]
+    currents = [0.0, 0.0, *trimmed_currents, -SPAN_NA, *untrimmed_currents, -UNTRIMMED_SPAN_NA]
+    if not untrimmed_times[-1] < STOP_S - IDLE_WINDOW_S:
+        raise BenchError("the untrimmed ramp runs into the idle window")
+    windows = {"trimmed": (RAMP_START_S, *trimmed_times), "untrimmed": (untrimmed_start, *untrimmed_times)}
+    return np.array(times), np.array(currents), mid_at, windows
+
+
+def testbench(env, times, currents, mid_at):
+    """The detector's blocks with the logic co-simulated, its trim outputs held at the mid code from mid_at."""
     vdd = env["vdd"]
     points = " ".join(f"{time:.9g} {current * 1e-9:.6g}" for time, current in zip(times, currents))
     return f"""
-{circuit_includes(env, top=False, logic="cosim", mid_code=mid_code)}
+{circuit_includes(env, top=False, logic="cosim", mid_from=mid_at)}
 
 vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
@@ -117,46 +128,46 @@ def figures(log, names):
     return values
 
 
-def trips(log, times, currents):
-    """Test currents (nA) at the rising and the falling decision, or None where the ramp found none."""
+def trips(log, name, times, currents):
+    """Test currents (nA) at the rising and the falling decision of one ramp, or None where it found none."""
     try:
-        values = figures(log, ["up_at", "down_at"])
+        values = figures(log, [f"up_{name}", f"down_{name}"])
     except BenchError:
         return None
-    up = float(np.interp(values["up_at"], times, currents))
-    down = float(np.interp(values["down_at"], times, currents))
+    up = float(np.interp(values[f"up_{name}"], times, currents))
+    down = float(np.interp(values[f"down_{name}"], times, currents))
     return up, down
 
 
-def deck(env, title, times, currents, mid_code=False, waves=None):
+def deck(env, times, currents, mid_at, windows, waves):
     threshold = env["vdd"] / 2
-    low, peak, end = times[2], times[3], times[4]
-    bits = "\n".join(f"meas tran level_{bit} find v({bit}) at={RAMP_START_S:.9g}" for bit in TRIM)
+    measures = []
+    for name, (start, low, peak, end) in windows.items():
+        measures += [f"meas tran filter_p_{name} avg i(vfyp) from={start - REST_S:.9g} to={start:.9g}",
+                     f"meas tran filter_n_{name} avg i(vfyn) from={start - REST_S:.9g} to={start:.9g}",
+                     *(f"meas tran {bit}_{name} find v({bit}) at={start:.9g}" for bit in TRIM),
+                     f"meas tran up_{name} when v(cmpo)={threshold} rise=1 from={low:.9g} to={peak:.9g}",
+                     f"meas tran down_{name} when v(cmpo)={threshold} fall=1 from={peak:.9g} to={end:.9g}"]
+    idle = f"from={STOP_S - IDLE_WINDOW_S:.9g} to={STOP_S:.9g}"
+    measures += [f"meas tran copy_p avg i(vrp) {idle}", f"meas tran copy_n avg i(vrn) {idle}",
+                 f"meas tran hysteresis_idle avg i(vhys) {idle}"]
     saved = ["v(en)", "v(cal)", "v(boost)", "v(cal_done)", "v(cmpo)", *(f"v({bit})" for bit in TRIM),
-             "i(vfyp)", "i(vfyn)", "i(vrp)", "i(vrn)", "i(vhys)"]
-    write = ""
-    if waves is not None:
-        saved = list(dict.fromkeys(saved + WAVES))
-        write = f"set wr_singlescale\nset wr_vecnames\nwrdata {waves} {' '.join(WAVES)}"
-    return f"""* {title}
-{testbench(env, times, currents, mid_code)}
+             "i(vfyp)", "i(vfyn)", "i(vrp)", "i(vrn)", "i(vhys)", *WAVES]
+    newline = "\n"
+    return f"""* calibration: trim search, the trimmed threshold, then the threshold at the mid code
+{testbench(env, times, currents, mid_at)}
 .control
 set num_threads=1
-save {' '.join(saved)}
-tran {STEP_S} {times[-1]:.9g} uic
+save {' '.join(dict.fromkeys(saved))}
+tran {STEP_S} {STOP_S:.9g} uic
 meas tran en_at when v(en)={threshold} rise=1
 meas tran cal_at when v(cal)={threshold} rise=1 from={EN_RISE_S:.9g}
 meas tran boost_end_at when v(boost)={threshold} fall=1 from={EN_RISE_S:.9g}
 meas tran done_at when v(cal_done)={threshold} rise=1 from={EN_RISE_S:.9g}
-meas tran filter_p avg i(vfyp) from={RAMP_START_S - REST_S:.9g} to={RAMP_START_S:.9g}
-meas tran filter_n avg i(vfyn) from={RAMP_START_S - REST_S:.9g} to={RAMP_START_S:.9g}
-meas tran copy_p avg i(vrp) from={times[-1] - IDLE_WINDOW_S:.9g} to={times[-1]:.9g}
-meas tran copy_n avg i(vrn) from={times[-1] - IDLE_WINDOW_S:.9g} to={times[-1]:.9g}
-meas tran hysteresis_idle avg i(vhys) from={times[-1] - IDLE_WINDOW_S:.9g} to={times[-1]:.9g}
-{bits}
-meas tran up_at when v(cmpo)={threshold} rise=1 from={low:.9g} to={peak:.9g}
-meas tran down_at when v(cmpo)={threshold} fall=1 from={peak:.9g} to={end:.9g}
-{write}
+{newline.join(measures)}
+set wr_singlescale
+set wr_vecnames
+wrdata {waves} {' '.join(WAVES)}
 .endc
 .end
 """
@@ -203,19 +214,15 @@ def settling(time, column, boost_end_at, done_at):
     return at_boost, at_decision, mean(time, output, RAMP_START_S - REST_S, RAMP_START_S)
 
 
-def search(env, log):
-    """Enable, cal and done times and the trim code at the ramp start, from a run's log."""
-    values = figures(log, ["en_at", "cal_at", "boost_end_at", "done_at", "filter_p", "filter_n",
-                           "copy_p", "copy_n", "hysteresis_idle", *(f"level_{bit}" for bit in TRIM)])
-    if values["done_at"] >= RAMP_START_S:
-        raise BenchError("cal_done rose after the ramp had started")
+def code_at(env, values, name):
+    """The trim code that the outputs hold at the start of one ramp."""
     code = 0
     for bit in TRIM:
-        level = values[f"level_{bit}"] / env["vdd"]
+        level = values[f"{bit}_{name}"] / env["vdd"]
         if 0.1 < level < 0.9:
-            raise BenchError(f"{bit} sits at {level * env['vdd']:.3g} V")
+            raise BenchError(f"{bit} sits at {level * env['vdd']:.3g} V at the {name} ramp")
         code = 2 * code + int(level > 0.5)
-    return values, code
+    return code
 
 
 def offset(name, found, span_na):
@@ -230,57 +237,47 @@ def offset(name, found, span_na):
     print(f"hysteresis_{name}_na = {(up - down) / 2:.4g}")
 
 
-def shared_draw(trimmed_na, untrimmed_na):
-    """Fail when the two runs of a sample disagree on the filter's own output before the ramps."""
-    if not abs(trimmed_na - untrimmed_na) <= SHARED_DRAW_NA:
-        raise BenchError(f"the filter output before the ramps is {trimmed_na:.4g} nA in run 1 and "
-                         f"{untrimmed_na:.4g} nA in run 2, so the runs drew different mismatch")
-
-
 def main():
     env = environment()
     folder = env["folder"]
-
-    # run 1: the search, then the trimmed threshold
-    times, currents = ramp(RAMP_START_S, 0.0, SPAN_NA)
+    times, currents, mid_at, windows = ramps()
     waves = folder / "calibrate.txt"
-    log = run(deck(env, "calibration run 1: trim search, then the trimmed threshold", times, currents,
-                   waves=waves), "calibrate", folder)
-    values, code = search(env, log)
+    log = run(deck(env, times, currents, mid_at, windows, waves), "calibrate", folder)
+    names = ["en_at", "cal_at", "boost_end_at", "done_at", "copy_p", "copy_n", "hysteresis_idle"]
+    for name in windows:
+        names += [f"filter_p_{name}", f"filter_n_{name}", *(f"{bit}_{name}" for bit in TRIM)]
+    values = figures(log, names)
+    if values["done_at"] >= RAMP_START_S:
+        raise BenchError("cal_done rose after the ramp had started")
     check_search_end(values["done_at"] - values["en_at"])
+    code = code_at(env, values, "trimmed")
+    if code_at(env, values, "untrimmed") != MID_CODE:
+        raise BenchError("the trim outputs do not hold the mid code at the untrimmed ramp")
     print(f"cal_time_ms = {(values['done_at'] - values['en_at']) * 1e3:.4g}")
     print(f"trim_code = {code}")
-    after = trips(log, times, currents)
-    time, column = read_waves(waves, times[-1])
+
+    time, column = read_waves(waves, STOP_S)
     at_boost, at_decision, at_rest = settling(time, column, values["boost_end_at"], values["done_at"])
     # The boost ends before the search, so its shift is seen by every decision.
     # What the trim code misses is the drift from the last decision to rest.
     print(f"boost_shift_na = {at_rest - at_boost:.4g}")
     print(f"decision_drift_na = {at_rest - at_decision:.4g}")
 
-    # run 2: the same deck with the trim held at the mid code
-    times2, currents2 = ramp(RAMP_START_S, 0.0, UNTRIMMED_SPAN_NA)
-    log2 = run(deck(env, "calibration run 2: the same deck at the mid code", times2, currents2,
-                    mid_code=True), "untrimmed", folder)
-    values2, code2 = search(env, log2)
-    if code2 != MID_CODE:
-        raise BenchError(f"run 2 holds code {code2}, not the mid code")
-    if abs(values2["done_at"] - values["done_at"]) > DONE_AGREEMENT_S:
-        raise BenchError("the search ended at another time in run 2")
-    rest1 = (values["filter_p"] - values["filter_n"]) * 1e9
-    rest2 = (values2["filter_p"] - values2["filter_n"]) * 1e9
-    window = f"{(RAMP_START_S - REST_S) * 1e3:.3g} to {RAMP_START_S * 1e3:.3g} ms"
-    print(f"* filter's own output from {window}: {rest1:.4g} nA in run 1, {rest2:.4g} nA in run 2")
-    print(f"filter_rest_trimmed_na = {rest1:.4g}")
-    print(f"filter_rest_untrimmed_na = {rest2:.4g}")
-    shared_draw(rest1, rest2)
-    idle = f"{(times[-1] - IDLE_WINDOW_S) * 1e3:.3g} to {times[-1] * 1e3:.3g} ms"
-    print(f"* rms copy irp - irn into absv and ihys from {idle} in run 1")
+    rest = {name: (values[f"filter_p_{name}"] - values[f"filter_n_{name}"]) * 1e9 for name in windows}
+    print(f"* filter's own output over {REST_S * 1e6:.3g} us before each ramp: {rest['trimmed']:.4g} nA "
+          f"at the found code, {rest['untrimmed']:.4g} nA at the mid code")
+    print(f"filter_rest_trimmed_na = {rest['trimmed']:.4g}")
+    print(f"filter_rest_untrimmed_na = {rest['untrimmed']:.4g}")
+    # The 50 Hz section still relaxes from the boost, by up to about 1.5 nA
+    # over this time on some mismatch samples.
+    print(f"filter_drift_na = {rest['untrimmed'] - rest['trimmed']:.4g}")
+    idle = f"{(STOP_S - IDLE_WINDOW_S) * 1e3:.3g} to {STOP_S * 1e3:.3g} ms"
+    print(f"* rms copy irp - irn into absv and ihys from {idle}")
     print(f"rms_copy_offset_na = {(values['copy_p'] - values['copy_n']) * 1e9:.4g}")
     print(f"ihys_idle_na = {values['hysteresis_idle'] * 1e9:.4g}")
-    offset("after", after, SPAN_NA)
-    offset("before", trips(log2, times2, currents2), UNTRIMMED_SPAN_NA)
-    print(f"filter_offset_na = {abs(rest2):.4g}")
+    offset("after", trips(log, "trimmed", times, currents), SPAN_NA)
+    offset("before", trips(log, "untrimmed", times, currents), UNTRIMMED_SPAN_NA)
+    print(f"filter_offset_na = {abs(rest['untrimmed']):.4g}")
 
 
 if __name__ == "__main__":

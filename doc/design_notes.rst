@@ -539,6 +539,10 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
        -
        -
        -
+- f7b9e6b, with the cascoded bias, the rms bench, the forced-code runs and the calibration bench's idle time for the rms copy: 102.0 CPU minutes of user time (1.8 of system time), 15.4 minutes, SIGNOFF OPEN and SIGNOFF PASS, 233 tests passed, so over the 100 CPU minutes.
+  Shares: calibration 33.4 minutes, system 15.9 (5.0 of it the two forced-code runs), linearity 11.3, supply 9.5, dcrej 8.8, passband 6.0, oppoint 5.0, stability 4.0, startup 1.9, flow 1.5, rms 0.2.
+  Each settling and calibration run took 20 to 90% longer than on 2a10fe1, most of it from the cascoded bias, whose weak cascode stacks and gates add slow nodes to every run.
+  The calibration bench now measures both thresholds of a sample in one run (the section on the calibration sample in one run), which takes 60 s of CPU at typical against 94 s for its two runs.
 
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 
@@ -1027,3 +1031,13 @@ The calibration bench ran without mismatch (--samples 0); the sign-off's 20 samp
 Those runs took 33.1 and 31.2 CPU minutes in all, with other work on the machine beside both, and their decks need the same number of time points within 2% (the settling, system, supply and start-up runs), so the cascoded bias costs the sign-off no time.
 Over the three corners the supply change falls by 2.9 to 3.6 points for the lower corner and 3.4 to 4.3 points for the upper one; what remains is the filter's own (the section on the cascoded bias).
 The upper corner at typical sits 2.4% lower than with the plain mirrors and the one at fast_hot 3.3% lower, all within their windows.
+
+Calibration sample in one run
+-----------------------------
+
+Each calibration sample ran the whole search twice, the second time with the trim outputs held at the mid code, only to measure the untrimmed threshold on the same mismatch draw.
+With the cascoded bias the 23 calibration runs of the sign-off took 33.4 CPU minutes, and the whole clean-clone run of f7b9e6b 102.0.
+The co-simulated logic now holds its trim outputs at the mid code from 50 us after the trimmed ramp, and a second ramp of +-16 nA measures the untrimmed threshold in the same run, which then idles to 7.22 ms for the rms copy and ihys as before.
+One sample takes 60 s of CPU at typical against 94 s for the two runs (`signoff sim`, schematic with the extracted integrators), with the same code, trimmed offset and idle figures.
+The untrimmed threshold is now taken about 1.3 ms later, while the 50 Hz section still relaxes from the boost, so offset_before_trim moved by -0.34 to +0.22 nA on the first six samples at typical (1.134, 1.109, 0.306, 2.333, 1.586 and 1.209 nA against 1.475, 0.893, 0.319, 2.287, 1.702 and 1.421 nA).
+The bench prints that relaxation between the two ramps as filter_drift_na, up to 0.35 nA on those samples, instead of failing a run whose filter moves by more than 0.5 nA, since within one run such a move is the circuit's and not a second draw.

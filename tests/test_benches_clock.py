@@ -48,19 +48,16 @@ def test_search_end_beyond_the_fine_window_fails():
         tb.check_search_end(tb.CALIBRATION_WINDOW_S + 1e-6)
 
 
-def test_shared_draw_accepts_equal_rest_outputs():
-    calibration.shared_draw(-5.237, -5.216)
-
-
-@pytest.mark.parametrize("first, second", [(11.23, 0.05), (0.05, 11.23), (-1.0, 1.0)])
-def test_shared_draw_fails_on_unequal_rest_outputs(first, second):
-    with pytest.raises(tb.BenchError, match="different mismatch"):
-        calibration.shared_draw(first, second)
-
-
-def test_shared_draw_fails_on_a_missing_figure():
-    with pytest.raises(tb.BenchError):
-        calibration.shared_draw(float("nan"), 0.0)
+def test_ramps_trimmed_then_mid_code_then_idle():
+    times, currents, mid_at, windows = calibration.ramps()
+    assert np.all(np.diff(times) > 0)
+    trimmed, untrimmed = windows["trimmed"], windows["untrimmed"]
+    assert trimmed[-1] < mid_at < untrimmed[0] - calibration.REST_S
+    assert untrimmed[-1] < calibration.STOP_S - calibration.IDLE_WINDOW_S
+    assert times[-1] == calibration.STOP_S
+    peak = np.interp([trimmed[2], untrimmed[2]], times, currents)
+    assert peak == pytest.approx([calibration.SPAN_NA, calibration.UNTRIMMED_SPAN_NA])
+    assert np.interp(trimmed[0] - 1e-6, times, currents) == 0
 
 
 def test_cosim_logic_has_one_input_and_one_output_vector(monkeypatch, tmp_path):
@@ -70,10 +67,11 @@ def test_cosim_logic_has_one_input_and_one_output_vector(monkeypatch, tmp_path):
     folder = tmp_path / "runs" / "typical"
     folder.mkdir(parents=True)
     monkeypatch.setattr(tb, "LOGIC_COSIM", vvp)
-    text = tb.cosim_logic(1.8, folder, mid_code=True)
+    text = tb.cosim_logic(1.8, folder, mid_from=0)
     assert text.count("adc_bridge") == 1 and text.count("dac_bridge") == 1
     assert "vmid mid vss 1.8" in text
     assert "vmid mid vss 0" in tb.cosim_logic(1.8, folder)
+    assert "vmid mid vss pwl(0 0 0.003 0 0.00300002 1.8)" in tb.cosim_logic(1.8, folder, mid_from=3e-3)
     # named from the run folder, since ngspice lowercases the model line
     assert 'sim_args=["../../build/cal_ctrl_cosim.vvp"]' in text
 
