@@ -162,8 +162,8 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
    * - RV17
      - The two calibration runs of a sample drew different mismatch, so the offset before trim was measured on another circuit.
      - serious
-     - Both runs are one deck with the logic co-simulated, and the bench fails if their filter outputs before the ramps differ by more than 0.5 nA.
-     - Calibration bench, filter_rest_trimmed_na and filter_rest_untrimmed_na on every sample: within 0.044 nA of each other over the 20 samples at typical (clean-clone .ci/run of 1fe5040, schematic).
+     - Both thresholds of a sample are measured in one run: the trimmed one first, then the untrimmed one with the co-simulated logic's trim outputs held at the mid code.
+     - Calibration bench, by construction; on 1fe5040, with two runs of one deck, filter_rest_trimmed_na and filter_rest_untrimmed_na agreed within 0.044 nA over the 20 samples at typical (clean-clone .ci/run, schematic).
    * - RV18
      - The filter's own output had a sigma of 4 to 6 nA over the samples, beyond the trim range on some, and shifted by about -1 nA when the boost ended, which the search could not see.
      - serious
