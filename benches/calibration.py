@@ -19,11 +19,12 @@ RAMP_START_S = 2.2e-3
 LEAD_S = 20e-6
 RAMP_S = 0.5e-3
 SPAN_NA = 4.0
-# After the trimmed ramp the trim outputs are held at the mid code, and a
-# second ramp finds the untrimmed trip on the same draw. It spans +-16 nA
-# about zero, since the offset at the mid code reached about 10 nA on mismatch
-# samples and its hysteresis 4 nA.
+# The untrimmed threshold is found first, right after the search, with the
+# trim outputs held at the mid code, and the trimmed one after them on the
+# same draw. The untrimmed ramp spans +-16 nA about zero, since the offset at
+# the mid code reached about 10 nA on mismatch samples and its hysteresis 4 nA.
 UNTRIMMED_SPAN_NA = 16.0
+MID_LEAD_S = 0.2e-3
 MID_AT_S = 50e-6
 MID_GAP_S = 0.25e-3
 # the filter's own output is averaged over this time before each ramp
@@ -49,28 +50,29 @@ def ramp(start, span_na):
 
 
 def ramps():
-    """The test current: zero until the trimmed ramp, then the untrimmed ramp, held to the end.
+    """The test current: zero until the untrimmed ramp, then the trimmed ramp, held to the end.
 
-    Returns the times and currents and, for each ramp, its start, top and end.
+    Returns the times and currents, the window of the mid-code hold and, for
+    each ramp, its start, lead, top and end.
     """
-    trimmed_times, trimmed_currents = ramp(RAMP_START_S, SPAN_NA)
-    mid_at = trimmed_times[-1] + MID_AT_S
-    untrimmed_start = trimmed_times[-1] + MID_GAP_S
-    untrimmed_times, untrimmed_currents = ramp(untrimmed_start, UNTRIMMED_SPAN_NA)
-    times = [0.0, RAMP_START_S, *trimmed_times, untrimmed_start, *untrimmed_times, STOP_S]
-    currents = [0.0, 0.0, *trimmed_currents, -SPAN_NA, *untrimmed_currents, -UNTRIMMED_SPAN_NA]
-    if not untrimmed_times[-1] < STOP_S - IDLE_WINDOW_S:
-        raise BenchError("the untrimmed ramp runs into the idle window")
-    windows = {"trimmed": (RAMP_START_S, *trimmed_times), "untrimmed": (untrimmed_start, *untrimmed_times)}
-    return np.array(times), np.array(currents), mid_at, windows
+    untrimmed_times, untrimmed_currents = ramp(RAMP_START_S, UNTRIMMED_SPAN_NA)
+    trimmed_start = untrimmed_times[-1] + MID_GAP_S
+    trimmed_times, trimmed_currents = ramp(trimmed_start, SPAN_NA)
+    times = [0.0, RAMP_START_S, *untrimmed_times, trimmed_start, *trimmed_times, STOP_S]
+    currents = [0.0, 0.0, *untrimmed_currents, -UNTRIMMED_SPAN_NA, *trimmed_currents, -SPAN_NA]
+    if not trimmed_times[-1] < STOP_S - IDLE_WINDOW_S:
+        raise BenchError("the trimmed ramp runs into the idle window")
+    mid_hold = (RAMP_START_S - MID_LEAD_S, untrimmed_times[-1] + MID_AT_S)
+    windows = {"untrimmed": (RAMP_START_S, *untrimmed_times), "trimmed": (trimmed_start, *trimmed_times)}
+    return np.array(times), np.array(currents), mid_hold, windows
 
 
-def testbench(env, times, currents, mid_at):
-    """The detector's blocks with the logic co-simulated, its trim outputs held at the mid code from mid_at."""
+def testbench(env, times, currents, mid_hold):
+    """The detector's blocks with the logic co-simulated, its trim outputs held at the mid code over mid_hold."""
     vdd = env["vdd"]
     points = " ".join(f"{time:.9g} {current * 1e-9:.6g}" for time, current in zip(times, currents))
     return f"""
-{circuit_includes(env, top=False, logic="cosim", mid_from=mid_at)}
+{circuit_includes(env, top=False, logic="cosim", mid_hold=mid_hold)}
 
 vdd vdd 0 {vdd}
 iref vdd iref {iref_amps(env['temp']):.4e}
@@ -139,7 +141,7 @@ def trips(log, name, times, currents):
     return up, down
 
 
-def deck(env, times, currents, mid_at, windows, waves):
+def deck(env, times, currents, mid_hold, windows, waves):
     threshold = env["vdd"] / 2
     measures = []
     for name, (start, low, peak, end) in windows.items():
@@ -148,14 +150,16 @@ def deck(env, times, currents, mid_at, windows, waves):
                      *(f"meas tran {bit}_{name} find v({bit}) at={start:.9g}" for bit in TRIM),
                      f"meas tran up_{name} when v(cmpo)={threshold} rise=1 from={low:.9g} to={peak:.9g}",
                      f"meas tran down_{name} when v(cmpo)={threshold} fall=1 from={peak:.9g} to={end:.9g}"]
+    found_at = mid_hold[0] - MID_AT_S
+    measures += [f"meas tran {bit}_found find v({bit}) at={found_at:.9g}" for bit in TRIM]
     idle = f"from={STOP_S - IDLE_WINDOW_S:.9g} to={STOP_S:.9g}"
     measures += [f"meas tran copy_p avg i(vrp) {idle}", f"meas tran copy_n avg i(vrn) {idle}",
                  f"meas tran hysteresis_idle avg i(vhys) {idle}"]
     saved = ["v(en)", "v(cal)", "v(boost)", "v(cal_done)", "v(cmpo)", *(f"v({bit})" for bit in TRIM),
              "i(vfyp)", "i(vfyn)", "i(vrp)", "i(vrn)", "i(vhys)", *WAVES]
     newline = "\n"
-    return f"""* calibration: trim search, the trimmed threshold, then the threshold at the mid code
-{testbench(env, times, currents, mid_at)}
+    return f"""* calibration: trim search, the threshold at the mid code, then the trimmed threshold
+{testbench(env, times, currents, mid_hold)}
 .control
 set num_threads=1
 save {' '.join(dict.fromkeys(saved))}
@@ -215,12 +219,12 @@ def settling(time, column, boost_end_at, done_at):
 
 
 def code_at(env, values, name):
-    """The trim code that the outputs hold at the start of one ramp."""
+    """The trim code that the outputs hold at the start of one ramp, or once found."""
     code = 0
     for bit in TRIM:
         level = values[f"{bit}_{name}"] / env["vdd"]
         if 0.1 < level < 0.9:
-            raise BenchError(f"{bit} sits at {level * env['vdd']:.3g} V at the {name} ramp")
+            raise BenchError(f"{bit} sits at {level * env['vdd']:.3g} V, {name}")
         code = 2 * code + int(level > 0.5)
     return code
 
@@ -240,19 +244,22 @@ def offset(name, found, span_na):
 def main():
     env = environment()
     folder = env["folder"]
-    times, currents, mid_at, windows = ramps()
+    times, currents, mid_hold, windows = ramps()
     waves = folder / "calibrate.txt"
-    log = run(deck(env, times, currents, mid_at, windows, waves), "calibrate", folder)
+    log = run(deck(env, times, currents, mid_hold, windows, waves), "calibrate", folder)
     names = ["en_at", "cal_at", "boost_end_at", "done_at", "copy_p", "copy_n", "hysteresis_idle"]
     for name in windows:
         names += [f"filter_p_{name}", f"filter_n_{name}", *(f"{bit}_{name}" for bit in TRIM)]
+    names += [f"{bit}_found" for bit in TRIM]
     values = figures(log, names)
-    if values["done_at"] >= RAMP_START_S:
-        raise BenchError("cal_done rose after the ramp had started")
+    if values["done_at"] >= mid_hold[0] - MID_AT_S:
+        raise BenchError("cal_done rose after the mid-code hold had started")
     check_search_end(values["done_at"] - values["en_at"])
-    code = code_at(env, values, "trimmed")
+    code = code_at(env, values, "found")
     if code_at(env, values, "untrimmed") != MID_CODE:
         raise BenchError("the trim outputs do not hold the mid code at the untrimmed ramp")
+    if code_at(env, values, "trimmed") != code:
+        raise BenchError("the trim outputs did not return to the found code")
     print(f"cal_time_ms = {(values['done_at'] - values['en_at']) * 1e3:.4g}")
     print(f"trim_code = {code}")
 
@@ -264,13 +271,13 @@ def main():
     print(f"decision_drift_na = {at_rest - at_decision:.4g}")
 
     rest = {name: (values[f"filter_p_{name}"] - values[f"filter_n_{name}"]) * 1e9 for name in windows}
-    print(f"* filter's own output over {REST_S * 1e6:.3g} us before each ramp: {rest['trimmed']:.4g} nA "
-          f"at the found code, {rest['untrimmed']:.4g} nA at the mid code")
+    print(f"* filter's own output over {REST_S * 1e6:.3g} us before each ramp: {rest['untrimmed']:.4g} nA "
+          f"at the mid code, then {rest['trimmed']:.4g} nA at the found code")
     print(f"filter_rest_trimmed_na = {rest['trimmed']:.4g}")
     print(f"filter_rest_untrimmed_na = {rest['untrimmed']:.4g}")
     # The 50 Hz section still relaxes from the boost, by up to about 1.5 nA
     # over this time on some mismatch samples.
-    print(f"filter_drift_na = {rest['untrimmed'] - rest['trimmed']:.4g}")
+    print(f"filter_drift_na = {rest['trimmed'] - rest['untrimmed']:.4g}")
     idle = f"{(STOP_S - IDLE_WINDOW_S) * 1e3:.3g} to {STOP_S * 1e3:.3g} ms"
     print(f"* rms copy irp - irn into absv and ihys from {idle}")
     print(f"rms_copy_offset_na = {(values['copy_p'] - values['copy_n']) * 1e9:.4g}")

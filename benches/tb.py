@@ -76,20 +76,22 @@ def iref_amps(temp):
     return 10e-9 * (temp + 273.15) / 300.15
 
 
-def mid_source(vdd, mid_from):
-    """Value of the source that holds the trim outputs at the mid code from mid_from on."""
-    if mid_from is None:
+def mid_source(vdd, mid_hold):
+    """Value of the source that holds the trim outputs at the mid code over mid_hold, (start, end) in s."""
+    if mid_hold is None:
         return "0"
-    if mid_from <= 0:
-        return f"{vdd}"
-    return f"pwl(0 0 {mid_from:.9g} 0 {mid_from + CLOCK_EDGE_S:.9g} {vdd})"
+    start, end = mid_hold
+    if not 0 < start < end:
+        raise BenchError(f"mid-code hold from {start} to {end} s is not a time window")
+    return (f"pwl(0 0 {start:.9g} 0 {start + CLOCK_EDGE_S:.9g} {vdd} {end:.9g} {vdd} "
+            f"{end + CLOCK_EDGE_S:.9g} 0)")
 
 
-def cosim_logic(vdd, folder, mid_from=None, code_step=0):
+def cosim_logic(vdd, folder, mid_hold=None, code_step=0):
     """The calibration logic as an Icarus co-simulation of the RTL, a subcircuit with the pins of cal_ctrl.
 
-    From mid_from (s) on, if given, the trim outputs hold the mid code while
-    the logic runs on with its own timing, and code_step (-1, 0 or 1) moves
+    Over mid_hold, (start, end) in s if given, the trim outputs hold the mid
+    code while the logic keeps its own, and code_step (-1, 0 or 1) moves
     the trim outputs one step from the found code once cal_done is high. ngspice lowercases the model line, sim_args too, so
     the compiled logic is named from folder, where ngspice runs (see run),
     by a path that holds no capital letter; an absolute path under a folder
@@ -107,7 +109,7 @@ def cosim_logic(vdd, folder, mid_from=None, code_step=0):
     digital_out = " ".join(f"{pin}_d" for pin in LOGIC_OUTPUTS)
     return f"""
 .subckt cal_ctrl {' '.join(LOGIC_PINS)}
-vmid mid vss {mid_source(vdd, mid_from)}
+vmid mid vss {mid_source(vdd, mid_hold)}
 vup up vss {vdd if code_step > 0 else 0}
 vdown down vss {vdd if code_step < 0 else 0}
 ccmpo cmpo vss {LOGIC_LOAD_F:.3g}
@@ -123,7 +125,7 @@ aout [{digital_out}] [{' '.join(LOGIC_OUTPUTS)}] logic_out
 """
 
 
-def circuit_includes(env, top=True, logic="transistors", mid_from=None, code_step=0):
+def circuit_includes(env, top=True, logic="transistors", mid_hold=None, code_step=0):
     """Models, cells, the calibration logic and the interconnect levels.
 
     logic is "transistors" for the synthesised netlist on kit standard cells,
@@ -148,7 +150,7 @@ def circuit_includes(env, top=True, logic="transistors", mid_from=None, code_ste
     if logic == "transistors":
         text += "\n.options trtol=1"
     if logic == "cosim":
-        text += cosim_logic(env["vdd"], env["folder"], mid_from, code_step)
+        text += cosim_logic(env["vdd"], env["folder"], mid_hold, code_step)
     return text
 
 

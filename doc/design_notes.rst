@@ -1037,7 +1037,8 @@ Calibration sample in one run
 
 Each calibration sample ran the whole search twice, the second time with the trim outputs held at the mid code, only to measure the untrimmed threshold on the same mismatch draw.
 With the cascoded bias the 23 calibration runs of the sign-off took 33.4 CPU minutes, and the whole clean-clone run of f7b9e6b 102.0.
-The co-simulated logic now holds its trim outputs at the mid code from 50 us after the trimmed ramp, and a second ramp of +-16 nA measures the untrimmed threshold in the same run, which then idles to 7.22 ms for the rms copy and ihys as before.
-One sample takes 60 s of CPU at typical against 94 s for the two runs (`signoff sim`, schematic with the extracted integrators), with the same code, trimmed offset and idle figures.
-The untrimmed threshold is now taken about 1.3 ms later, while the 50 Hz section still relaxes from the boost, so offset_before_trim moved by -0.34 to +0.22 nA on the first six samples at typical (1.134, 1.109, 0.306, 2.333, 1.586 and 1.209 nA against 1.475, 0.893, 0.319, 2.287, 1.702 and 1.421 nA).
-The bench prints that relaxation between the two ramps as filter_drift_na, up to 0.35 nA on those samples, instead of failing a run whose filter moves by more than 0.5 nA, since within one run such a move is the circuit's and not a second draw.
+Now one run holds the co-simulated logic's trim outputs at the mid code from 2.0 ms, after the search, until the untrimmed ramp of +-16 nA has ended at 3.22 ms, as before; the outputs then return to the found code, and a ramp of +-4 nA from 3.47 ms measures the trimmed threshold, after which the run idles to 7.22 ms for the rms copy and ihys as before.
+One sample takes about 60 s of CPU at typical against 94 s for the two runs (`signoff sim`, schematic with the extracted integrators).
+On the first six samples at typical the codes, the offset before trim and the idle ihys are those of the two runs, while the trimmed threshold, now taken 1.25 ms later as the 50 Hz section still relaxes from the boost, moved the offset after trim by -0.21 to +0.20 nA (0.130, 0.171, 0.004, 0.188, 0.292 and 0.569 nA against 0.204, 0.382, 0.010, 0.128, 0.174 and 0.367 nA), and without mismatch from 0.662 to 0.628 nA.
+A first version took the trimmed threshold first and the untrimmed one after it, which moved the offset before trim by -1.0 to +0.4 nA over the 20 samples at typical; the untrimmed threshold is what the search has to reach, so it is taken right after the search.
+The bench prints the relaxation between the two ramps as filter_drift_na, up to about 1 nA on some samples, instead of failing a run whose filter moves by more than 0.5 nA, since within one run such a move is the circuit's and not a second draw.

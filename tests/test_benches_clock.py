@@ -48,16 +48,17 @@ def test_search_end_beyond_the_fine_window_fails():
         tb.check_search_end(tb.CALIBRATION_WINDOW_S + 1e-6)
 
 
-def test_ramps_trimmed_then_mid_code_then_idle():
-    times, currents, mid_at, windows = calibration.ramps()
+def test_ramps_mid_code_then_trimmed_then_idle():
+    times, currents, mid_hold, windows = calibration.ramps()
     assert np.all(np.diff(times) > 0)
-    trimmed, untrimmed = windows["trimmed"], windows["untrimmed"]
-    assert trimmed[-1] < mid_at < untrimmed[0] - calibration.REST_S
-    assert untrimmed[-1] < calibration.STOP_S - calibration.IDLE_WINDOW_S
+    untrimmed, trimmed = windows["untrimmed"], windows["trimmed"]
+    assert mid_hold[0] < untrimmed[0] - calibration.REST_S
+    assert untrimmed[-1] < mid_hold[1] < trimmed[0] - calibration.REST_S
+    assert trimmed[-1] < calibration.STOP_S - calibration.IDLE_WINDOW_S
     assert times[-1] == calibration.STOP_S
-    peak = np.interp([trimmed[2], untrimmed[2]], times, currents)
-    assert peak == pytest.approx([calibration.SPAN_NA, calibration.UNTRIMMED_SPAN_NA])
-    assert np.interp(trimmed[0] - 1e-6, times, currents) == 0
+    peak = np.interp([untrimmed[2], trimmed[2]], times, currents)
+    assert peak == pytest.approx([calibration.UNTRIMMED_SPAN_NA, calibration.SPAN_NA])
+    assert np.interp(untrimmed[0] - 1e-6, times, currents) == 0
 
 
 def test_cosim_logic_has_one_input_and_one_output_vector(monkeypatch, tmp_path):
@@ -67,11 +68,12 @@ def test_cosim_logic_has_one_input_and_one_output_vector(monkeypatch, tmp_path):
     folder = tmp_path / "runs" / "typical"
     folder.mkdir(parents=True)
     monkeypatch.setattr(tb, "LOGIC_COSIM", vvp)
-    text = tb.cosim_logic(1.8, folder, mid_from=0)
+    text = tb.cosim_logic(1.8, folder, mid_hold=(2e-3, 3e-3))
     assert text.count("adc_bridge") == 1 and text.count("dac_bridge") == 1
-    assert "vmid mid vss 1.8" in text
+    assert "vmid mid vss pwl(0 0 0.002 0 0.00200002 1.8 0.003 1.8 0.00300002 0)" in text
     assert "vmid mid vss 0" in tb.cosim_logic(1.8, folder)
-    assert "vmid mid vss pwl(0 0 0.003 0 0.00300002 1.8)" in tb.cosim_logic(1.8, folder, mid_from=3e-3)
+    with pytest.raises(tb.BenchError, match="time window"):
+        tb.cosim_logic(1.8, folder, mid_hold=(3e-3, 2e-3))
     # named from the run folder, since ngspice lowercases the model line
     assert 'sim_args=["../../build/cal_ctrl_cosim.vvp"]' in text
 
