@@ -543,6 +543,7 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
   Shares: calibration 33.4 minutes, system 15.9 (5.0 of it the two forced-code runs), linearity 11.3, supply 9.5, dcrej 8.8, passband 6.0, oppoint 5.0, stability 4.0, startup 1.9, flow 1.5, rms 0.2.
   Each settling and calibration run took 20 to 90% longer than on 2a10fe1, most of it from the cascoded bias, whose weak cascode stacks and gates add slow nodes to every run.
   The calibration bench now measures both thresholds of a sample in one run (the section on the calibration sample in one run), which takes 60 s of CPU at typical against 94 s for its two runs.
+- 40bb479, the calibration sample in one run with the trimmed threshold first: 90.1 CPU minutes of user time (1.6 of system time), 14.5 minutes, SIGNOFF OPEN and SIGNOFF PASS, 229 tests passed; its order of the two thresholds was then reversed (the section on the calibration sample in one run).
 
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 
