@@ -544,6 +544,9 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
   Each settling and calibration run took 20 to 90% longer than on 2a10fe1, most of it from the cascoded bias, whose weak cascode stacks and gates add slow nodes to every run.
   The calibration bench now measures both thresholds of a sample in one run (the section on the calibration sample in one run), which takes 60 s of CPU at typical against 94 s for its two runs.
 - 40bb479, the calibration sample in one run with the trimmed threshold first: 90.1 CPU minutes of user time (1.6 of system time), 14.5 minutes, SIGNOFF OPEN and SIGNOFF PASS, 229 tests passed; its order of the two thresholds was then reversed (the section on the calibration sample in one run).
+- 291d98a, the calibration sample in one run with the untrimmed threshold first: 89.3 CPU minutes of user time (1.6 of system time), 15.0 minutes, SIGNOFF OPEN and SIGNOFF PASS, 229 tests passed.
+  Shares: calibration 20.0 minutes, system 15.8, linearity 12.1, supply 10.0, dcrej 7.8, passband 5.5, stability 5.0, oppoint 4.6, startup 2.2, flow 1.5, rms 0.2.
+  On 2 cores this is about 45 minutes.
 
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 

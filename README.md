@@ -4,7 +4,7 @@ Avelog is the baseband detector of an on-off-keyed wake-up receiver on SKY130, b
 The differential envelope from the receiver's detector is converted to a class-A current by a source-degenerated PMOS pair and filtered by a fourth-order log-domain bandpass (50 Hz to 7 kHz, orthonormal ladder, four log-domain integrators on cap_mim_m3_1).
 A current comparator slices the Manchester data at 1 kbit/s, with a hysteresis that follows the rms of the filtered signal.
 At enable, the calibration logic shorts the detector inputs and trims the whole path with a 5-step successive-approximation search, then stops its clock.
-The time constants are ratios of PTAT bias currents to MIM capacitors, so the corners hold over temperature without tuning.
+The time constants are ratios of PTAT bias currents to MIM capacitors, so the corners hold over temperature without tuning, and cascoded mirrors distribute the bias from the reference.
 
 ```
 inp --+ calsw +----+ iup,iun +-------+ vup,vun +---------------------+ b1,b3 +-----+ iyp,iyn +-----------+ cmpo +----------+--> data
@@ -18,46 +18,50 @@ clk, en, rst_n --> cal_ctrl                                                     
 
 ## Results
 
-The table comes from the `signoff run` of signoff/avelog.toml and signoff/ldi.toml in a clean-clone .ci/run of commit 2a10fe1 on 25 December 2026.
+The table comes from the `signoff run` of signoff/avelog.toml and signoff/ldi.toml in a clean-clone .ci/run of commit 291d98a on 25 December 2026.
 The four integrators are simulated from their extracted layout and every other block from its schematic.
-The limits are the specification's; the last four rows are the project's own.
+The limits are the specification's; the last nine rows are the project's own.
 Rows not yet met are listed in signoff/pending, which CI prints with their reasons and recorded attempts; the behavioural model is not built yet, so its two rows have no figure.
 
 | Row (bench) | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | detection_typical, detection (system) | 0 bit errors at 0 and -20 dB | 0 and 0 | 0 and 0 | 0 and 0 |
-| supply_current (supply) | at most 2 uA | 1.551 uA | | |
-| startup (startup) | at most 500 us | 385 us | 430 us | 376 us |
+| supply_current (supply) | at most 2 uA | 1.529 uA | | |
+| startup (startup) | at most 500 us | 385 us | 430 us | 377 us |
 | calibration_time (calibration) | at most 2 ms | 1.812 ms, and on all 20 samples | 1.812 ms | 1.812 ms |
-| offset_before_trim (calibration, 20 samples at typical) | at most 6 nA | 0.15 to 7.45 nA, 2 samples above 6 nA (missed); 0.89 nA without mismatch | 0.002 nA without mismatch | 1.78 nA without mismatch |
-| offset_after_trim (calibration, 20 samples at typical) | at most 0.5 nA | 0.001 to 0.67 nA, 4 samples above 0.5 nA (missed); 0.67 nA without mismatch | 0.27 nA without mismatch | 0.29 nA without mismatch |
-| passband_low (passband) | 40 to 65 Hz | 51.84 Hz | 41.34 Hz | 63.96 Hz |
-| passband_high (passband) | 5.5 to 9 kHz | 7.01 kHz | 5.73 kHz | 8.51 kHz |
-| thd_half_scale (linearity) | at most -46 dB | -53.2 dB | -52.3 dB | -53.0 dB |
-| dynamic_range (linearity) | at least 46 dB | 45.3 dB (missed) | 44.1 dB (missed) | 47.0 dB |
-| dynamic_range_stretch (linearity) | at least 52 dB, stretch | 45.3 dB | 44.1 dB | 47.0 dB |
-| stability, least phase margin (stability) | at least 45 deg | 50.9 deg | 52.5 deg | 49.1 deg |
+| offset_before_trim (calibration, 20 samples at typical) | at most 6 nA | 0.26 to 6.81 nA, 1 sample above 6 nA (missed); 0.88 nA without mismatch | 0.008 nA without mismatch | 1.72 nA without mismatch |
+| offset_after_trim (calibration, 20 samples at typical) | at most 0.5 nA | 0.004 to 1.27 nA, 8 samples above 0.5 nA (missed); 0.63 nA without mismatch | 0.31 nA without mismatch | 0.02 nA without mismatch |
+| passband_low (passband) | 40 to 65 Hz | 51.18 Hz | 41.30 Hz | 62.70 Hz |
+| passband_high (passband) | 5.5 to 9 kHz | 6.84 kHz | 5.69 kHz | 8.23 kHz |
+| thd_half_scale (linearity) | at most -46 dB | -52.7 dB | -51.5 dB | -53.3 dB |
+| dynamic_range (linearity) | at least 46 dB | 45.1 dB (missed) | 44.1 dB (missed) | 46.4 dB |
+| dynamic_range_stretch (linearity) | at least 52 dB, stretch | 45.1 dB | 44.1 dB | 46.4 dB |
+| stability, least phase margin (stability) | at least 45 deg | 51.6 deg | 53.2 deg | 49.8 deg |
 | logic_bench, logic_reset (logic, Icarus) | 0 | 0 and 0 | | |
 | flow_setup_slack, flow_hold_slack (flow) | at least 0 ns | 30511 ns, 0.208 ns | | |
 | flow_violations (flow) | 0 | 0 | | |
-| dc_rejection (dcrej) | at least 40 dB | 46.1 dB | 46.9 dB | 45.6 dB |
-| dc_rejection_mismatch (dcrej, 8 samples at typical) | at least 40 dB | 28.0 to 54.6 dB (missed) | | |
-| inversion_row, branch_row (oppoint) | IC at most 0.1, at least 0.1 of quiescent | 0.42, 0.0053 (missed) | 0.41, 0.0056 (missed) | 0.46, 0.0054 (missed) |
-| leakage_row (oppoint) | at most 0.3% | | | 1.18% (missed) |
+| detection_forced_code (system, trim forced one step either side) | 0 bit errors at -20 dB | 0 and 0 (codes 15 and 17) | | |
+| rms_floor (rms) | at least 0.2 nA | 0.564 nA | 0.581 nA | 0.637 nA |
+| rms_full_scale, rms_weak (rms, output over input rms) | 0.8 to 1.2 | 1.03, 1.08 | 0.92, 1.00 | 1.13, 1.20 |
+| dc_rejection (dcrej) | at least 40 dB | 46.1 dB | 46.9 dB | 45.5 dB |
+| dc_rejection_mismatch (dcrej, 8 samples at typical) | at least 40 dB | 28.7 to 52.9 dB (missed) | | |
+| inversion_row, branch_row (oppoint) | IC at most 0.1, at least 0.1 of quiescent | 0.43, 0.0054 (missed) | 0.41, 0.0057 (missed) | 0.56, 0.0053 (missed) |
+| leakage_row (oppoint) | at most 0.3% | | | 1.21% (missed) |
 | row4_unity_gain (ldi_unity, signoff/ldi.toml) | 15.4 to 25.2 kHz | met | met | met |
 
 signoff/ldi.toml gives SIGNOFF PASS: zero DRC errors in the KLayout and Magic decks and an LVS match for ldi1 to ldi4, whose areas are 71220, 67885, 38092 and 30464 um2.
 
 Other figures of the same run:
 
-- Full scale (1% THD at 1 kHz) is 47.6, 44.3 and 55.9 mV peak differential at typical, slow_cold and fast_hot, where the comparator sees 48.7, 40.0 and 65.3 nA peak, and the input-referred noise from 50 Hz to 7 kHz is 183, 196 and 176 uV rms.
-  At full scale state 3 swings to about -0.98 of its quiescent at fast_hot while the other states stay within 0.24, so state 3 sets full scale.
+- Full scale (1% THD at 1 kHz) is 46.5, 44.5 and 50.7 mV peak differential at typical, slow_cold and fast_hot, where the comparator sees 47.5, 39.8 and 60.0 nA peak, and the input-referred noise from 50 Hz to 7 kHz is 182, 197 and 172 uV rms.
+  At full scale state 3 swings to about -0.94 of its quiescent at fast_hot while the other states stay within 0.23, so state 3 sets full scale.
 - The system bench ends the search at trim code 16, 17 and 14 at typical, slow_cold and fast_hot.
 - The startup bench times every bias branch against values from an 8 ms run; the integrator states settle 0.69, 4.1 and 2.1 ms after enable at typical, slow_cold and fast_hot, and their recovery is judged by the system bench.
+- The calibration bench takes the offset before trim right after the search and the offset after trim 1.6 ms after cal_done, in one run a sample; its idle ihys is 0.076 to 0.453 nA over the 20 samples.
 
 The calibration logic runs as an Icarus co-simulation of the RTL (d_cosim) in the calibration, startup and system benches and in the supply bench's whole-circuit runs.
 The supply bench takes the logic's own current from the synthesised netlist alone, as kit transistors, on the same clock, enable and reset.
-That .ci/run took 77.7 CPU minutes of user time and 13.1 minutes on 8 cores, with nothing beside it (doc/design_notes.rst has each bench's share).
+That .ci/run took 89.3 CPU minutes of user time and 15.0 minutes on 8 cores, with nothing beside it (doc/design_notes.rst has each bench's share).
 
 ## Drawn integrators
 
@@ -79,33 +83,33 @@ Their figures, including the misses, are in doc/design_notes.rst and signoff/pen
 | absv_compensation_node | tests/faults/absv_compensation_node.patch | stability |
 | layout_state_via | tests/faults/layout_state_via.patch | lvs of signoff/ldi.toml |
 
-Each run caught its fault in the clean-clone .ci/run of 2a10fe1.
+Each run caught its fault in the clean-clone .ci/run of 291d98a.
 
 ## Supply by block
 
-The supply bench reads each block's own supply pin and the bias currents into its pins through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of 2a10fe1, typical, extracted integrators and schematic elsewhere).
+The supply bench reads each block's own supply pin and the bias currents into its pins through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of 291d98a, typical, extracted integrators and schematic elsewhere).
 Currents are in nA, and the budgets are those of the plan.
 The expanders have no device on vdd: their outputs are sunk from the input diodes of the comparator and the absolute-value cell, so their current is counted in those rows.
 
 | Block | Own supply | From bias | Total | Budget |
 |---|---|---|---|---|
-| bias, without its outputs | 67.0 | | 67.0 | 120 |
-| gm | 0.0 | 104.3 | 104.3 | 300 |
-| lcomp | 0.3 | 89.7 | 90.0 | 60 |
-| ldi1 to ldi4 (13.1, 27.3, 184.7 and 756.2) | 746.9 | 234.4 | 981.3 | 500 |
-| oex | 0 | 5.3 | 5.3 | 230 |
-| absv, with the irp and irn outputs of oex | 64.3 | 5.3 | 69.6 | 40 |
-| rms | 17.1 | 10.6 | 27.7 | 100 |
-| cmp, with the iyp and iyn outputs of oex and the tdac sinks | 188.8 | 2.7 | 191.5 | 80 |
+| bias, without its outputs | 72.2 | | 72.2 | 120 |
+| gm | 0.0 | 102.6 | 102.6 | 300 |
+| lcomp | 0.3 | 87.1 | 87.4 | 60 |
+| ldi1 to ldi4 (12.8, 26.8, 180.1 and 741.6) | 732.3 | 229.0 | 961.3 | 500 |
+| oex | 0 | 5.1 | 5.1 | 230 |
+| absv, with the irp and irn outputs of oex | 62.7 | 5.1 | 67.9 | 40 |
+| rms | 20.6 | 10.3 | 30.9 | 100 |
+| cmp, with the iyp and iyn outputs of oex and the tdac sinks | 184.1 | 2.6 | 186.7 | 80 |
 | tdac (no supply pin) | | 2.6 | 2.6 | 40 |
 | calsw | 0.0 | | 0.0 | 0 |
 | cal_ctrl | 2.3 | | 2.3 | 10 |
 | iref (bench source) | 10.0 | | 10.0 | |
-| total (idd_ua) | | | 1551 | 1480 |
+| total (idd_ua) | | | 1529 | 1480 |
 
-The integrators and the compressors are over the plan's budget, because rows 3 and 4 run at four times their first current and the references at 40 nA for noise; the total is 71 nA over the plan's 1480 nA and 0.45 uA under the specification's 2 uA.
-With en low the detector draws 24.2 nA (idd_standby_na), most of it in the logic, whose clock keeps running, and the 10 nA of iref; the logic's share is taken from its synthesised netlist alone.
-The idle hysteresis is 0.099 nA (ihys_idle_na).
+The integrators and the compressors are over the plan's budget, because rows 3 and 4 run at four times their first current and the references at 40 nA for noise; the total is 49 nA over the plan's 1480 nA and 0.47 uA under the specification's 2 uA.
+With en low the detector draws 24.6 nA (idd_standby_na), most of it in the logic, whose clock keeps running, and the 10 nA of iref; the logic's share is taken from its synthesised netlist alone.
+The idle hysteresis is 0.085 nA (ihys_idle_na).
 
 ## Tools
 
@@ -121,7 +125,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `make layout` | draws ldi1 to ldi4 in Magic into build/layout |
 | `make characterise` | the runs outside the sign-off listed above, among them the overload bench (overload_recovery_ms) |
 | `make crossings` | each block's shortest bench at the crossings of doc/crossings.rst |
-| `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole on both configurations and prints signoff/pending (77.7 CPU minutes of user time and 13.1 minutes on 8 cores in the clean-clone .ci/run of 2a10fe1) |
+| `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole on both configurations and prints signoff/pending (89.3 CPU minutes of user time and 15.0 minutes on 8 cores in the clean-clone .ci/run of 291d98a) |
 
 ## Layout of the repository
 
