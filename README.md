@@ -20,7 +20,7 @@ clk, en, rst_n --> cal_ctrl                                                     
 
 The table comes from the `signoff run` of signoff/avelog.toml and signoff/ldi.toml in a clean-clone .ci/run of commit 291d98a on 25 December 2026.
 The four integrators are simulated from their extracted layout and every other block from its schematic.
-The limits are the specification's; the last nine rows are the project's own.
+The limits are the specification's; the last eight rows are the project's own.
 Rows not yet met are listed in signoff/pending, which CI prints with their reasons and recorded attempts; the behavioural model is not built yet, so its two rows have no figure.
 
 | Row (bench) | Limit | typical | slow_cold | fast_hot |
