@@ -31,7 +31,7 @@ module cal_ctrl_cosim (
     .data     (data)
   );
 
-  // held at the mid code, the trim outputs give the untrimmed threshold with the search's own timing
+  // held at the mid code, the trim outputs give the untrimmed threshold on the same draw
   assign mid = in[2];
 
   // one step either side of the found code once done, held at the ends of the range

@@ -145,9 +145,7 @@ def deck(env, times, currents, mid_hold, windows, waves):
     threshold = env["vdd"] / 2
     measures = []
     for name, (start, low, peak, end) in windows.items():
-        measures += [f"meas tran filter_p_{name} avg i(vfyp) from={start - REST_S:.9g} to={start:.9g}",
-                     f"meas tran filter_n_{name} avg i(vfyn) from={start - REST_S:.9g} to={start:.9g}",
-                     *(f"meas tran {bit}_{name} find v({bit}) at={start:.9g}" for bit in TRIM),
+        measures += [*(f"meas tran {bit}_{name} find v({bit}) at={start:.9g}" for bit in TRIM),
                      f"meas tran up_{name} when v(cmpo)={threshold} rise=1 from={low:.9g} to={peak:.9g}",
                      f"meas tran down_{name} when v(cmpo)={threshold} fall=1 from={peak:.9g} to={end:.9g}"]
     found_at = mid_hold[0] - MID_AT_S
@@ -194,17 +192,16 @@ def mean(time, wave, start, end):
     return float(np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def settling(time, column, boost_end_at, done_at):
+def settling(time, column, output, boost_end_at, done_at):
     """Distance of each integrator state from its end value, and the filter's own output, at done.
 
     The filter output is averaged over the clock cycle before each moment,
     because the comparator's switching kicks it by some 10 nA at clock edges.
-    Returns the filter output at the end of the boost, over the last decisions
-    and at rest before the ramp, in nA.
+    Returns the filter output at the end of the boost and over the last
+    decisions, in nA.
     """
     cycle = 1 / CLOCK_HZ
     decision_at = done_at - DECISION_CYCLES * cycle
-    output = (column["i(vfyp)"] - column["i(vfyn)"]) * 1e9
     states = {state: column[f"v(xf.{state})"] for state in STATES}
     rest = float(np.interp(done_at, time, column["v(xf.vq)"]))
     above = " ".join(f"{(np.interp(done_at, time, wave) - rest) * 1e3:.3g}" for wave in states.values())
@@ -214,8 +211,7 @@ def settling(time, column, boost_end_at, done_at):
     at_decision = mean(time, output, decision_at - cycle, decision_at)
     print(f"filter_at_decision_na = {at_decision:.4g}")
     print(f"filter_at_done_na = {mean(time, output, done_at - cycle, done_at):.4g}")
-    at_boost = mean(time, output, boost_end_at - cycle, boost_end_at)
-    return at_boost, at_decision, mean(time, output, RAMP_START_S - REST_S, RAMP_START_S)
+    return mean(time, output, boost_end_at - cycle, boost_end_at), at_decision
 
 
 def code_at(env, values, name):
@@ -249,7 +245,7 @@ def main():
     log = run(deck(env, times, currents, mid_hold, windows, waves), "calibrate", folder)
     names = ["en_at", "cal_at", "boost_end_at", "done_at", "copy_p", "copy_n", "hysteresis_idle"]
     for name in windows:
-        names += [f"filter_p_{name}", f"filter_n_{name}", *(f"{bit}_{name}" for bit in TRIM)]
+        names += [f"{bit}_{name}" for bit in TRIM]
     names += [f"{bit}_found" for bit in TRIM]
     values = figures(log, names)
     if values["done_at"] >= mid_hold[0] - MID_AT_S:
@@ -264,18 +260,19 @@ def main():
     print(f"trim_code = {code}")
 
     time, column = read_waves(waves, STOP_S)
-    at_boost, at_decision, at_rest = settling(time, column, values["boost_end_at"], values["done_at"])
+    output = (column["i(vfyp)"] - column["i(vfyn)"]) * 1e9
+    rest = {name: mean(time, output, start - REST_S, start) for name, (start, *_) in windows.items()}
+    at_boost, at_decision = settling(time, column, output, values["boost_end_at"], values["done_at"])
     # The boost ends before the search, so its shift is seen by every decision.
     # What the trim code misses is the drift from the last decision to rest.
-    print(f"boost_shift_na = {at_rest - at_boost:.4g}")
-    print(f"decision_drift_na = {at_rest - at_decision:.4g}")
+    print(f"boost_shift_na = {rest['untrimmed'] - at_boost:.4g}")
+    print(f"decision_drift_na = {rest['untrimmed'] - at_decision:.4g}")
 
-    rest = {name: (values[f"filter_p_{name}"] - values[f"filter_n_{name}"]) * 1e9 for name in windows}
     print(f"* filter's own output over {REST_S * 1e6:.3g} us before each ramp: {rest['untrimmed']:.4g} nA "
           f"at the mid code, then {rest['trimmed']:.4g} nA at the found code")
     print(f"filter_rest_trimmed_na = {rest['trimmed']:.4g}")
     print(f"filter_rest_untrimmed_na = {rest['untrimmed']:.4g}")
-    # The 50 Hz section still relaxes from the boost, by up to about 1.5 nA
+    # The 50 Hz section still relaxes from the boost, by up to about 1 nA
     # over this time on some mismatch samples.
     print(f"filter_drift_na = {rest['trimmed'] - rest['untrimmed']:.4g}")
     idle = f"{(STOP_S - IDLE_WINDOW_S) * 1e3:.3g} to {STOP_S * 1e3:.3g} ms"

@@ -92,10 +92,11 @@ def cosim_logic(vdd, folder, mid_hold=None, code_step=0):
 
     Over mid_hold, (start, end) in s if given, the trim outputs hold the mid
     code while the logic keeps its own, and code_step (-1, 0 or 1) moves
-    the trim outputs one step from the found code once cal_done is high. ngspice lowercases the model line, sim_args too, so
-    the compiled logic is named from folder, where ngspice runs (see run),
-    by a path that holds no capital letter; an absolute path under a folder
-    with capitals left the co-simulator without its file and the run hung.
+    the trim outputs one step from the found code once cal_done is high.
+    ngspice lowercases the model line, sim_args too, so the compiled logic
+    is named from folder, where ngspice runs (see run), by a path that holds
+    no capital letter; an absolute path under a folder with capitals left
+    the co-simulator without its file and the run hung.
     """
     if not LOGIC_COSIM.exists():
         raise BenchError(f"{LOGIC_COSIM} is missing; run make cosim")
