@@ -548,6 +548,7 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
   Shares: calibration 20.0 minutes, system 15.8, linearity 12.1, supply 10.0, dcrej 7.8, passband 5.5, stability 5.0, oppoint 4.6, startup 2.2, flow 1.5, rms 0.2.
   On 2 cores this is about 45 minutes.
 - 6436025, the same circuits and benches with the records of 291d98a: 86.8 CPU minutes of user time (1.6 of system time), 14.5 minutes, SIGNOFF OPEN and SIGNOFF PASS, 229 tests passed, with the same figures.
+- 753b838, with the calibration bench taking the filter's rest before each ramp from its saved waves: 86.3 CPU minutes of user time (1.5 of system time), 14.1 minutes, SIGNOFF OPEN and SIGNOFF PASS, 229 tests passed, with the same figures as 291d98a. A run of 6272292 started before it was stopped after two minutes, when that change was committed, so it gave no figure.
 
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 
