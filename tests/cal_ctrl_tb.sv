@@ -15,17 +15,27 @@ module cal_ctrl_tb;
   logic       cal, boost, eq, cal_done, data;
   logic [4:0] trim;
   logic [10:0] outputs;
+  logic [21:0] registers;
+  logic [21:0] held_registers;
+  bit          held = 1'b0;
 
   int         threshold = 0;
   realtime    resolve_time = 20us;
   int         failures = 0;
   int         gated_edges = 0;
   int         unknown_outputs = 0;
+  realtime    release_time = 0;
+  realtime    done_time = 0;
 
   cal_ctrl dut (.*);
 
   // icarus 13 reports every concatenation as unknown, so test a vector
   assign outputs = {cal, boost, eq, trim, cal_done, data};
+
+  // every flip-flop by a name that the netlist keeps on its output, where reset_n,
+  // boost and trim[3:0] are the outputs of release_sync[1], boosting and offset[3:0]
+  assign registers = {dut.release_sync[0], dut.reset_n, dut.cmpo_sync, dut.calibrating, dut.boost,
+                      dut.searching, dut.count, dut.step, dut.offset[4], dut.trim[3:0], dut.eq, dut.cal_done};
 
   always #(PERIOD / 2) clk = !clk;
 
@@ -39,12 +49,42 @@ module cal_ctrl_tb;
   always @(posedge dut.gclk)
     gated_edges++;
 
+  always @(posedge en, posedge rst_n)
+    release_time = $realtime;
+
+  always @(posedge cal_done)
+    done_time = $realtime;
+
   task automatic check(input bit condition, input string message);
     if (!condition) begin
       failures++;
       $display("FAIL %t threshold %0d: %s", $time, threshold, message);
     end
   endtask
+
+  // flip-flops and gated clock after done
+  always @(posedge dut.gclk)
+    if (cal_done === 1'b1)
+      check(1'b0, "gated clock edge with cal_done high");
+
+  always @(negedge clk) begin
+    if (held && cal_done === 1'b1) begin
+      check(!$isunknown(registers), $sformatf("flip-flops %b unknown after done", registers));
+      check(registers === held_registers,
+            $sformatf("flip-flops %b after done, %b half a period before", registers, held_registers));
+    end
+    held = cal_done === 1'b1;
+    held_registers = registers;
+  end
+
+  // data held low until done
+  always @(posedge data)
+    if (data === 1'b1)
+      check(cal_done === 1'b1, "data raised before cal_done");
+
+  always @(negedge clk)
+    if (cal_done !== 1'b1)
+      check(data === 1'b0, "data not held low before cal_done");
 
   task automatic check_reset_state(input string where);
     if ($isunknown(outputs))
@@ -73,14 +113,24 @@ module cal_ctrl_tb;
     return code;
   endfunction
 
+  task automatic check_done_time(input string where);
+    realtime delay = done_time - release_time;
+    check(cal_done && delay >= 0, {where, ": no cal_done since the last rising en or rst_n"});
+    check(delay <= 2ms, $sformatf("%s: cal_done %0.3f ms after the last rising en or rst_n", where, delay / 1ms));
+  endtask
+
   // raise en and rst_n, then follow every clock edge up to abort_edge
   task automatic calibrate(input int abort_edge);
-    int step;
     @(negedge clk);
     #(PERIOD / 7);
     rst_n = 1'b1;
     en = 1'b1;
+    follow(abort_edge);
+  endtask
 
+  // check every clock edge after a release up to abort_edge
+  task automatic follow(input int abort_edge);
+    int step;
     for (int n = 1; n <= DONE_EDGE + 12; n++) begin
       @(posedge clk);
       #1us;
@@ -162,6 +212,44 @@ module cal_ctrl_tb;
     #100ns;
     #(resolve_time);
     check(cmpo == 1'b1 && data == 1'b1, "data with cmpo high");
+
+    // cmpo toggling after done
+    for (int n = 0; n < 8; n++) begin
+      threshold = n % 2 == 0 ? 0 : 32;
+      #(PERIOD * 1.7);
+    end
+
+    // en dropped twice during the search
+    en = 1'b0;
+    repeat (2) @(posedge clk);
+    threshold = 11;
+    calibrate(45);
+    #(PERIOD / 3);
+    en = 1'b0;
+    #2us;
+    en = 1'b1;
+    follow(52);
+    #(PERIOD / 5);
+    en = 1'b0;
+    repeat (2) @(posedge clk);
+    #(PERIOD / 4);
+    en = 1'b1;
+    follow(0);
+    check_done_time("en restart during search");
+
+    // rst_n pulsed during the search
+    en = 1'b0;
+    repeat (2) @(posedge clk);
+    threshold = 7;
+    calibrate(48);
+    #(PERIOD / 3);
+    rst_n = 1'b0;
+    #100ns;
+    check_reset_state("rst_n pulse during search");
+    #1us;
+    rst_n = 1'b1;
+    follow(0);
+    check_done_time("rst_n pulse during search");
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
