@@ -39,7 +39,13 @@ setup_slack=$(figure setup_slack_ns)
 hold_slack=$(figure hold_slack_ns)
 drc_count=$(figure drc_count)
 antenna_count=$(figure antenna_count)
+cell_area=$(figure cell_area_um2)
+core_area=$(figure core_area_um2)
+die_area=$(figure die_area_um2)
 
 echo "setup_slack_ns = $setup_slack"
 echo "hold_slack_ns = $hold_slack"
 echo "violations = $((drc_count + antenna_count))"
+echo "cell_area_um2 = $cell_area"
+echo "core_area_um2 = $core_area"
+echo "die_area_um2 = $die_area"

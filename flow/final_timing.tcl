@@ -34,7 +34,26 @@ close $report
 
 set antenna_count [check_antennas]
 
+# area, fill cells aside
+set block [ord::get_db_block]
+set units_per_um2 [expr {double([$block getDefUnits]) ** 2}]
+set cell_area 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {![$master isFiller]} {
+    set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight] / $units_per_um2}]
+  }
+}
+if {$cell_area <= 0} {
+  error "no placed cells"
+}
+set core [$block getCoreArea]
+set die [$block getDieArea]
+
 puts "result setup_slack_ns [format %.4f $setup_slack]"
 puts "result hold_slack_ns [format %.4f $hold_slack]"
 puts "result drc_count $drc_count"
 puts "result antenna_count $antenna_count"
+puts "result cell_area_um2 [format %.2f $cell_area]"
+puts "result core_area_um2 [format %.2f [expr {[$core dx] * [$core dy] / $units_per_um2}]]"
+puts "result die_area_um2 [format %.2f [expr {[$die dx] * [$die dy] / $units_per_um2}]]"
