@@ -63,6 +63,19 @@ The calibration logic runs as an Icarus co-simulation of the RTL (d_cosim) in th
 The supply bench takes the logic's own current from the synthesised netlist alone, as kit transistors, on the same clock, enable and reset.
 That .ci/run took 89.3 CPU minutes of user time and 15.0 minutes on 8 cores, with nothing beside it (doc/design_notes.rst has each bench's share).
 
+## Calibration logic
+
+These figures come from `signoff sim signoff/avelog.toml logic` and `signoff sim signoff/avelog.toml flow` on commit 0106066.
+The logic bench runs in Icarus on the RTL and on the synthesised netlist, and the flow figures come from the routed layout with its extracted parasitics, timed at the slow and fast corners with a 5% derate.
+
+| Figure (bench) | Limit | Value |
+|---|---|---|
+| failed checks, unknown outputs after reset (logic, RTL and netlist) | 0 | 0 and 0 on both |
+| worst setup slack, worst hold slack (flow) | at least 0 ns | 30511.19 ns, 0.2083 ns |
+| routing and antenna violations (flow) | 0 | 0 |
+| standard-cell area without fill cells (flow) | | 1400.09 um2 |
+| core area, die area (flow) | | 3771.12 um2, 4290.91 um2 |
+
 ## Drawn integrators
 
 ldi1 to ldi4 are drawn in Magic by layout/ldi.tcl (`make layout`), from subcircuits that scripts/ldi_cells.py generates from cells/ldi.spice and its table of row sizes.
