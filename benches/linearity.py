@@ -85,10 +85,16 @@ wrdata {wave} y {" ".join(vectors)}
     return scale, values
 
 
-def distortion(env, initial, amplitude, index):
-    """THD of the differential output current."""
+def distortion(time, output, amplitude):
+    """THD of the differential output current, printed with the input's peak."""
+    pct = thd(time, output, TONE_HZ, MEASURED_PERIODS)["thd_pct"]
+    print(f"* {amplitude * 1e3:.4g} mV peak: THD {pct:.4g}%")
+    return pct
+
+
+def tone_distortion(env, initial, amplitude, index):
     time, values = tone(env, initial, amplitude, index, [])
-    return thd(time, values[:, 0], TONE_HZ, MEASURED_PERIODS)["thd_pct"]
+    return distortion(time, values[:, 0], amplitude)
 
 
 def full_scale_swing(env, initial, amplitude, index):
@@ -98,6 +104,7 @@ def full_scale_swing(env, initial, amplitude, index):
     """
     states = [f"i(vstate{number})" for number in range(1, 5)]
     time, values = tone(env, initial, amplitude, index, GM_DEVICES + states)
+    distortion(time, values[:, 0], amplitude)
     swing = peak_deviation(time, values[:, 0], TONE_HZ, MEASURED_PERIODS)["peak"]
     names = ["gm output p", "gm output n"] + [f"state x{number}" for number in range(1, 5)]
     modulations = {}
@@ -133,9 +140,8 @@ def main():
     pairs = []
     amplitude = SEARCH_START_V
     for index in range(MAX_TRANSIENTS - 1):
-        pct = distortion(env, initial, amplitude, index)
+        pct = tone_distortion(env, initial, amplitude, index)
         pairs.append((amplitude, pct))
-        print(f"* {amplitude * 1e3:.4g} mV peak: THD {pct:.4g}%")
         below = [a for a, p in pairs if p < 1.0]
         above = [a for a, p in pairs if p >= 1.0]
         if below and above:
@@ -148,7 +154,7 @@ def main():
     full_scale = amplitude_at_thd(pairs)
     figures = dynamic_range(full_scale, frequency, density)
 
-    half = distortion(env, initial, full_scale / 2, MAX_TRANSIENTS - 1)
+    half = tone_distortion(env, initial, full_scale / 2, MAX_TRANSIENTS - 1)
     swing, modulations = full_scale_swing(env, initial, full_scale, MAX_TRANSIENTS)
     print(f"* full scale {full_scale * 1e3:.4g} mV peak, noise {figures['noise_uv_rms']:.4g} uV rms")
     for name, (peak, low, high) in modulations.items():
