@@ -122,11 +122,15 @@ def main():
 
 * expander copies on the states
 {state_probes("xdut.")}
+
+* hysteresis current, read on a copy of the comparator's ihys diode (xnh)
+vihys vdd hysteresis 0
+xihys hysteresis xdut.ihys 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .control
 set num_threads=1
-save {SAVED} {' '.join(f"{probe[2:-1]}#branch" for probe in PROBES)}
+save {SAVED} v(env) vihys#branch {' '.join(f"{probe[2:-1]}#branch" for probe in PROBES)}
 tran 2u {stop:.6e} uic
-wrdata {waves} {SAVED}
+wrdata {waves} {SAVED} v(env) i(vihys)
 set wr_singlescale
 wrdata {probes} {' '.join(PROBES)}
 .endc
