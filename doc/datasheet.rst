@@ -1,0 +1,449 @@
+Avelog baseband detector
+========================
+
+Avelog is the baseband detector of an on-off-keyed wake-up receiver on SKY130, built at transistor level.
+It takes the differential envelope voltage from the receiver's detector and delivers the sliced Manchester data at 1 kbit/s, a calibration-done flag and the 5-bit trim code that its calibration found.
+The whole detector draws 1.53 uA at typical (supply bench in the clean-clone .ci/run of 291d98a, extracted integrators, every other block schematic).
+
+A source-degenerated PMOS pair (gm) converts the envelope to a class-A differential current.
+Log compressors (lcomp) feed it to a fourth-order log-domain Butterworth bandpass from 50 Hz to 7 kHz, an orthonormal ladder of four log-domain integrators (ldi1 to ldi4) on cap_mim_m3_1.
+Each time constant is the ratio of a PTAT bias current to a MIM capacitor, so the corners hold over temperature without tuning.
+The output expanders (oex) turn states 3 and 1 into the current pair iyp and iyn, which a current comparator (cmp) slices.
+The comparator's hysteresis ihys follows the rms of the filtered signal, taken from a 0.4-scale copy of the output by a class-AB absolute-value stage (absv) and a translinear rms converter (rms), with ihys at 0.3 of the converter's output.
+A 5-bit trim DAC (tdac) adds a current of (code - 16) x 0.5 nA between the comparator inputs.
+At enable the calibration logic (cal_ctrl) shorts the detector inputs (calsw), trims the whole path by a successive-approximation search and then stops its own clock.
+Cascoded mirrors distribute the bias from the reference current iref.
+
+::
+
+   inp --+ calsw +----+ iup,iun +-------+ vup,vun +---------------------+ b1,b3 +-----+ iyp,iyn +-----------+ cmpo +----------+--> data
+         +-------| gm |-------->| lcomp |-------->| ldi1 ldi2 ldi3 ldi4 |------>| oex |-------->| cmp  tdac |----->| cal_ctrl |--> cal_done
+   inn --+       +----+         +-------+         +---------------------+       +-----+         +-----------+      +----------+--> trim[4:0]
+                                                            ^ boost                 | irp,irn        ^ ihys            | cal, eq, trim
+   iref --> bias ---------------------------------------------+                    +------+  +-----+  |                 |
+                                                                                    | absv |->| rms |--+                 |
+   clk, en, rst_n --> cal_ctrl                                                      +------+  +-----+                    |
+
+Pins
+----
+
+The pins are those of the top-level subcircuit avelog, in its order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground
+   * - inp, inn
+     - input
+     - differential envelope voltage, each leg through 100 kOhm from the receiver's detector
+   * - iref
+     - input
+     - reference current, 10 nA PTAT at 27 C, sunk by the pin
+   * - clk
+     - input
+     - 32.768 kHz clock of the calibration logic
+   * - en
+     - input
+     - enable, active high; powers the analog blocks and starts a calibration
+   * - rst_n
+     - input
+     - reset of the calibration logic, asynchronous and active low
+   * - data
+     - output
+     - sliced data, high while the filtered envelope is on, held low until cal_done
+   * - cal_done
+     - output
+     - calibration done, high from the end of the search until en falls
+   * - trim4 to trim0
+     - output
+     - trim code found by the search, trim4 the most significant bit; 16 adds no current
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - supply voltage
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - reference current iref, 10 nA x T / 300.15 K
+     - 9.10
+     - 10.0
+     - 11.43
+     - nA
+   * - clock frequency
+     -
+     - 32.768
+     -
+     - kHz
+   * - source resistance of each input leg
+     -
+     - 100
+     -
+     - kOhm
+   * - input common mode
+     - 0.3
+     - 0.5
+     - 0.7
+     - V
+   * - data rate, Manchester code
+     -
+     - 1
+     -
+     - kbit/s
+
+The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+The benches drive clk, en and rst_n through 1 kOhm with 20 ns edges.
+
+Full scale is the peak of the 1 kHz differential input at 1% THD.
+It is 46.5, 44.5 and 50.7 mV peak at typical, slow_cold and fast_hot, where the comparator sees 47.5, 39.8 and 60.0 nA peak (clean-clone .ci/run of 291d98a, extracted integrators, every other block schematic).
+
+Operation
+---------
+
+With en low the bias is off, the comparator output is held at vdd and the logic is held in reset.
+The detector then draws 24.6 nA at typical, most of it in the logic, whose clock keeps running, and the 10 nA of iref (supply bench in the same run of 291d98a, with the logic's share from its synthesised netlist alone).
+Raising en starts the bias and a calibration.
+After cal_done the comparator slices iyp - iyn against plus or minus ihys, and data follows the on and off half bits of the envelope.
+A falling en resets the logic, and the next rising en calibrates again.
+
+Calibration sequence
+~~~~~~~~~~~~~~~~~~~~
+
+The logic releases its internal reset two rising edges of clk after en rises, and counts clock cycles from then on.
+Until cal rises the integrator states are preset to rest.
+While cal is high the detector inputs are shorted together, ihys is off, the trim DAC adds a half step of 0.25 nA, and for the first 8 of those cycles (boost) the coupling currents of rows 1 and 2 are 32 times their running value, so that the 50 Hz section settles.
+Each step of the search equalises the comparator for one cycle, decides its trim bit on the comparator output, synchronised through two flip-flops, and keeps or clears the bit.
+At the end of the fifth step cal falls, cal_done rises and the clock gate closes.
+
+.. list-table:: Calibration sequence of cal_ctrl, in rising edges of clk after en
+   :header-rows: 1
+   :widths: 22 18 14 46
+
+   * - Phase
+     - Edges
+     - Cycles
+     - Outputs and internal signals
+   * - reset release
+     - 1 to 2
+     - 2
+     - preset held, cal low
+   * - preset
+     - 2 to 10
+     - 8
+     - preset held, cal low, trim at 16
+   * - boost
+     - 10 to 18
+     - 8
+     - cal and boost high
+   * - settle
+     - 18 to 30
+     - 12
+     - cal high, boost low; the search starts 28 cycles after the reset release
+   * - search, bits 4 to 0
+     - 30 to 60
+     - 5 x 6
+     - eq high for the first cycle of each step; one trim bit decided at edges 36, 42, 48, 54 and 60
+   * - done
+     - 60
+     -
+     - cal low, cal_done high, clock gated
+
+cal_done therefore rises on the 60th rising edge of clk after en, 59 to 60 clock periods (1.801 to 1.831 ms) after en depending on the clock's phase.
+In the benches the first clock edge comes 11 us after en, so the RTL's count ends 1.811 ms after en, and the calibration bench measures 1.812 ms at every corner (clean-clone .ci/run of 291d98a, extracted integrators, every other block schematic).
+
+.. figure:: calibration.png
+
+   Trim code and cal_done during calibration in the system bench at typical, 20 dB below full scale.
+
+Results
+-------
+
+The table comes from the `signoff run` of the sign-off configurations in a clean-clone .ci/run of commit 291d98a on 25 December 2026, with the four integrators simulated from their extracted layout and every other block from its schematic.
+The limits are the specification's, and the rows from detection_forced_code on are the project's own.
+A missed row is marked, and each stands in the project's pending list with its reason and the attempts recorded.
+
+.. list-table:: Results by corner
+   :header-rows: 1
+   :widths: 27 19 22 16 16
+
+   * - Row (bench)
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - detection_typical, detection (system)
+     - 0 bit errors at 0 and -20 dB
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - supply_current (supply)
+     - at most 2 uA
+     - 1.529 uA
+     -
+     -
+   * - startup (startup)
+     - at most 500 us
+     - 385 us
+     - 430 us
+     - 377 us
+   * - calibration_time (calibration)
+     - at most 2 ms
+     - 1.812 ms, and on all 20 samples
+     - 1.812 ms
+     - 1.812 ms
+   * - offset_before_trim (calibration, 20 samples at typical)
+     - at most 6 nA
+     - 0.26 to 6.81 nA, 1 sample above 6 nA (missed); 0.88 nA without mismatch
+     - 0.008 nA without mismatch
+     - 1.72 nA without mismatch
+   * - offset_after_trim (calibration, 20 samples at typical)
+     - at most 0.5 nA
+     - 0.004 to 1.27 nA, 8 samples above 0.5 nA (missed); 0.63 nA without mismatch
+     - 0.31 nA without mismatch
+     - 0.02 nA without mismatch
+   * - passband_low (passband)
+     - 40 to 65 Hz
+     - 51.18 Hz
+     - 41.30 Hz
+     - 62.70 Hz
+   * - passband_high (passband)
+     - 5.5 to 9 kHz
+     - 6.84 kHz
+     - 5.69 kHz
+     - 8.23 kHz
+   * - thd_half_scale (linearity)
+     - at most -46 dB
+     - -52.7 dB
+     - -51.5 dB
+     - -53.3 dB
+   * - dynamic_range (linearity)
+     - at least 46 dB
+     - 45.1 dB (missed)
+     - 44.1 dB (missed)
+     - 46.4 dB
+   * - dynamic_range_stretch (linearity)
+     - at least 52 dB, stretch
+     - 45.1 dB
+     - 44.1 dB
+     - 46.4 dB
+   * - stability, least phase margin (stability)
+     - at least 45 deg
+     - 51.6 deg
+     - 53.2 deg
+     - 49.8 deg
+   * - model_agreement, model.fhigh_error_pct (model)
+     - at most 5%
+     - added from the sign-off run
+     -
+     -
+   * - model_range, model_range_stretch, model.range_db (model)
+     - at least 30 dB, 40 dB stretch
+     - added from the sign-off run
+     -
+     -
+   * - logic_bench, logic_reset (logic, Icarus)
+     - 0
+     - 0 and 0
+     -
+     -
+   * - flow_setup_slack, flow_hold_slack (flow)
+     - at least 0 ns
+     - added from the sign-off run
+     -
+     -
+   * - area of cal_ctrl (flow)
+     -
+     - added from the sign-off run
+     -
+     -
+   * - flow_violations (flow)
+     - 0
+     - 0
+     -
+     -
+   * - detection_forced_code (system, trim forced one step either side)
+     - 0 bit errors at -20 dB
+     - 0 and 0 (codes 15 and 17)
+     -
+     -
+   * - rms_floor (rms)
+     - at least 0.2 nA
+     - 0.564 nA
+     - 0.581 nA
+     - 0.637 nA
+   * - rms_full_scale, rms_weak (rms, output over input rms)
+     - 0.8 to 1.2
+     - 1.03, 1.08
+     - 0.92, 1.00
+     - 1.13, 1.20
+   * - dc_rejection (dcrej)
+     - at least 40 dB
+     - 46.1 dB
+     - 46.9 dB
+     - 45.5 dB
+   * - dc_rejection_mismatch (dcrej, 8 samples at typical)
+     - at least 40 dB
+     - 28.7 to 52.9 dB (missed)
+     -
+     -
+   * - inversion_row, branch_row (oppoint)
+     - IC at most 0.1, at least 0.1 of quiescent
+     - 0.43, 0.0054 (missed)
+     - 0.41, 0.0057 (missed)
+     - 0.56, 0.0053 (missed)
+   * - leakage_row (oppoint)
+     - at most 0.3%
+     -
+     -
+     - 1.21% (missed)
+   * - row4_unity_gain (ldi_unity, drawn integrators)
+     - 15.4 to 25.2 kHz
+     - met
+     - met
+     - met
+
+In the same run the input-referred noise from 50 Hz to 7 kHz is 182, 197 and 172 uV rms at typical, slow_cold and fast_hot, and the system bench ends the search at trim codes 16, 17 and 14.
+The idle ihys is 0.076 to 0.453 nA over the 20 calibration samples at typical.
+In the same run the drawn integrators ldi1 to ldi4 have no DRC error in the KLayout and Magic decks and match their schematics in LVS, with areas of 71220, 67885, 38092 and 30464 um2, and their configuration ends in SIGNOFF PASS.
+
+Supply current by block
+-----------------------
+
+The supply bench reads each block's own supply pin, and the bias currents into its pins, through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of 291d98a, typical, extracted integrators and schematic elsewhere).
+Currents are in nA, and the budgets are those of the design plan.
+The expanders have no device on vdd, since their outputs are sunk from the input diodes of the comparator and the absolute-value cell, so their current is counted in those rows.
+
+.. list-table:: Supply current by block at typical (nA)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Block
+     - Own supply
+     - From bias
+     - Total
+     - Budget
+   * - bias, without its outputs
+     - 72.2
+     -
+     - 72.2
+     - 120
+   * - gm
+     - 0.0
+     - 102.6
+     - 102.6
+     - 300
+   * - lcomp
+     - 0.3
+     - 87.1
+     - 87.4
+     - 60
+   * - ldi1 to ldi4 (12.8, 26.8, 180.1 and 741.6)
+     - 732.3
+     - 229.0
+     - 961.3
+     - 500
+   * - oex
+     - 0
+     - 5.1
+     - 5.1
+     - 230
+   * - absv, with the irp and irn outputs of oex
+     - 62.7
+     - 5.1
+     - 67.9
+     - 40
+   * - rms
+     - 20.6
+     - 10.3
+     - 30.9
+     - 100
+   * - cmp, with the iyp and iyn outputs of oex and the tdac sinks
+     - 184.1
+     - 2.6
+     - 186.7
+     - 80
+   * - tdac (no supply pin)
+     -
+     - 2.6
+     - 2.6
+     - 40
+   * - calsw
+     - 0.0
+     -
+     - 0.0
+     - 0
+   * - cal_ctrl
+     - 2.3
+     -
+     - 2.3
+     - 10
+   * - iref (bench source)
+     - 10.0
+     -
+     - 10.0
+     -
+   * - total (idd_ua)
+     -
+     -
+     - 1529
+     - 1480
+
+The integrators and the compressors are over their budgets, because rows 3 and 4 run at four times their first current and the references at 40 nA for noise.
+The total is 49 nA over the plan's 1480 nA and 0.47 uA under the specification's 2 uA.
+
+Characteristics
+---------------
+
+The plots are drawn by scripts/datasheet_plots.py from the run folders of a sign-off run (`python3 scripts/datasheet_plots.py build/signoff/avelog --label COMMIT`).
+Each prints in its lower right corner the run that made it and whether the integrators were simulated from their extracted layout or from their schematics.
+
+.. figure:: passband.png
+
+   Passband of gm, filter and expanders into their loads at 0.5 V input common mode, iyp - iyn per input normalised to its peak, against the ideal Butterworth bandpass with corners at 50 Hz and 7 kHz.
+
+.. figure:: thd.png
+
+   THD of iyp - iyn against the peak of a 1 kHz differential input, from the linearity bench's transients at each corner.
+   The dotted lines mark full scale, where the THD reaches 1%.
+
+.. figure:: noise.png
+
+   Input-referred noise density from .noise, with the band from 50 Hz to 7 kHz shaded.
+
+.. figure:: detection.png
+
+   The whole detector at typical with a packet 20 dB below full scale (system bench).
+   The filter output iyp - iyn is rebuilt from copies of one expander unit on states 1 and 3, ten units on state 3 against five on state 1 and five balance units at state 1's rest before the packet.
+   ihys is read on a copy of the comparator's ihys diode.
+
+.. figure:: offsets.png
+
+   Comparator offset before trim, at the mid code, and after trim over the mismatch samples of the calibration bench at typical, with the specification's limits of 6 and 0.5 nA dashed.
+
+.. figure:: ldi_layout.png
+
+   The drawn integrators ldi1 to ldi4 from build/layout (scripts/ldi_picture.py), each term's signal and replica devices in common-centroid rows with dummies and the state capacitor as an array of MIM units.

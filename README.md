@@ -16,6 +16,8 @@ iref --> bias ---------------------------------------------+                    
 clk, en, rst_n --> cal_ctrl                                                      +------+  +-----+                    |
 ```
 
+doc/datasheet.rst is the reference manual of the IP, with its pins, operating conditions, calibration sequence, results and plots, which scripts/datasheet_plots.py draws with matplotlib from the run folders of a sign-off run.
+
 ## Results
 
 The table comes from the `signoff run` of signoff/avelog.toml and signoff/ldi.toml in a clean-clone .ci/run of commit 291d98a on 25 December 2026.
