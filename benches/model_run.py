@@ -11,7 +11,7 @@ from measure.corners import corners
 from measure.wrdata import read
 from model import avelog, fit
 
-SETTLE_MS = 20.0
+BLOCK_RUN_S = 20e-3
 # gm copy swept through its whole range, slowly enough to be a dc sweep
 SWEEP_V = 0.4
 SWEEP_S = (2e-3, 12e-3)
@@ -32,7 +32,7 @@ CMP_HYSTERESIS_A = 2e-9
 CMP_COPIES = (("mid", 16, False), ("step", 24, False), ("cal", 16, True))
 # The copies take the bias block's design currents in its 2.5 nA units, PTAT
 # from the 10 nA reference as the block benches do. A copy of the bias block
-# itself cost about 30 s of CPU a run in this transient.
+# beside the settling filter cost about 30 s of CPU a run.
 BIAS_UNIT_A = 2.5e-9
 BLOCK_BIAS_UNITS = dict(itp=20, itn=20, iq=16, ig=16, ir=2, iabs1=1, iabs2=1, irms1=1, irms2=1, irms3=1, irms4=1)
 STATE_NODES = ["xf.b1", "xf.b2", "xf.b3", "xf.b4"]
@@ -71,7 +71,6 @@ FORCED_OFFSETS_A = (0.5e-9, -0.5e-9)
 OFFSET_SEED = 4
 NOISE_SWEEP = "dec 40 20 20k"
 AC_SWEEP = "dec 40 5 200k"
-BLOCK_PREFIXES = ("v(k_", "v(xk")
 
 
 def ptat(node, units):
@@ -83,7 +82,7 @@ def code_pins(code):
 
 
 def blocks(env):
-    """The gm, rms converter and comparator copies that run beside the settling filter."""
+    """Copies of gm with its compressors, of the rms path and of the comparator with its trim."""
     start, stop = SWEEP_S
     half = SWEEP_V / 2
     sweep_p = f"pwl(0 0.5 {start} {0.5 - half} {stop} {0.5 + half} {stop + start} 0.5)"
@@ -128,15 +127,28 @@ ck{name}o k_{name}_o 0 2f""")
     return "\n".join(lines)
 
 
-def block_control(folder):
+def block_runs(env):
+    """The block copies in a transient of their own, which writes gm.txt, rms.txt and cmp.txt."""
+    folder = env["folder"]
+    vdd = env["vdd"]
     outputs = " ".join(f"v(k_{name}_o)" for name, *_ in CMP_COPIES)
-    return f"""wrdata {folder / 'gm.txt'} v(k_gp)-v(k_gn) i(vkup) i(vkun)
+    deck = f"""* model: block copies
+.include {env['header']}
+.include {env['netlist']}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vdone done 0 {vdd}
+{blocks(env)}
+.control
+set num_threads=1
+tran 5u {BLOCK_RUN_S}
+wrdata {folder / 'gm.txt'} v(k_gp)-v(k_gn) i(vkup) i(vkun)
 wrdata {folder / 'rms.txt'} i(vkhys)
-wrdata {folder / 'cmp.txt'} v(k_d) {outputs}"""
-
-
-def filter_line(line):
-    return not line.startswith(tuple(f".ic {prefix}" for prefix in BLOCK_PREFIXES))
+wrdata {folder / 'cmp.txt'} v(k_d) {outputs}
+.endc
+.end
+"""
+    run(deck, "blocks", folder)
 
 
 def small_signal(env, nodeset):
@@ -166,9 +178,9 @@ wrdata {folder / 'noise.txt'} inoise_spectrum onoise_spectrum
 
 
 def simulate(env):
-    settle(env, lambda cal: loaded_testbench(env, 0.5, cal=cal), "settle", stop_ms=SETTLE_MS,
-           extra=blocks(env), control=block_control(env["folder"]), keep=filter_line)
-    small_signal(env, env["folder"] / "settle.nodeset")
+    nodeset = settle(env, lambda cal: loaded_testbench(env, 0.5, cal=cal), "settle")
+    small_signal(env, nodeset)
+    block_runs(env)
 
 
 def read_columns(path, count):

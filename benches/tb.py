@@ -202,7 +202,7 @@ def run(deck_text, name, folder, timeout_s=1800):
     return text
 
 
-def settle(env, make_body, name, stop_ms=20.0, start_volts=0.9, extra="", control="", keep=None):
+def settle(env, make_body, name, stop_ms=20.0, start_volts=0.9):
     """Run the filter from a state near rest and return a nodeset of the settled circuit.
 
     The integrators leave the operating point ill-conditioned, so Newton finds
@@ -210,8 +210,6 @@ def settle(env, make_body, name, stop_ms=20.0, start_volts=0.9, extra="", contro
     settles to the true one, and its node voltages seed the later analyses.
     The first half runs with the calibration boost, as the detector does after
     enable, so that the 50 Hz pair recovers from the start in a few ms.
-    extra adds circuit lines to the run and control adds control lines after
-    its transient; keep(line) selects the nodeset lines, all by default.
     """
     folder = env["folder"]
     nodes = folder / f"{name}.nodes"
@@ -223,12 +221,10 @@ def settle(env, make_body, name, stop_ms=20.0, start_volts=0.9, extra="", contro
     boost = f"pwl(0 {env['vdd']} {stop_ms / 2}m {env['vdd']} {stop_ms / 2 + 0.01}m 0)"
     deck = f"""* {name}: settle
 {make_body(boost)}
-{extra}
 .ic {ics}
 .control
 set num_threads=1
 tran 5u {stop_ms}m uic
-{control}
 wrnodev {nodes.name}
 .endc
 .end
@@ -237,7 +233,7 @@ wrnodev {nodes.name}
     if not nodes.exists():
         raise BenchError(f"no node voltages from {name}")
     lines = [line.replace(".ic", ".nodeset", 1) for line in nodes.read_text().splitlines()
-             if line.startswith(".ic") and (keep is None or keep(line))]
+             if line.startswith(".ic")]
     if not lines:
         raise BenchError(f"empty node voltages from {name}")
     nodeset = folder / f"{name}.nodeset"

@@ -1048,3 +1048,59 @@ One sample takes about 60 s of CPU at typical against 94 s for the two runs (`si
 On the first six samples at typical the codes, the offset before trim and the idle ihys are those of the two runs, while the trimmed threshold, now taken 1.25 ms later as the 50 Hz section still relaxes from the boost, moved the offset after trim by -0.21 to +0.20 nA (0.130, 0.171, 0.004, 0.188, 0.292 and 0.569 nA against 0.204, 0.382, 0.010, 0.128, 0.174 and 0.367 nA), and without mismatch from 0.662 to 0.628 nA.
 A first version took the trimmed threshold first and the untrimmed one after it, which moved the offset before trim by -1.0 to +0.4 nA over the 20 samples at typical; the untrimmed threshold is what the search has to reach, so it is taken right after the search.
 The bench prints the relaxation between the two ramps as filter_drift_na, up to about 1 nA on some samples, instead of failing a run whose filter moves by more than 0.5 nA, since within one run such a move is the circuit's and not a second draw.
+
+Behavioural model
+-----------------
+
+The model bench (benches/model_run.py, bench model) runs three decks at each corner and fits model/avelog.py to them.
+The loaded filter settles as in the passband bench and then gives its ac response, with each state's buffer output against vq, and the .noise density of the whole path.
+Copies of gm with its compressors, of absv and rms, and of the comparator with its trim DAC run in a transient of their own on PTAT currents at the bias block's design values: a slow triangle across the pair's whole range, a step of the rms copy, and a triangle of iyp - iyn at codes 16 and 24 and at code 16 with the half step of calibration.
+The figures of this section come from `signoff sim signoff/avelog.toml model` at the three corners on the tree of the commit that adds this section, with extracted integrators and every other block schematic, unless named otherwise.
+
+The first fit took each row's terms from s x_i = sum a_ij x_j over 5 Hz to 30 kHz.
+Rows 1 and 2 left residuals of 50 to 75%, and the model's upper corner was 5.2 kHz against the transistors' 6.84 kHz at typical.
+Two effects were found by probing the capacitor nodes as well as the buffers (scratch ac runs of the bench's deck, outside signoff).
+The buffer outputs of rows 1 and 2 carry a feedthrough of the term currents that other rows draw from them through the follower's output resistance, so b1 over c1 rises from 0.81 below 300 Hz to 6.6 at 3 kHz.
+Each row's terms also reach its capacitor through the subtractor mirrors, whose poles at nA lie near 2 to 3 kHz in rows 1 and 2 and near 50 and 130 kHz in rows 3 and 4.
+A ladder of ideal integrators refined against every state's response still put the upper corner 6.3% low (6405 Hz).
+The model now gives each row a first-order mirror lag, s (1 + s tau_i) x_i = sum a_ij x_j, takes rows 1 and 2 from 5 to 300 Hz for the first guess, and refines the ladder, its diagonal, b_4, c_1, c_3 and the four lags against the states and the output together.
+The upper corner then agrees within 0.24% at typical (6853 against 6837 Hz), and the fitted lags are 79, 54, 3.2 and 1.2 us.
+
+The search of the model is that of the logic, on the thresholds of the comparator copies.
+The half step of calibration (-0.27 nA at typical) centres the residual, so the search ends at code 16 with 0.12 nA left at typical.
+Without the half step in the model the residual was one-sided, up to a whole step, data idled high, and a pattern starting with a 0 lost its first bit.
+
+The detection range is the widest span of levels, in 1 dB steps from 50 dB below the system bench's full scale (46.1 mV) to 18 dB above it, over which a 1000-bit pattern (the 8-bit preamble and 992 seeded bits) decodes without error.
+The sweep ends where each input reaches an end of its 0.3 to 0.7 V range about 0.5 V, and the range reaches that end at every corner.
+Noise enters the input as seeded Gaussian noise of the .noise density, held flat beyond its 20 Hz to 20 kHz span; it gives 0.22 nA rms at the comparator at typical, as the .noise output does.
+
+Block copies beside the settling filter made that run about 90 s of CPU longer, most of it two copies of the bias block; in a run of their own on PTAT currents they take about 9 s.
+
+Trim search under noise
+-----------------------
+
+The model bench runs 4000 searches at each corner with the comparator input noise of the .noise run (0.17 to 0.24 nA rms) at each decision, offsets spread over 15 trim steps either way.
+3.6%, 1.4% and 8.0% of them leave more than 0.5 nA at typical, slow_cold and fast_hot, against none without noise (largest residual 0.27, 0.24 and 0.32 nA).
+In scratch runs of the model at typical (outside signoff) a majority of three samples at each decision cut the share to 1.2% with adjacent clock cycles and to 0.4% with samples two cycles apart.
+Either needs one or four more cycles in each of the five steps, and the search already ends 1.81 ms after en, with about six cycles left before 2 ms; the whole-circuit benches also start their packet one bit after that time.
+The search is therefore not changed, and the share stays in signoff/pending as trim_noise.
+The transistor benches cannot show this share, since devices are silent in transient.
+
+Weak packet after silence against offset
+----------------------------------------
+
+The model case of the packet 20 dB below full scale after 10 ms of silence, with the slicer offset forced to +0.5 and -0.5 nA, decodes at typical and fast_hot.
+At slow_cold it loses the second bit at -0.5 nA.
+The first off half of the preamble sits at about -0.5 to -0.6 nA while the 50 Hz section still holds the packet's DC, and ihys is still near its 0.1 nA floor, so the lower threshold at -0.64 nA leaves about 0.15 nA against 0.17 nA rms of noise.
+Row model_offset_margin stands in signoff/pending with this figure.
+
+Planted fault of the model
+--------------------------
+
+The first choice was the degeneration strips drawn ten times too long, which cut the pair's gain by about five.
+The model bench then gave 33 to 35 dB of detection range against 45 to 47, above the 30 dB of model_range, so that slip was not caught by a row and was not kept (`signoff sim` of the model bench on a patched copy, three corners).
+The strips' noise and gain move together with the range's lower end, and the sweep's top is fixed by the input range.
+The output units of the rms converter drawn 10 um wide instead of 1 um were tried next, meant as ten times the hysteresis, which closes the model's detection range to 2 dB at typical in a scratch run of the model with its rms gain scaled by ten.
+On the transistors those units carried only 1.6 times their current, since the kit's 1 um and 10 um pfets sit in different model bins with different thresholds, and the range rose to 47 dB, so that slip was not kept either.
+The planted fault is the three output units drawn 0.4 um long instead of 4 um.
+The rms copy's gain then rose from 0.153 to 5.07 and its floor from 0.085 to 4.7 nA, and the model decoded no level of the sweep without error (range 0 dB at typical, `signoff sim` of the model bench on a patched copy).
