@@ -228,6 +228,7 @@ def print_parameters(blocks, slicer, code):
     for row in range(4):
         terms = " ".join(f"{value:10.4g}" for value in bandpass.a[row])
         print(f"* A row {row + 1} (1/s): {terms}   b {bandpass.b[row]:.4g} 1/(A s)")
+    print(f"* mirror lags (us): {' '.join(f'{value * 1e6:.3g}' for value in bandpass.lag_s)}")
     print(f"* c_y (nA): {' '.join(f'{value * 1e9:.4g}' for value in bandpass.c_out)}   "
           f"c_r (nA): {' '.join(f'{value * 1e9:.4g}' for value in bandpass.c_rms)}")
     print(f"* rms: gain {rms.gain:.4g}, floor {rms.floor_a * 1e9:.4g} nA, tau {rms.tau_s * 1e3:.4g} ms")

@@ -3,7 +3,7 @@ Avelog baseband detector
 
 Avelog is the baseband detector of an on-off-keyed wake-up receiver on SKY130, built at transistor level.
 It takes the differential envelope voltage from the receiver's detector and delivers the sliced Manchester data at 1 kbit/s, a calibration-done flag and the 5-bit trim code that its calibration found.
-The whole detector draws 1.53 uA at typical (supply bench in the clean-clone .ci/run of 291d98a, extracted integrators, every other block schematic).
+The whole detector draws 1.53 uA at typical (supply bench in the clean-clone .ci/run of 1fb89b8, extracted integrators, every other block schematic).
 
 A source-degenerated PMOS pair (gm) converts the envelope to a class-A differential current.
 Log compressors (lcomp) feed it to a fourth-order log-domain Butterworth bandpass from 50 Hz to 7 kHz, an orthonormal ladder of four log-domain integrators (ldi1 to ldi4) on cap_mim_m3_1.
@@ -119,13 +119,13 @@ The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, 
 The benches drive clk, en and rst_n through 1 kOhm with 20 ns edges.
 
 Full scale is the peak of the 1 kHz differential input at 1% THD.
-It is 46.5, 44.5 and 50.7 mV peak at typical, slow_cold and fast_hot, where the comparator sees 47.5, 39.8 and 60.0 nA peak (clean-clone .ci/run of 291d98a, extracted integrators, every other block schematic).
+It is 46.5, 44.5 and 50.7 mV peak at typical, slow_cold and fast_hot, where the comparator sees 47.5, 39.8 and 60.0 nA peak (clean-clone .ci/run of 1fb89b8, extracted integrators, every other block schematic).
 
 Operation
 ---------
 
 With en low the bias is off, the comparator output is held at vdd and the logic is held in reset.
-The detector then draws 24.6 nA at typical, most of it in the logic, whose clock keeps running, and the 10 nA of iref (supply bench in the same run of 291d98a, with the logic's share from its synthesised netlist alone).
+The detector then draws 24.6 nA at typical, most of it in the logic, whose clock keeps running, and the 10 nA of iref (supply bench in the same run of 1fb89b8, with the logic's share from its synthesised netlist alone).
 Raising en starts the bias and a calibration.
 After cal_done the comparator slices iyp - iyn against plus or minus ihys, and data follows the on and off half bits of the envelope.
 A falling en resets the logic, and the next rising en calibrates again.
@@ -173,7 +173,7 @@ At the end of the fifth step cal falls, cal_done rises and the clock gate closes
      - cal low, cal_done high, clock gated
 
 cal_done therefore rises on the 60th rising edge of clk after en, 59 to 60 clock periods (1.801 to 1.831 ms) after en depending on the clock's phase.
-In the benches the first clock edge comes 11 us after en, so the RTL's count ends 1.811 ms after en, and the calibration bench measures 1.812 ms at every corner (clean-clone .ci/run of 291d98a, extracted integrators, every other block schematic).
+In the benches the first clock edge comes 11 us after en, so the RTL's count ends 1.811 ms after en, and the calibration bench measures 1.812 ms at every corner (clean-clone .ci/run of 1fb89b8, extracted integrators, every other block schematic).
 
 .. figure:: calibration.png
 
@@ -182,7 +182,7 @@ In the benches the first clock edge comes 11 us after en, so the RTL's count end
 Results
 -------
 
-The table comes from the `signoff run` of the sign-off configurations in a clean-clone .ci/run of commit 291d98a on 25 December 2026, with the four integrators simulated from their extracted layout and every other block from its schematic.
+The table comes from the `signoff run` of the sign-off configurations in a clean-clone .ci/run of commit 1fb89b8 on 25 December 2026, with the four integrators simulated from their extracted layout and every other block from its schematic.
 The limits are the specification's, and the rows from detection_forced_code on are the project's own.
 A missed row is marked, and each stands in the project's pending list with its reason and the attempts recorded.
 
@@ -257,14 +257,14 @@ A missed row is marked, and each stands in the project's pending list with its r
      - 49.8 deg
    * - model_agreement, model.fhigh_error_pct (model)
      - at most 5%
-     - added from the sign-off run
-     -
-     -
+     - 0.24%
+     - 0.25%
+     - 0.23%
    * - model_range, model_range_stretch, model.range_db (model)
      - at least 30 dB, 40 dB stretch
-     - added from the sign-off run
-     -
-     -
+     - 47 dB, -29 to +18 dB
+     - 47 dB, -29 to +18 dB
+     - 45 dB, -27 to +18 dB
    * - logic_bench, logic_reset (logic, Icarus)
      - 0
      - 0 and 0
@@ -272,12 +272,12 @@ A missed row is marked, and each stands in the project's pending list with its r
      -
    * - flow_setup_slack, flow_hold_slack (flow)
      - at least 0 ns
-     - added from the sign-off run
+     - 30511 ns, 0.208 ns
      -
      -
-   * - area of cal_ctrl (flow)
+   * - area of cal_ctrl, standard cells without fill, core, die (flow)
      -
-     - added from the sign-off run
+     - 1400, 3771 and 4291 um2
      -
      -
    * - flow_violations (flow)
@@ -325,15 +325,81 @@ A missed row is marked, and each stands in the project's pending list with its r
      - met
      - met
      - met
+   * - model_offset_margin (model, packet 20 dB below full scale after 10 ms of silence, slicer offset forced to +0.5 and -0.5 nA)
+     - 0 bit errors
+     - 0
+     - 1 (missed)
+     - 0
 
 In the same run the input-referred noise from 50 Hz to 7 kHz is 182, 197 and 172 uV rms at typical, slow_cold and fast_hot, and the system bench ends the search at trim codes 16, 17 and 14.
 The idle ihys is 0.076 to 0.453 nA over the 20 calibration samples at typical.
 In the same run the drawn integrators ldi1 to ldi4 have no DRC error in the KLayout and Magic decks and match their schematics in LVS, with areas of 71220, 67885, 38092 and 30464 um2, and their configuration ends in SIGNOFF PASS.
 
+Behavioural model
+-----------------
+
+model/avelog.py is a behavioural model of the detector for runs too long for the transistors, such as long patterns, detection range and many trim searches.
+It has one class a block, each with the equation it implements:
+
+- Transconductor: v - v_os = R i + 2 V_s artanh(i / I_t), with output u = 2 i and the input-referred noise density of the whole path.
+- Bandpass: s (1 + s tau_i) x_i = sum_j a_ij x_j + b_i u, with y = c_1 x_1 + c_3 x_3 at the comparator and a 0.4-scale copy r for the rms path. x_i is the modulation of the currents on state i, so each state stops at its class-A limit x_i = -1, and tau_i is the lag of the row's subtractor mirror.
+- RmsConverter: (tau / 2) d(I^2)/dt = g^2 r^2 + I_f^2 - I^2, with I the hysteresis current ihys.
+- Slicer: the output rises above o + h ihys and falls below o - h ihys after a decision delay, where o is the threshold left by the logic's search with its half step.
+
+The model bench fits every parameter at each corner to block runs of the same corner and the same netlist (the loaded filter's ac response and .noise, and copies of gm, of the rms path and of the comparator with its trim DAC), runs the model and compares its upper corner with the transistors'.
+The fitted parameters of the clean-clone .ci/run of 1fb89b8 are below; the filter is fitted to the extracted integrators.
+
+.. list-table:: Fitted parameters of the model
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+   * - R, V_s, I_t of the transconductor
+     - 1.57 MOhm, 44.1 mV, 50.0 nA
+     - 1.70 MOhm, 42.7 mV, 45.5 nA
+     - 1.41 MOhm, 46.8 mV, 57.1 nA
+   * - small-signal transconductance du/dv
+     - 0.601 uS
+     - 0.560 uS
+     - 0.655 uS
+   * - a12 a21, a23 a32, a34 a43 (1/s^2)
+     - 1.00e5, 1.28e7, 1.62e9
+     - 6.65e4, 8.67e6, 1.11e9
+     - 1.45e5, 1.87e7, 2.33e9
+   * - a44 (1/s)
+     - -5.82e4
+     - -4.76e4
+     - -6.99e4
+   * - c_1, c_3 (nA per unit modulation)
+     - -21.2, 42.0
+     - -17.9, 35.6
+     - -25.8, 51.3
+   * - rms gain g, floor I_f, tau
+     - 0.153, 0.085 nA, 4.4 ms
+     - 0.129, 0.087 nA, 4.8 ms
+     - 0.177, 0.096 nA, 3.9 ms
+   * - hysteresis fraction h, decision delay
+     - 1.21, 33 us
+     - 1.17, 32 us
+     - 1.23, 34 us
+   * - trim step, half step, threshold at code 16
+     - 0.499, -0.271, 0.122 nA
+     - 0.454, -0.244, 0.070 nA
+     - 0.570, -0.317, 0.184 nA
+   * - upper corner, model and transistors
+     - 6853 and 6837 Hz
+     - 5700 and 5686 Hz
+     - 8249 and 8231 Hz
+
+With the noise of the whole path at each decision, 3.6%, 1.4% and 8.0% of 4000 model searches leave more than 0.5 nA after trim at typical, slow_cold and fast_hot, against none without noise.
+
 Supply current by block
 -----------------------
 
-The supply bench reads each block's own supply pin, and the bias currents into its pins, through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of 291d98a, typical, extracted integrators and schematic elsewhere).
+The supply bench reads each block's own supply pin, and the bias currents into its pins, through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of 1fb89b8, typical, extracted integrators and schematic elsewhere).
 Currents are in nA, and the budgets are those of the design plan.
 The expanders have no device on vdd, since their outputs are sunk from the input diodes of the comparator and the absolute-value cell, so their current is counted in those rows.
 
@@ -420,6 +486,7 @@ Characteristics
 
 The plots are drawn by scripts/datasheet_plots.py from the run folders of a sign-off run (`python3 scripts/datasheet_plots.py build/signoff/avelog --label COMMIT`).
 Each prints in its lower right corner the run that made it and whether the integrators were simulated from their extracted layout or from their schematics.
+Those below were drawn from the run folders of the clean-clone .ci/run of 1fb89b8.
 
 .. figure:: passband.png
 

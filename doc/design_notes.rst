@@ -549,6 +549,8 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
   On 2 cores this is about 45 minutes.
 - 6436025, the same circuits and benches with the records of 291d98a: 86.8 CPU minutes of user time (1.6 of system time), 14.5 minutes, SIGNOFF OPEN and SIGNOFF PASS, 229 tests passed, with the same figures.
 - 753b838, with the calibration bench taking the filter's rest before each ramp from its saved waves: 86.3 CPU minutes of user time (1.5 of system time), 14.1 minutes, SIGNOFF OPEN and SIGNOFF PASS, 229 tests passed, with the same figures as 291d98a. A run of 6272292 started before it was stopped after two minutes, when that change was committed, so it gave no figure.
+- 1fb89b8, with the model bench and its planted fault, the logic bench's sequence checks, the flow's areas and the system bench's ihys probe: 85.6 CPU minutes of user time (1.7 of system time), 13.9 minutes, SIGNOFF OPEN and SIGNOFF PASS, 293 tests passed, with the circuits' figures of 291d98a.
+  Shares: calibration 17.3 minutes, system 15.2, linearity 11.8, supply 8.1, dcrej 6.2, passband 5.8, stability 3.9, oppoint 3.6, model 2.6 (0.9 a corner), startup 1.9, flow 1.4; the three fault checks took 178 s of wall time.
 
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 
@@ -1064,7 +1066,7 @@ The buffer outputs of rows 1 and 2 carry a feedthrough of the term currents that
 Each row's terms also reach its capacitor through the subtractor mirrors, whose poles at nA lie near 2 to 3 kHz in rows 1 and 2 and near 50 and 130 kHz in rows 3 and 4.
 A ladder of ideal integrators refined against every state's response still put the upper corner 6.3% low (6405 Hz).
 The model now gives each row a first-order mirror lag, s (1 + s tau_i) x_i = sum a_ij x_j, takes rows 1 and 2 from 5 to 300 Hz for the first guess, and refines the ladder, its diagonal, b_4, c_1, c_3 and the four lags against the states and the output together.
-The upper corner then agrees within 0.24% at typical (6853 against 6837 Hz), and the fitted lags are 79, 54, 3.2 and 1.2 us.
+The upper corner then agrees within 0.24% at typical (6853 against 6837 Hz), and the fitted lags are 81, 54, 3.3 and 1.2 us.
 
 The search of the model is that of the logic, on the thresholds of the comparator copies.
 The half step of calibration (-0.27 nA at typical) centres the residual, so the search ends at code 16 with 0.12 nA left at typical.

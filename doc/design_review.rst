@@ -38,7 +38,7 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - The first preamble bit at -20 dB is lost to offsets beyond -0.6 nA.
      - serious
      - Net slicer offset budgeted at 0.35 nA, hysteresis fraction 0.15.
-     - System bench at -20 dB, and row detection_forced_code: the packet 20 dB below full scale with the trim forced one step either side of the found code (codes 15 and 17 against 16) decodes without error at typical (`signoff sim` on ed3a1bc with the forcing bench, schematic). The model case after silence is not built yet, listed as forced_code.
+     - System bench at -20 dB, and row detection_forced_code: the packet 20 dB below full scale with the trim forced one step either side of the found code (codes 15 and 17 against 16) decodes without error at typical (`signoff sim` on ed3a1bc with the forcing bench, schematic). The model case after silence (row model_offset_margin of the model bench: the packet 20 dB below full scale after 10 ms of silence, slicer offset forced to +0.5 and -0.5 nA, with the path's noise) decodes at typical and fast_hot and loses one bit at -0.5 nA at slow_cold, where the first off half of the preamble sits about 0.15 nA inside the lower threshold (`signoff sim` on 1fb89b8, model fitted to extracted integrators and schematic elsewhere); listed in signoff/pending.
    * - DR6
      - A calibration bench without the output stage passes offsets that the trimmed path still carries.
      - serious
@@ -68,7 +68,7 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - Noise of the whole path is not in the residual budget, and ngspice transients carry no device noise.
      - serious
      - Add the noise term and run many searches in the model with the .noise figure.
-     - Not covered yet, listed as trim_noise.
+     - The model bench runs 4000 searches at each corner with the comparator input noise of the .noise run (0.17 to 0.24 nA rms) at each decision: 3.6%, 1.4% and 8.0% leave more than 0.5 nA at typical, slow_cold and fast_hot, none without noise (`signoff sim` on 1fb89b8). A majority of three samples at each decision would cut it to 1.2 or 0.4% at typical in scratch runs of the model, but needs one or four more clock cycles a step, which the 2 ms calibration time does not leave, so the search is unchanged; listed as trim_noise.
    * - R3
      - The half-scale rms copy keeps the untrimmed path offset, which raises ihys at idle.
      - serious

@@ -20,10 +20,11 @@ doc/datasheet.rst is the reference manual of the IP, with its pins, operating co
 
 ## Results
 
-The table comes from the `signoff run` of signoff/avelog.toml and signoff/ldi.toml in a clean-clone .ci/run of commit 291d98a on 25 December 2026.
+The table comes from the `signoff run` of signoff/avelog.toml and signoff/ldi.toml in a clean-clone .ci/run of commit 1fb89b8 on 25 December 2026; the circuits' figures are those of the earlier run of 291d98a.
 The four integrators are simulated from their extracted layout and every other block from its schematic.
-The limits are the specification's; the last eight rows are the project's own.
-Rows not yet met are listed in signoff/pending, which CI prints with their reasons and recorded attempts; the behavioural model is not built yet, so its two rows have no figure.
+The limits are the specification's; the last nine rows are the project's own.
+The model rows come from the behavioural model, fitted at each corner to block runs of the same corner.
+Rows not yet met are listed in signoff/pending, which CI prints with their reasons and recorded attempts.
 
 | Row (bench) | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -39,6 +40,8 @@ Rows not yet met are listed in signoff/pending, which CI prints with their reaso
 | dynamic_range (linearity) | at least 46 dB | 45.1 dB (missed) | 44.1 dB (missed) | 46.4 dB |
 | dynamic_range_stretch (linearity) | at least 52 dB, stretch | 45.1 dB | 44.1 dB | 46.4 dB |
 | stability, least phase margin (stability) | at least 45 deg | 51.6 deg | 53.2 deg | 49.8 deg |
+| model_agreement, upper corner of the model against the transistors (model) | at most 5% | 0.24% | 0.25% | 0.23% |
+| model_range, model_range_stretch (model) | at least 30 dB, 40 dB stretch | 47 dB, -29 to +18 dB | 47 dB, -29 to +18 dB | 45 dB, -27 to +18 dB |
 | logic_bench, logic_reset (logic, Icarus) | 0 | 0 and 0 | | |
 | flow_setup_slack, flow_hold_slack (flow) | at least 0 ns | 30511 ns, 0.208 ns | | |
 | flow_violations (flow) | 0 | 0 | | |
@@ -50,6 +53,7 @@ Rows not yet met are listed in signoff/pending, which CI prints with their reaso
 | inversion_row, branch_row (oppoint) | IC at most 0.1, at least 0.1 of quiescent | 0.43, 0.0054 (missed) | 0.41, 0.0057 (missed) | 0.56, 0.0053 (missed) |
 | leakage_row (oppoint) | at most 0.3% | | | 1.21% (missed) |
 | row4_unity_gain (ldi_unity, signoff/ldi.toml) | 15.4 to 25.2 kHz | met | met | met |
+| model_offset_margin (model, packet 20 dB below full scale after silence, slicer offset +-0.5 nA) | 0 bit errors | 0 | 1 (missed) | 0 |
 
 signoff/ldi.toml gives SIGNOFF PASS: zero DRC errors in the KLayout and Magic decks and an LVS match for ldi1 to ldi4, whose areas are 71220, 67885, 38092 and 30464 um2.
 
@@ -63,11 +67,20 @@ Other figures of the same run:
 
 The calibration logic runs as an Icarus co-simulation of the RTL (d_cosim) in the calibration, startup and system benches and in the supply bench's whole-circuit runs.
 The supply bench takes the logic's own current from the synthesised netlist alone, as kit transistors, on the same clock, enable and reset.
-That .ci/run took 89.3 CPU minutes of user time and 15.0 minutes on 8 cores, with nothing beside it (doc/design_notes.rst has each bench's share).
+That .ci/run took 85.6 CPU minutes of user time and 13.9 minutes on 8 cores, with nothing beside it (doc/design_notes.rst has each bench's share).
+
+## Behavioural model
+
+model/avelog.py models the detector one block at a time: the transconductor's large-signal transfer v = R i + 2 V_s artanh(i / I_t) and its input-referred noise, the orthonormal ladder s (1 + s tau_i) x_i = sum a_ij x_j + b_i u with each state's class-A limit x_i >= -1, the rms converter (tau / 2) d(I^2)/dt = g^2 r^2 + I_f^2 - I^2, and the slicer's hysteresis fraction, trimmed offset and decision delay.
+The model bench (benches/model_run.py) simulates, at each corner, the loaded filter's ac response with its four states and the .noise density of the whole path, and copies of gm, of the rms path and of the comparator with its trim DAC in a transient of their own.
+model/fit.py takes every parameter from those runs, tau_i being the lag of each row's subtractor mirror, and the bench then runs the model and prints its figures; it reads no other bench's results.
+The detection range is the widest span of on levels, in 1 dB steps from 50 dB below to 18 dB above the system bench's full scale, where a 1000-bit pattern with seeded noise of the .noise density decodes without error; the sweep ends where the inputs reach the ends of their range.
+The bench also runs 4000 trim searches with that noise at each decision, and the system's packet 20 dB below full scale after 10 ms of silence with the slicer offset forced to +0.5 and -0.5 nA.
+Its figures are in the Results table; the search under noise leaves more than 0.5 nA in 3.6%, 1.4% and 8.0% of the searches at typical, slow_cold and fast_hot (trim_noise in signoff/pending).
 
 ## Calibration logic
 
-These figures come from `signoff sim signoff/avelog.toml logic` and `signoff sim signoff/avelog.toml flow` on commit 0106066.
+These figures come from the logic and flow benches in the clean-clone .ci/run of 1fb89b8, the same as `signoff sim signoff/avelog.toml logic` and `signoff sim signoff/avelog.toml flow` gave on commit 0106066.
 The logic bench runs in Icarus on the RTL and on the synthesised netlist, and the flow figures come from the routed layout with its extracted parasitics, timed at the slow and fast corners with a 5% derate.
 
 | Figure (bench) | Limit | Value |
@@ -97,12 +110,13 @@ Their figures, including the misses, are in doc/design_notes.rst and signoff/pen
 | logic_inverted_decision | tests/faults/logic_inverted_decision.patch | logic_bench |
 | absv_compensation_node | tests/faults/absv_compensation_node.patch | stability |
 | layout_state_via | tests/faults/layout_state_via.patch | lvs of signoff/ldi.toml |
+| rms_output_length | tests/faults/rms_output_length.patch | model_range: the rms converter's output units drawn 0.4 um long instead of 4 um raise ihys about thirty times, and the model decodes no level of its sweep |
 
-Each run caught its fault in the clean-clone .ci/run of 291d98a.
+Each run caught its fault in the clean-clone .ci/run of 1fb89b8.
 
 ## Supply by block
 
-The supply bench reads each block's own supply pin and the bias currents into its pins through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of 291d98a, typical, extracted integrators and schematic elsewhere).
+The supply bench reads each block's own supply pin and the bias currents into its pins through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of 1fb89b8, typical, extracted integrators and schematic elsewhere).
 Currents are in nA, and the budgets are those of the plan.
 The expanders have no device on vdd: their outputs are sunk from the input diodes of the comparator and the absolute-value cell, so their current is counted in those rows.
 
@@ -128,7 +142,7 @@ The idle hysteresis is 0.085 nA (ihys_idle_na).
 
 ## Tools
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with its flow scripts under FLOW_HOME, the sky130A PDK under PDK_ROOT, Python 3 with numpy and scipy, and `signoff`, the sign-off command installed on the design machines.
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with its flow scripts under FLOW_HOME, the sky130A PDK under PDK_ROOT, Python 3 with numpy, scipy and matplotlib, and `signoff`, the sign-off command installed on the design machines.
 `signoff run signoff/avelog.toml` judges every row of the specification at typical, slow_cold and fast_hot, and `signoff run signoff/ldi.toml` the DRC, LVS, extraction and one row of the drawn integrators.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -140,7 +154,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `make layout` | draws ldi1 to ldi4 in Magic into build/layout |
 | `make characterise` | the runs outside the sign-off listed above, among them the overload bench (overload_recovery_ms) |
 | `make crossings` | each block's shortest bench at the crossings of doc/crossings.rst |
-| `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole on both configurations and prints signoff/pending (89.3 CPU minutes of user time and 15.0 minutes on 8 cores in the clean-clone .ci/run of 291d98a) |
+| `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole on both configurations and prints signoff/pending (85.6 CPU minutes of user time and 13.9 minutes on 8 cores in the clean-clone .ci/run of 1fb89b8) |
 
 ## Layout of the repository
 
@@ -152,9 +166,9 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | layout/ | the Magic script that draws ldi1 to ldi4 |
 | benches/ | signoff command benches and block decks |
 | measure/ | corners, THD, dynamic range, noise groups and Manchester bit errors |
-| model/ | derivation of the orthonormal realisation and its bias currents |
+| model/ | the behavioural model (avelog.py), its fit to the block runs (fit.py), and the derivation of the orthonormal realisation and its bias currents |
 | signoff/ | configuration, the locked limits and the pending list |
 | characterise/ | configuration of the benches run outside the sign-off (`make characterise`) |
 | flow/ | OpenROAD flow configuration of the calibration logic |
 | tests/ | pytest of the measurement scripts and benches, the testbench of the calibration logic and its planted faults, and the cases they read |
-| doc/ | design review, design notes, the crossings and the picture of the drawn integrators |
+| doc/ | datasheet with its plots, design review, design notes, the crossings and the picture of the drawn integrators |
