@@ -23,6 +23,9 @@ TONE_HZ = 1e3
 SEARCH_START_V = 0.055
 SEARCH_STEP = 1.25
 MAX_TRANSIENTS = 8
+REFINED_INDEX = MAX_TRANSIENTS + 1
+REFINED_TONES = 3
+REFINED_TOLERANCE = 0.1
 RUN_PERIODS = 10
 MEASURED_PERIODS = 4
 NOISE_BAND_HZ = (50, 7000)
@@ -151,6 +154,16 @@ def main():
             amplitude = float(np.sqrt(low * high))
         else:
             amplitude = amplitude * SEARCH_STEP if not above else amplitude / SEARCH_STEP
+    # THD rises steeply and not as a power law between two search steps, so
+    # tones at the interpolated amplitude narrow the bracket until one reads
+    # within REFINED_TOLERANCE of 1%; from the search alone the full-scale tone
+    # read 0.69% at typical
+    for index in range(REFINED_TONES):
+        refined = amplitude_at_thd(pairs)
+        pct = tone_distortion(env, initial, refined, REFINED_INDEX + index)
+        pairs.append((refined, pct))
+        if abs(pct - 1.0) < REFINED_TOLERANCE:
+            break
     full_scale = amplitude_at_thd(pairs)
     figures = dynamic_range(full_scale, frequency, density)
 

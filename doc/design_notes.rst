@@ -1106,3 +1106,12 @@ The output units of the rms converter drawn 10 um wide instead of 1 um were trie
 On the transistors those units carried only 1.6 times their current, since the kit's 1 um and 10 um pfets sit in different model bins with different thresholds, and the range rose to 47 dB, so that slip was not kept either.
 The planted fault is the three output units drawn 0.4 um long instead of 4 um.
 The rms copy's gain then rose from 0.153 to 5.07 and its floor from 0.085 to 4.7 nA, and the model decoded no level of the sweep without error (range 0 dB at typical, `signoff sim` of the model bench on a patched copy).
+
+Full scale from the search's bracket
+------------------------------------
+
+The linearity bench interpolated the 1% THD amplitude in log-log between the two search tones that bracket it, 44 and 55 mV at every corner.
+Its own tone at that amplitude read 0.69, 0.94 and 0.66% THD at typical, slow_cold and fast_hot in the clean-clone .ci/run of 1fb89b8 (its lines became visible when the bench began to print every tone), because THD rises faster than a power law between the two.
+The bench now adds up to three tones at the interpolated amplitude, each narrowing the bracket, and stops once one reads within 0.1% of 1%.
+Full scale rose from 46.5, 44.5 and 50.7 to 49.2, 44.8 and 53.5 mV peak, and the dynamic range from 45.14, 44.06 and 46.37 to 45.64, 44.11 and 46.84 dB, so the row is still missed at typical and slow_cold; thd_half_scale became -52.2, -52.4 and -52.7 dB (`signoff sim` of the linearity bench at the three corners, extracted integrators and every other block schematic).
+The added tones cost about 6 CPU minutes over the three corners.
