@@ -551,6 +551,9 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
 - 753b838, with the calibration bench taking the filter's rest before each ramp from its saved waves: 86.3 CPU minutes of user time (1.5 of system time), 14.1 minutes, SIGNOFF OPEN and SIGNOFF PASS, 229 tests passed, with the same figures as 291d98a. A run of 6272292 started before it was stopped after two minutes, when that change was committed, so it gave no figure.
 - 1fb89b8, with the model bench and its planted fault, the logic bench's sequence checks, the flow's areas and the system bench's ihys probe: 85.6 CPU minutes of user time (1.7 of system time), 13.9 minutes, SIGNOFF OPEN and SIGNOFF PASS, 293 tests passed, with the circuits' figures of 291d98a.
   Shares: calibration 17.3 minutes, system 15.2, linearity 11.8, supply 8.1, dcrej 6.2, passband 5.8, stability 3.9, oppoint 3.6, model 2.6 (0.9 a corner), startup 1.9, flow 1.4; the three fault checks took 178 s of wall time.
+- f9504c5, with the linearity bench's full scale refined by up to three more tones: 93.6 CPU minutes of user time (1.7 of system time), 14.6 minutes, SIGNOFF OPEN and SIGNOFF PASS, 293 tests passed; the README's and the datasheet's tables and plots name this run.
+  Shares: linearity 19.1 minutes, calibration 17.1, system 16.2, supply 8.9, dcrej 6.4, passband 5.6, stability 4.2, oppoint 3.5, model 2.5, startup 2.1, flow 1.2.
+  On 2 cores this is about 47 minutes.
 
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 
@@ -1114,4 +1117,4 @@ The linearity bench interpolated the 1% THD amplitude in log-log between the two
 Its own tone at that amplitude read 0.69, 0.94 and 0.66% THD at typical, slow_cold and fast_hot in the clean-clone .ci/run of 1fb89b8 (its lines became visible when the bench began to print every tone), because THD rises faster than a power law between the two.
 The bench now adds up to three tones at the interpolated amplitude, each narrowing the bracket, and stops once one reads within 0.1% of 1%.
 Full scale rose from 46.5, 44.5 and 50.7 to 49.2, 44.8 and 53.5 mV peak, and the dynamic range from 45.14, 44.06 and 46.37 to 45.64, 44.11 and 46.84 dB, so the row is still missed at typical and slow_cold; thd_half_scale became -52.2, -52.4 and -52.7 dB (`signoff sim` of the linearity bench at the three corners, extracted integrators and every other block schematic).
-The added tones cost about 6 CPU minutes over the three corners.
+The added tones cost about 6 CPU minutes over the three corners, and the linearity bench took 19.1 minutes of run-folder time in the clean-clone .ci/run of f9504c5 against 11.8 in that of 1fb89b8.
