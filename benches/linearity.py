@@ -100,14 +100,14 @@ def tone_distortion(env, initial, amplitude, index):
     return distortion(time, values[:, 0], amplitude)
 
 
-def full_scale_swing(env, initial, amplitude, index):
-    """Peak differential current at the comparator, and the modulation of gm and the states.
+def swing_tone(env, initial, amplitude, index):
+    """THD, peak differential current at the comparator, and the modulation of gm and the states.
 
     Each modulation comes as its peak, its most negative and its most positive value.
     """
     states = [f"i(vstate{number})" for number in range(1, 5)]
     time, values = tone(env, initial, amplitude, index, GM_DEVICES + states)
-    distortion(time, values[:, 0], amplitude)
+    pct = distortion(time, values[:, 0], amplitude)
     swing = peak_deviation(time, values[:, 0], TONE_HZ, MEASURED_PERIODS)["peak"]
     names = ["gm output p", "gm output n"] + [f"state x{number}" for number in range(1, 5)]
     modulations = {}
@@ -117,7 +117,7 @@ def full_scale_swing(env, initial, amplitude, index):
         sides = excursions(time, current, TONE_HZ, MEASURED_PERIODS)
         modulations[name] = (modulation(time, current, TONE_HZ, MEASURED_PERIODS),
                              sides["low"], sides["high"])
-    return swing, modulations
+    return pct, swing, modulations
 
 
 def input_common_mode():
@@ -156,19 +156,22 @@ def main():
             amplitude = amplitude * SEARCH_STEP if not above else amplitude / SEARCH_STEP
     # THD rises steeply and not as a power law between two search steps, so
     # tones at the interpolated amplitude narrow the bracket until one reads
-    # within REFINED_TOLERANCE of 1%; from the search alone the full-scale tone
-    # read 0.69% at typical
+    # within REFINED_TOLERANCE of 1%, and that tone is full scale; from the
+    # search alone the full-scale tone read 0.69% at typical
+    full_scale = None
     for index in range(REFINED_TONES):
         refined = amplitude_at_thd(pairs)
-        pct = tone_distortion(env, initial, refined, REFINED_INDEX + index)
+        pct, swing, modulations = swing_tone(env, initial, refined, REFINED_INDEX + index)
         pairs.append((refined, pct))
         if abs(pct - 1.0) < REFINED_TOLERANCE:
+            full_scale = refined
             break
-    full_scale = amplitude_at_thd(pairs)
+    if full_scale is None:
+        full_scale = amplitude_at_thd(pairs)
+        _, swing, modulations = swing_tone(env, initial, full_scale, MAX_TRANSIENTS)
     figures = dynamic_range(full_scale, frequency, density)
 
     half = tone_distortion(env, initial, full_scale / 2, MAX_TRANSIENTS - 1)
-    swing, modulations = full_scale_swing(env, initial, full_scale, MAX_TRANSIENTS)
     print(f"* full scale {full_scale * 1e3:.4g} mV peak, noise {figures['noise_uv_rms']:.4g} uV rms")
     for name, (peak, low, high) in modulations.items():
         print(f"* modulation of {name} at full scale: peak {peak:.3g}, from {low:.3g} to {high:.3g}")
