@@ -3,7 +3,7 @@ Avelog baseband detector
 
 Avelog is the baseband detector of an on-off-keyed wake-up receiver on SKY130, built at transistor level.
 It takes the differential envelope voltage from the receiver's detector and delivers the sliced Manchester data at 1 kbit/s, a calibration-done flag and the 5-bit trim code that its calibration found.
-The whole detector draws 1.53 uA at typical (supply bench in the clean-clone .ci/run of f9504c5, extracted integrators, every other block schematic).
+The whole detector draws 1.53 uA at typical (supply bench in the clean-clone .ci/run of bd6dbc5, extracted integrators, every other block schematic).
 
 A source-degenerated PMOS pair (gm) converts the envelope to a class-A differential current.
 Log compressors (lcomp) feed it to a fourth-order log-domain Butterworth bandpass from 50 Hz to 7 kHz, an orthonormal ladder of four log-domain integrators (ldi1 to ldi4) on cap_mim_m3_1.
@@ -119,13 +119,13 @@ The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, 
 The benches drive clk, en and rst_n through 1 kOhm with 20 ns edges.
 
 Full scale is the peak of the 1 kHz differential input at 1% THD.
-It is 49.2, 44.8 and 53.5 mV peak at typical, slow_cold and fast_hot, where the comparator sees 50.1, 39.9 and 62.8 nA peak (clean-clone .ci/run of f9504c5, extracted integrators, every other block schematic).
+It is 49.2, 44.5 and 53.3 mV peak at typical, slow_cold and fast_hot, where the comparator sees 50.1, 39.8 and 62.8 nA peak (clean-clone .ci/run of bd6dbc5, extracted integrators, every other block schematic).
 
 Operation
 ---------
 
 With en low the bias is off, the comparator output is held at vdd and the logic is held in reset.
-The detector then draws 24.6 nA at typical, most of it in the logic, whose clock keeps running, and the 10 nA of iref (supply bench in the same run of f9504c5, with the logic's share from its synthesised netlist alone).
+The detector then draws 24.6 nA at typical, most of it in the logic, whose clock keeps running, and the 10 nA of iref (supply bench in the same run of bd6dbc5, with the logic's share from its synthesised netlist alone).
 Raising en starts the bias and a calibration.
 After cal_done the comparator slices iyp - iyn against plus or minus ihys, and data follows the on and off half bits of the envelope.
 A falling en resets the logic, and the next rising en calibrates again.
@@ -173,7 +173,7 @@ At the end of the fifth step cal falls, cal_done rises and the clock gate closes
      - cal low, cal_done high, clock gated
 
 cal_done therefore rises on the 60th rising edge of clk after en, 59 to 60 clock periods (1.801 to 1.831 ms) after en depending on the clock's phase.
-In the benches the first clock edge comes 11 us after en, so the RTL's count ends 1.811 ms after en, and the calibration bench measures 1.812 ms at every corner (clean-clone .ci/run of f9504c5, extracted integrators, every other block schematic).
+In the benches the first clock edge comes 11 us after en, so the RTL's count ends 1.811 ms after en, and the calibration bench measures 1.812 ms at every corner (clean-clone .ci/run of bd6dbc5, extracted integrators, every other block schematic).
 
 .. figure:: calibration.png
 
@@ -182,7 +182,7 @@ In the benches the first clock edge comes 11 us after en, so the RTL's count end
 Results
 -------
 
-The table comes from the `signoff run` of the sign-off configurations in a clean-clone .ci/run of commit f9504c5 on 25 December 2026, with the four integrators simulated from their extracted layout and every other block from its schematic.
+The table comes from the `signoff run` of the sign-off configurations in a clean-clone .ci/run of commit bd6dbc5 on 25 December 2026, with the four integrators simulated from their extracted layout and every other block from its schematic.
 The limits are the specification's, and the rows from detection_forced_code on are the project's own.
 A missed row is marked, and each stands in the project's pending list with its reason and the attempts recorded.
 
@@ -238,7 +238,7 @@ A missed row is marked, and each stands in the project's pending list with its r
    * - thd_half_scale (linearity)
      - at most -46 dB
      - -52.2 dB
-     - -52.4 dB
+     - -51.5 dB
      - -52.7 dB
    * - dynamic_range (linearity)
      - at least 46 dB
@@ -347,7 +347,7 @@ It has one class a block, each with the equation it implements:
 - Slicer: the output rises above o + h ihys and falls below o - h ihys after a decision delay, where o is the threshold left by the logic's search with its half step.
 
 The model bench fits every parameter at each corner to block runs of the same corner and the same netlist (the loaded filter's ac response and .noise, and copies of gm, of the rms path and of the comparator with its trim DAC), runs the model and compares its upper corner with the transistors'.
-The fitted parameters of the clean-clone .ci/run of f9504c5 are below; the filter is fitted to the extracted integrators.
+The fitted parameters of the clean-clone .ci/run of bd6dbc5 are below; the filter is fitted to the extracted integrators.
 
 .. list-table:: Fitted parameters of the model
    :header-rows: 1
@@ -399,7 +399,7 @@ With the noise of the whole path at each decision, 3.6%, 1.4% and 8.0% of 4000 m
 Supply current by block
 -----------------------
 
-The supply bench reads each block's own supply pin, and the bias currents into its pins, through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of f9504c5, typical, extracted integrators and schematic elsewhere).
+The supply bench reads each block's own supply pin, and the bias currents into its pins, through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of bd6dbc5, typical, extracted integrators and schematic elsewhere).
 Currents are in nA, and the budgets are those of the design plan.
 The expanders have no device on vdd, since their outputs are sunk from the input diodes of the comparator and the absolute-value cell, so their current is counted in those rows.
 
@@ -486,7 +486,7 @@ Characteristics
 
 The plots are drawn by scripts/datasheet_plots.py from the run folders of a sign-off run (`python3 scripts/datasheet_plots.py build/signoff/avelog --label COMMIT`).
 Each prints in its lower right corner the run that made it and whether the integrators were simulated from their extracted layout or from their schematics.
-Those below were drawn from the run folders of the clean-clone .ci/run of f9504c5.
+Those below were drawn from the run folders of the clean-clone .ci/run of bd6dbc5.
 
 .. figure:: passband.png
 

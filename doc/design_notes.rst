@@ -551,9 +551,14 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
 - 753b838, with the calibration bench taking the filter's rest before each ramp from its saved waves: 86.3 CPU minutes of user time (1.5 of system time), 14.1 minutes, SIGNOFF OPEN and SIGNOFF PASS, 229 tests passed, with the same figures as 291d98a. A run of 6272292 started before it was stopped after two minutes, when that change was committed, so it gave no figure.
 - 1fb89b8, with the model bench and its planted fault, the logic bench's sequence checks, the flow's areas and the system bench's ihys probe: 85.6 CPU minutes of user time (1.7 of system time), 13.9 minutes, SIGNOFF OPEN and SIGNOFF PASS, 293 tests passed, with the circuits' figures of 291d98a.
   Shares: calibration 17.3 minutes, system 15.2, linearity 11.8, supply 8.1, dcrej 6.2, passband 5.8, stability 3.9, oppoint 3.6, model 2.6 (0.9 a corner), startup 1.9, flow 1.4; the three fault checks took 178 s of wall time.
-- f9504c5, with the linearity bench's full scale refined by up to three more tones: 93.6 CPU minutes of user time (1.7 of system time), 14.6 minutes, SIGNOFF OPEN and SIGNOFF PASS, 293 tests passed; the README's and the datasheet's tables and plots name this run.
+- f9504c5, with the linearity bench's full scale refined by up to three more tones: 93.6 CPU minutes of user time (1.7 of system time), 14.6 minutes, SIGNOFF OPEN and SIGNOFF PASS, 293 tests passed.
   Shares: linearity 19.1 minutes, calibration 17.1, system 16.2, supply 8.9, dcrej 6.4, passband 5.6, stability 4.2, oppoint 3.5, model 2.5, startup 2.1, flow 1.2.
   On 2 cores this is about 47 minutes.
+- cf5f87c, the documents of 1fb89b8: stopped by its process group after about two minutes, when the linearity bench's full scale was found to be low, so it gave no figure.
+- bf61935, the documents and plots of f9504c5: 98.5 CPU minutes of user time (1.8 of system time), 15.3 minutes, SIGNOFF OPEN and SIGNOFF PASS, 293 tests passed, with the same table as f9504c5.
+- bd6dbc5, with the refining tone taken as full scale: 82.1 CPU minutes of user time (1.6 of system time), 13.1 minutes, SIGNOFF OPEN and SIGNOFF PASS, 293 tests passed; the README's and the datasheet's tables and plots name this run.
+  Shares: linearity 15.7 minutes, system 14.9, calibration 14.3, supply 7.7, passband 5.4, dcrej 5.3, stability 3.9, oppoint 3.1, model 2.4, startup 2.1, flow 1.2.
+  The linearity bench's two fewer tones a corner account for about 2 CPU minutes of the difference from f9504c5; bf61935 ran the same work as f9504c5 in 98.5, and the rest of the difference is the spread of this figure from run to run on this machine, 5 to 10%.
 
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 
@@ -1115,6 +1120,7 @@ Full scale from the search's bracket
 
 The linearity bench interpolated the 1% THD amplitude in log-log between the two search tones that bracket it, 44 and 55 mV at every corner.
 Its own tone at that amplitude read 0.69, 0.94 and 0.66% THD at typical, slow_cold and fast_hot in the clean-clone .ci/run of 1fb89b8 (its lines became visible when the bench began to print every tone), because THD rises faster than a power law between the two.
-The bench now adds up to three tones at the interpolated amplitude, each narrowing the bracket, and stops once one reads within 0.1% of 1%.
-Full scale rose from 46.5, 44.5 and 50.7 to 49.2, 44.8 and 53.5 mV peak, and the dynamic range from 45.14, 44.06 and 46.37 to 45.64, 44.11 and 46.84 dB, so the row is still missed at typical and slow_cold; thd_half_scale became -52.2, -52.4 and -52.7 dB (`signoff sim` of the linearity bench at the three corners, extracted integrators and every other block schematic).
-The added tones cost about 6 CPU minutes over the three corners, and the linearity bench took 19.1 minutes of run-folder time in the clean-clone .ci/run of f9504c5 against 11.8 in that of 1fb89b8.
+The bench now adds up to three tones at the interpolated amplitude, each narrowing the bracket, and takes as full scale the first that reads within 0.1% of 1%, with its swing figures.
+In the clean-clone .ci/run of f9504c5 it interpolated once more after that tone and repeated the tone at the new amplitude for the swing, which gave 44.11 and 46.84 dB at slow_cold and fast_hot and cost one more tone a corner.
+In the clean-clone .ci/run of bd6dbc5 full scale is 49.2, 44.5 and 53.3 mV peak at typical, slow_cold and fast_hot (0.92, 0.94 and 0.96% THD), against 46.5, 44.5 and 50.7 mV before, and the dynamic range 45.64, 44.06 and 46.81 dB against 45.14, 44.06 and 46.37, so the row is still missed at typical and slow_cold; thd_half_scale is -52.2, -51.5 and -52.7 dB.
+The linearity bench took 15.7 minutes of run-folder time in that run against 11.8 in that of 1fb89b8.

@@ -20,7 +20,7 @@ doc/datasheet.rst is the reference manual of the IP, with its pins, operating co
 
 ## Results
 
-The table comes from the `signoff run` of signoff/avelog.toml and signoff/ldi.toml in a clean-clone .ci/run of commit f9504c5 on 25 December 2026.
+The table comes from the `signoff run` of signoff/avelog.toml and signoff/ldi.toml in a clean-clone .ci/run of commit bd6dbc5 on 25 December 2026.
 The four integrators are simulated from their extracted layout and every other block from its schematic.
 The limits are the specification's; the last nine rows are the project's own.
 The model rows come from the behavioural model, fitted at each corner to block runs of the same corner.
@@ -36,7 +36,7 @@ Rows not yet met are listed in signoff/pending, which CI prints with their reaso
 | offset_after_trim (calibration, 20 samples at typical) | at most 0.5 nA | 0.004 to 1.27 nA, 8 samples above 0.5 nA (missed); 0.63 nA without mismatch | 0.31 nA without mismatch | 0.02 nA without mismatch |
 | passband_low (passband) | 40 to 65 Hz | 51.18 Hz | 41.30 Hz | 62.70 Hz |
 | passband_high (passband) | 5.5 to 9 kHz | 6.84 kHz | 5.69 kHz | 8.23 kHz |
-| thd_half_scale (linearity) | at most -46 dB | -52.2 dB | -52.4 dB | -52.7 dB |
+| thd_half_scale (linearity) | at most -46 dB | -52.2 dB | -51.5 dB | -52.7 dB |
 | dynamic_range (linearity) | at least 46 dB | 45.6 dB (missed) | 44.1 dB (missed) | 46.8 dB |
 | dynamic_range_stretch (linearity) | at least 52 dB, stretch | 45.6 dB | 44.1 dB | 46.8 dB |
 | stability, least phase margin (stability) | at least 45 deg | 51.6 deg | 53.2 deg | 49.8 deg |
@@ -59,7 +59,7 @@ signoff/ldi.toml gives SIGNOFF PASS: zero DRC errors in the KLayout and Magic de
 
 Other figures of the same run:
 
-- Full scale (1% THD at 1 kHz) is 49.2, 44.8 and 53.5 mV peak differential at typical, slow_cold and fast_hot, where the comparator sees 50.1, 39.9 and 62.8 nA peak, and the input-referred noise from 50 Hz to 7 kHz is 182, 197 and 172 uV rms.
+- Full scale (1% THD at 1 kHz) is 49.2, 44.5 and 53.3 mV peak differential at typical, slow_cold and fast_hot, where the comparator sees 50.1, 39.8 and 62.8 nA peak, and the input-referred noise from 50 Hz to 7 kHz is 182, 197 and 172 uV rms.
   At full scale state 3 swings to about -0.98 of its quiescent at fast_hot while the other states stay within 0.27, so state 3 sets full scale.
 - The system bench ends the search at trim code 16, 17 and 14 at typical, slow_cold and fast_hot.
 - The startup bench times every bias branch against values from an 8 ms run; the integrator states settle 0.69, 4.1 and 2.1 ms after enable at typical, slow_cold and fast_hot, and their recovery is judged by the system bench.
@@ -67,7 +67,7 @@ Other figures of the same run:
 
 The calibration logic runs as an Icarus co-simulation of the RTL (d_cosim) in the calibration, startup and system benches and in the supply bench's whole-circuit runs.
 The supply bench takes the logic's own current from the synthesised netlist alone, as kit transistors, on the same clock, enable and reset.
-That .ci/run took 93.6 CPU minutes of user time and 14.6 minutes on 8 cores, with nothing beside it (doc/design_notes.rst has each bench's share).
+That .ci/run took 82.1 CPU minutes of user time and 13.1 minutes on 8 cores, with nothing beside it (doc/design_notes.rst has each bench's share).
 
 ## Behavioural model
 
@@ -80,7 +80,7 @@ Its figures are in the Results table; the search under noise leaves more than 0.
 
 ## Calibration logic
 
-These figures come from the logic and flow benches in the clean-clone .ci/run of f9504c5, the same as `signoff sim signoff/avelog.toml logic` and `signoff sim signoff/avelog.toml flow` gave on commit 0106066.
+These figures come from the logic and flow benches in the clean-clone .ci/run of bd6dbc5, the same as `signoff sim signoff/avelog.toml logic` and `signoff sim signoff/avelog.toml flow` gave on commit 0106066.
 The logic bench runs in Icarus on the RTL and on the synthesised netlist, and the flow figures come from the routed layout with its extracted parasitics, timed at the slow and fast corners with a 5% derate.
 
 | Figure (bench) | Limit | Value |
@@ -112,11 +112,11 @@ Their figures, including the misses, are in doc/design_notes.rst and signoff/pen
 | layout_state_via | tests/faults/layout_state_via.patch | lvs of signoff/ldi.toml |
 | rms_output_length | tests/faults/rms_output_length.patch | model_range: the rms converter's output units drawn 0.4 um long instead of 4 um raise ihys about thirty times, and the model decodes no level of its sweep |
 
-Each run caught its fault in the clean-clone .ci/run of f9504c5.
+Each run caught its fault in the clean-clone .ci/run of bd6dbc5.
 
 ## Supply by block
 
-The supply bench reads each block's own supply pin and the bias currents into its pins through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of f9504c5, typical, extracted integrators and schematic elsewhere).
+The supply bench reads each block's own supply pin and the bias currents into its pins through 0 V sources in a copy of the top level, from 3 to 4 ms after enable with no input (clean-clone .ci/run of bd6dbc5, typical, extracted integrators and schematic elsewhere).
 Currents are in nA, and the budgets are those of the plan.
 The expanders have no device on vdd: their outputs are sunk from the input diodes of the comparator and the absolute-value cell, so their current is counted in those rows.
 
@@ -154,7 +154,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `make layout` | draws ldi1 to ldi4 in Magic into build/layout |
 | `make characterise` | the runs outside the sign-off listed above, among them the overload bench (overload_recovery_ms) |
 | `make crossings` | each block's shortest bench at the crossings of doc/crossings.rst |
-| `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole on both configurations and prints signoff/pending (93.6 CPU minutes of user time and 14.6 minutes on 8 cores in the clean-clone .ci/run of f9504c5) |
+| `make test` | CI: builds everything from source, runs pytest, runs `signoff run` whole on both configurations and prints signoff/pending (82.1 CPU minutes of user time and 13.1 minutes on 8 cores in the clean-clone .ci/run of bd6dbc5) |
 
 ## Layout of the repository
 
