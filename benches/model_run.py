@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from loads import loaded_testbench
-from tb import BenchError, environment, run, settle
+from system import BIT_S, DECISION_DELAY_S, FULL_SCALE_V
+from tb import CLOCK_HZ, BenchError, environment, run, settle
 from measure import MeasureError, manchester
 from measure.corners import corners
 from measure.wrdata import read
@@ -41,25 +42,21 @@ REFERENCE_NODE = "xf.vq"
 OUTPUT_TRANSRESISTANCE = 1e6
 # model runs
 STEP_S = 10e-6
-BIT_S = 1e-3
 PACKET_START_S = 1e-3
 PATTERN_BITS = 1000
 PATTERN_SEED = 1
 NOISE_SEED = 2
-# levels of the on level against the system bench's full scale
-FULL_SCALE_V = 0.0461
-# The sweep ends where each input pin reaches an end of its 0.3 to 0.7 V range
-# about the 0.5 V common mode, an on level of 0.4 V.
+# Levels of the on level against the system bench's full scale. The sweep ends
+# where each input pin reaches an end of its 0.3 to 0.7 V range about the 0.5 V
+# common mode, an on level of 0.4 V.
 LEVELS_DB = (-50, 18)
 LEVEL_STEP_DB = 1.0
-DECISION_DELAY_S = 0.1e-3
 # trim searches with the path's noise: offsets spread over the trim range, in
-# trim steps, one decision every STEP_CYCLES of the 32.768 kHz clock, searches
-# a millisecond apart
+# trim steps, one decision every STEP_CYCLES of the clock as in the RTL,
+# searches a millisecond apart
 SEARCHES = 4000
 SEARCH_SEED = 3
 OFFSET_SPREAD_STEPS = 15
-CLOCK_HZ = 32768.0
 STEP_CYCLES = 6
 SEARCH_CYCLES = 32
 TRIM_LIMIT_A = 0.5e-9

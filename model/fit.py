@@ -13,15 +13,18 @@ OUTPUT_STATES = [0, 2]
 TRANSFER_SHARE = 0.9
 # steps of the solver's own noise in a swept output, as a share of the tail
 MONOTONIC_TOLERANCE = 1e-4
+# largest share of the gm output's span in either outer tenth of its sweep
+# (a tenth for a linear pair)
+SATURATED_SHARE = 0.01
 # evaluations of the ladder fit, a count and not a time
 FIT_EVALUATIONS = 400
 # first guess of each subtractor mirror's lag, a pole near 30 kHz
 START_LAG_S = 5e-6
 
 
-def _vectors(*arrays, length=None):
+def _vectors(*arrays):
     arrays = [np.asarray(array) for array in arrays]
-    length = length or len(arrays[0])
+    length = len(arrays[0])
     for array in arrays:
         if array.shape[-1] != length or not np.all(np.isfinite(array)):
             raise ModelError("block record has unequal lengths or a non-finite value")
@@ -39,6 +42,11 @@ def transconductor(voltage, current_up, current_un, noise_hz=None, noise_density
         raise ModelError("the gm output does not rise with its input")
     if tail <= 0:
         raise ModelError("the gm sweep shows no tail current")
+    # the tails are read from the ends, so the outer tenths of the sweep must be flat
+    edge = 0.1 * (voltage[-1] - voltage[0])
+    inner = np.interp([voltage[0] + edge, voltage[-1] - edge], voltage, output)
+    if max(inner[0] - output[0], output[-1] - inner[1]) > SATURATED_SHARE * (output[-1] - output[0]):
+        raise ModelError("the gm sweep does not reach the pair's tails at its ends")
     offset = float(np.interp(0.0, output, voltage))
     share = output / (2 * tail)
     used = np.abs(share) < TRANSFER_SHARE
@@ -60,7 +68,7 @@ def bandpass(frequency, states, output, copy, drive, temp_c, band=(5.0, 30e3), s
 
     The terms of each row first come from s x_i = sum a_ij x_j (+ b_4 u),
     rows 1 and 2 over slow_band only, since the poles of their subtractor
-    mirrors lie near 1 kHz. The ladder's coefficients, its diagonal and b_4,
+    mirrors lie at a few kHz. The ladder's coefficients, its diagonal and b_4,
     c_1 and c_3 are then refined together so that the model's states and
     output follow the measured ones over band, each error taken against the
     peak of its own response.

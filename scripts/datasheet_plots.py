@@ -18,9 +18,8 @@ from matplotlib.ticker import FuncFormatter, NullFormatter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "model"))
 
-from filter_design import F_HIGH, F_LOW, response  # noqa: E402
+from model.filter_design import F_HIGH, F_LOW, response  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.dynrange import noise_rms  # noqa: E402
 from measure.wrdata import read, read_vector  # noqa: E402

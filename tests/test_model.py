@@ -63,6 +63,13 @@ def test_transconductor_fit_recovers_its_parameters():
     assert fitted.offset_v == pytest.approx(1e-3, abs=1e-5)
 
 
+def test_transconductor_fit_refuses_a_sweep_short_of_the_tails():
+    pair = Transconductor(1.57e6, 0.0441, 50e-9)
+    current = np.linspace(-60e-9, 60e-9, 400)
+    with pytest.raises(ModelError):
+        fit.transconductor(pair.voltage(current), 50e-9 + current / 2, 50e-9 - current / 2)
+
+
 def test_transconductor_fit_refuses_a_falling_output():
     voltage = np.linspace(-0.4, 0.4, 100)
     current = 50e-9 * np.tanh(voltage / 0.1)
