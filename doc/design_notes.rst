@@ -1066,7 +1066,7 @@ Behavioural model
 The model bench (benches/model_run.py, bench model) runs three decks at each corner and fits model/avelog.py to them.
 The loaded filter settles as in the passband bench and then gives its ac response, with each state's buffer output against vq, and the .noise density of the whole path.
 Copies of gm with its compressors, of absv and rms, and of the comparator with its trim DAC run in a transient of their own on PTAT currents at the bias block's design values: a slow triangle across the pair's whole range, a step of the rms copy, and a triangle of iyp - iyn at codes 16 and 24 and at code 16 with the half step of calibration.
-The figures of this section come from `signoff sim signoff/avelog.toml model` at the three corners on the tree of the commit that adds this section, with extracted integrators and every other block schematic, unless named otherwise.
+The figures of this section come from `signoff sim signoff/avelog.toml model` at the three corners on 1fb89b8, with extracted integrators and every other block schematic, unless named otherwise; the clean-clone runs of 1fb89b8 and bd6dbc5 gave the same.
 
 The first fit took each row's terms from s x_i = sum a_ij x_j over 5 Hz to 30 kHz.
 Rows 1 and 2 left residuals of 50 to 75%, and the model's upper corner was 5.2 kHz against the transistors' 6.84 kHz at typical.

@@ -76,7 +76,7 @@ The model bench (benches/model_run.py) simulates, at each corner, the loaded fil
 model/fit.py takes every parameter from those runs, tau_i being the lag of each row's subtractor mirror, and the bench then runs the model and prints its figures; it reads no other bench's results.
 The detection range is the widest span of on levels, in 1 dB steps from 50 dB below to 18 dB above the system bench's full scale, where a 1000-bit pattern with seeded noise of the .noise density decodes without error; the sweep ends where the inputs reach the ends of their range.
 The bench also runs 4000 trim searches with that noise at each decision, and the system's packet 20 dB below full scale after 10 ms of silence with the slicer offset forced to +0.5 and -0.5 nA.
-Its figures are in the Results table; the search under noise leaves more than 0.5 nA in 3.6%, 1.4% and 8.0% of the searches at typical, slow_cold and fast_hot (trim_noise in signoff/pending).
+Its figures are in the Results table; the search under noise leaves more than 0.5 nA in 3.6%, 1.4% and 8.0% of the searches at typical, slow_cold and fast_hot in the clean-clone .ci/run of bd6dbc5 (trim_noise in signoff/pending).
 
 ## Calibration logic
 
