@@ -56,10 +56,10 @@ The pins are those of the top-level subcircuit avelog, in its order.
      - enable, active high; powers the analog blocks and starts a calibration
    * - rst_n
      - input
-     - reset of the calibration logic, asynchronous and active low
+     - reset of the calibration logic, asynchronous and active low; hold low, or hold en low, while the supply comes up
    * - data
      - output
-     - sliced data, high while the filtered envelope is on, held low until cal_done
+     - sliced data, held low until cal_done; with no input after cal_done it can idle high or toggle
    * - cal_done
      - output
      - calibration done, high from the end of the search until en falls
@@ -125,9 +125,12 @@ Operation
 ---------
 
 With en low the bias is off, the comparator output is held at vdd and the logic is held in reset.
-The detector then draws 24.6 nA at typical, most of it in the logic, whose clock keeps running, and the 10 nA of iref (supply bench in the same run of bd6dbc5, with the logic's share from its synthesised netlist alone).
+The detector then draws 24.6 nA at typical, most of it in the logic, whose clock keeps running, and the 10 nA of iref (supply bench in the same run of bd6dbc5, with the logic's share from its synthesised netlist on the kit's schematic cells, which carry no layout parasitics, so the logic's switching current is understated).
 Raising en starts the bias and a calibration.
-After cal_done the comparator slices iyp - iyn against plus or minus ihys, and data follows the on and off half bits of the envelope.
+The logic has no power-on reset, so en or rst_n must be held low until the supply is within its range.
+If both are high while the supply comes up, the flip-flops wake in unknown states, and if cal_done wakes high the clock gate stays closed, so neither the preset of the integrator states, which the filter needs to reach its rest point, nor the calibration runs until en or rst_n falls.
+After cal_done the comparator slices iyp - iyn against plus or minus ihys, and data follows the on and off half bits of a packet's envelope.
+With no input, ihys sits near its floor, and data can idle high or toggle until a packet arrives.
 A falling en resets the logic, and the next rising en calibrates again.
 
 Calibration sequence

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before circuit design by reading and arithmetic, and the faults below were fixed in it.
 A second reading of the plan added R1 to R4, and a review of the first cut of the circuits added the RV rows.
-RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the review of the corners work; RV5 and RV20 are not fixed in the circuit. The last column names the run that covers each case, or says plainly that none does yet.
+RV1 to RV13 come from the review of the first cut, RV14 to RV22 from the review of the corners work and RV23 from a reading of the datasheet; RV5 and RV20 are not fixed in the circuit. The last column names the run that covers each case, or says plainly that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +189,8 @@ RV1 to RV13 come from the review of the first cut and RV14 to RV22 from the revi
      - serious
      - Measured again after RV14 to RV16, with state 3 left at its scale.
      - Linearity bench, thd_half_scale: -57.2, -55.9 and -50.3 dB at typical, slow_cold and fast_hot (clean-clone .ci/run of 1fe5040, schematic).
+   * - RV23
+     - The datasheet omitted holding en or rst_n low at power-up, and overstated data's idle level and the standby current's accuracy.
+     - serious
+     - Pin table, Operation and the README's standby sentence corrected.
+     - None; documents only.

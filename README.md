@@ -137,7 +137,7 @@ The expanders have no device on vdd: their outputs are sunk from the input diode
 | total (idd_ua) | | | 1529 | 1480 |
 
 The integrators and the compressors are over the plan's budget, because rows 3 and 4 run at four times their first current and the references at 40 nA for noise; the total is 49 nA over the plan's 1480 nA and 0.47 uA under the specification's 2 uA.
-With en low the detector draws 24.6 nA (idd_standby_na), most of it in the logic, whose clock keeps running, and the 10 nA of iref; the logic's share is taken from its synthesised netlist alone.
+With en low the detector draws 24.6 nA (idd_standby_na), most of it in the logic, whose clock keeps running, and the 10 nA of iref; the logic's share is taken from its synthesised netlist on the kit's schematic cells, which carry no layout parasitics, so the logic's switching current is understated.
 The idle hysteresis is 0.085 nA (ihys_idle_na).
 
 ## Tools
