@@ -563,6 +563,8 @@ Each clean-clone .ci/run below ran with an empty HOME under /usr/bin/time on thi
 - 93ccfb0, the model bench on the system bench's constants, the gm fit's check that its sweep reaches the tails, and the runs named in the documents: 77.5 CPU minutes of user time (1.5 of system time), 12.2 minutes, SIGNOFF OPEN and SIGNOFF PASS, 294 tests passed, with the same table as bd6dbc5; this run kept the caller's HOME.
 - 106ab02, the documents of 93ccfb0 with power-up, data with no input and the view of the standby figure: 99.8 CPU minutes of user time (2.1 of system time), 15.7 minutes, SIGNOFF OPEN and SIGNOFF PASS, 294 tests passed, every planted fault caught (3 of 3 and 1 of 1), with the same table as bd6dbc5, with an empty HOME.
   It ran the same benches as 93ccfb0, which took 77.5, so the spread of this figure for the same work on this machine is now 29%, not the 5 to 10% seen before, and this run left 0.2 CPU minutes under the 100; the cause of the difference was not measured.
+- 0369e48, the record of 106ab02, cloned with a copy of the shared folder beside it: 94.6 CPU minutes of user time (1.8 of system time), 14.8 minutes, SIGNOFF OPEN and SIGNOFF PASS, 294 tests passed, every planted fault caught (3 of 3 and 1 of 1), with the same table as bd6dbc5, with an empty HOME.
+  The same work has now taken 77.5 to 99.8 CPU minutes in three runs, so the 100 has a margin of only a few minutes on a slow run.
 
 The revisions from 3dfdd1e to 4a67d31 above were commits of a working tree that reached main as the one commit 1fe5040, so their hashes are not in the history.
 
